@@ -1,0 +1,13 @@
+# ====================================================================
+# centra.tcl
+# Centra matched primitive library entry point
+# ====================================================================
+
+namespace eval centra {
+    variable root   [file dirname [file normalize [info script]]]
+    variable outdir [pwd]
+}
+
+foreach part {rules options draw netlist bound pair switch ring check} {
+    source [file join $centra::root lib $part.tcl]
+}

@@ -1,0 +1,154 @@
+..
+   ====================================================================
+   design_review.rst
+   Findings of the plan's design review
+   ====================================================================
+
+=====================
+Design review results
+=====================
+
+*Centra architecture* was reviewed once, before any design work, by three
+reviewers who had no part in the plan and got only the requirements, the plan,
+the locked limits and the sign-off command's help. Their findings are recorded
+in *Design review of the architecture plan*, and the plan was fixed as stated
+in each of them, with no requirement or limit eased.
+
+1 Findings
+----------
+
+The table lists each finding with its failing case, its severity, the fix made
+in the plan and the test or run that covers it. Section numbers refer to
+*Centra architecture*. Where the covering test or run is not built yet, the
+last column names the step of the order of work (section 7) that adds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 33 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - CACE sets corner, temperature and supply only by replacing CACE{...}
+       tokens, which ngspice rejects, and signoff voids a run on any ngspice
+       error. A deck written plain for signoff gives CACE nothing to replace,
+       so ``make full`` would print one figure for all seven corners.
+     - high
+     - The signoff deck is the one source of each bench. A make rule renders
+       the CACE template from it by fixed substitution, and a test compares
+       the rendering. The short or full form is a deck parameter whose default
+       is the short form (section 3.6).
+     - The rendering test, and a ``make full`` run whose figures differ across
+       corners. Not yet built; added with step 7.
+   * - R2
+     - With the precharge switch MP1 open, VC1A never returns within 1 mV of
+       VDD, so cycle_ns is never printed. With VC2A shorted to VC2B the
+       transfer is flat and INL is 0/0. A run without a figure is a crash,
+       and a crash is no catch.
+     - high
+     - The cycle bench simulates a fixed 40 ns window and prints the window's
+       end when any node is still outside 1 mV of its reset level (VDD for
+       C1, VSS for C2). The transfer script always prints the gain, and a
+       finite failing INL for a zero span. The open_precharge patch removes
+       MP1 from schematic and layout (sections 3.3, 3.6 and 5.3).
+     - Post-script tests with a flat transfer and a node that never settles,
+       and the short_vc2 and open_precharge faults. Not yet built; the tests
+       are added with step 3, the faults with step 6.
+   * - R3
+     - At 16 x 5 um / 0.15 um, sigma Vt is 1.50 mV per device (length factor
+       1.42 included) and the cutoff multiplies a gate shift by about
+       2.3 V/V, so the M2/M4 share of mean +- 3 sigma is about 14.3/G ps.
+       At the plan's gain floor (0.8 mV/ps at ff_hot, about 1.0 at tt) the
+       offset is about 14 ps, and M2/M4 at 20 um give 13 ps while passing
+       every gain budget. A 30-sample sigma lies between 0.78 and 1.21 of the
+       true value (90 %).
+     - high
+     - The budget is 3 sqrt(2) sigma_Vt S / G with the kit's length factor,
+       closed at 8 ps including the mean. Gain is lowered by lengthening M2/M4
+       rather than narrowing them (2.19 mV/ps and 4.4 ps at L = 0.5 um, 30
+       samples at tt). Layout asymmetry stays under 2 fF per node, because
+       2.7 fF on one C1 node costs 1 ps (sections 3.4, 3.5 and 5.4).
+     - The sizing study's offset table and the 500-sample ``make mc`` run. Not
+       yet built; the table is added with step 3, the run with step 7.
+   * - R4
+     - At 1 pF, a 4 x 2 array of 0.5 pF units (15.66 um plates at 0.84 um
+       spacing) inside a ring of full dummy units has 24 sites, or
+       98.4 x 65.4 um = 6,443 um2 rather than 2,400. The 5,000 um2 stretch row fails at
+       1 pF, and the 10,000 um2 binding row from about 1.2 pF.
+     - medium
+     - The converter's array has no full-size dummy units. Each capacitor
+       takes one corner and one middle unit, the edge is matched by a narrow
+       dummy plate strip, and caparr offers stacked MIM (cap_mim_m3_2 above
+       cap_mim_m3_1) for twice the density. The C study records the area of
+       every candidate (sections 2.2, 3.4 and 3.5).
+     - The area table of the C study and signoff's tvc.area_um2. Not yet
+       built; the table is added with step 4, the figure with step 6.
+   * - R5
+     - A half-width switch dummy at -w 0.42 is 0.21 um wide, under diff/tap.2
+       and without a model. ABBA or AABB with odd nf, a switch whose device
+       and type disagree, and a centroid array whose groups do not divide its
+       units are equally impossible. CI either fails on a refusal or gets a
+       cell that breaks DRC.
+     - medium
+     - Each primitive checks its options together (a switch dummy needs
+       -w of at least 0.84, ABBA and AABB need even nf, groups divide units).
+       The switch's device is named once by -dev, with -tgate for the
+       complement. The sweep list states its constraints and covers pairs of
+       legal values only, and every refused combination is a unit test that
+       must fail and name the option (sections 2.2 and 2.4).
+     - The option-combination unit tests in tests/options.test (``make test``),
+       with the sweep list signoff/sweep.tcl and its sign-off in
+       signoff/prims.toml. The caparr groups case follows with the caparr
+       primitive in step 5.
+   * - R6
+     - In hold, only leakage sets the held nodes at DC, so .op puts VC1A at
+       0.82 V or 1.45 V where the transient holds 1.19 V with M2 off.
+       Integrated .noise then gave 3.2 uV or 202 uV against sqrt(2kT/C) =
+       91 uV, depending on the band.
+     - medium
+     - The noise bench forces each node to the voltage that the transfer run
+       ends with, through bench-only resistors whose pole lies far below the
+       band, and integrates from well below that pole to well above the
+       transfer's RC pole. The integral must agree with kT/C of the extracted
+       node capacitance within 20 %, and it sizes a trrandom source in the fft
+       bench. kT/C noise (about 130 uV) is far below the distortion at the
+       stretch input, so the SNDR row is distortion-limited (section 3.6).
+     - The noise bench's own comparison with kT/C. Not yet built; added with
+       step 4.
+   * - R7
+     - The gain hardly depends on M2's width. At 16 x 0.42 um it is
+       0.58 mV/ps at tt and 0.357 mV/ps at ff_hot, a catch at one corner by
+       11 % on an ideal schematic. The quad also draws four equal devices
+       from one -w and -nf.
+     - medium
+     - The patch edits the quad's drawing and the schematic in the copy so
+       that M2 alone is 4 x 0.42 um, which gives 0.175 mV/ps at tt, 2.3 times
+       under the limit (section 5.3).
+     - The narrow_m2 fault. Not yet built; added with step 6.
+   * - R8
+     - A cp.toml that includes a missing cp.limits.toml stops with SIGNOFF
+       ERROR, and one without the include fails the lock check.
+     - medium
+     - The pump's limits are locked, so cp.toml includes them from the start
+       and every binding pump row stands on the pending list until the pump
+       is built (section 4).
+     - CI's signoff run of signoff/cp.toml, which ends OPEN with iup and idn
+       pending. The stretch row mismatch gates nothing and is printed as not
+       measured.
+   * - R9
+     - The kit loads in 9.5 s per ngspice process, and a 6 ns conversion on a
+       flattened 64-finger netlist with RC takes 6.3 s at a 1 ps step and
+       0.7 s at 10 ps. Seven corners, 30 samples and four spec faults come to
+       about 1,720 conversions in about 123 processes, 200 CPU-minutes at
+       1 ps, or 100 minutes on two cores.
+     - medium
+     - Benches cap the step at 10 ps, which moves gain and sensitivity by
+       under 1 %. The budget is kept as counts of runs. In CI the transfer
+       covers +-100 ps only, the fft runs N = 16, M = 3 continuous at
+       50 MS/s, and the supply bench runs one warm-up and two conversions
+       (sections 3.6 and 5.4).
+     - The run-count table in the datasheet and the CI time on a two-core
+       machine. Not yet built; added with step 7.

@@ -1,0 +1,189 @@
+# ====================================================================
+# draw.tcl
+# Shape list, contact arrays and Magic output
+# ====================================================================
+
+# A primitive first collects its shapes as integer nanometre rectangles,
+# so that geometry can be tested in plain tclsh.  emit paints the list in
+# Magic and saves NAME.mag into centra::outdir.
+
+namespace eval centra {
+    variable shapes {}
+    variable labels {}
+    variable uses   {}
+    variable scratches 0
+
+    # paint order: contacts last, so that they are never overwritten
+    variable order {
+        nwell ndiff pdiff psd nsd poly locali metal1 metal2 metal3
+        ndc pdc psc nsc pc mcon via1 via2
+    }
+}
+
+proc centra::begin {} {
+    variable shapes {}
+    variable labels {}
+    variable uses   {}
+}
+
+proc centra::rect {layer x1 y1 x2 y2} {
+    variable shapes
+    set grid [centra::r grid]
+    foreach value [list $x1 $y1 $x2 $y2] {
+        if {$value % $grid} {
+            error "centra: $layer edge $value nm is off the $grid nm grid"
+        }
+    }
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    if {$x1 == $x2 || $y1 == $y2} {
+        error "centra: empty $layer rectangle $x1 $y1 $x2 $y2"
+    }
+    lappend shapes [list $layer $x1 $y1 $x2 $y2]
+}
+
+proc centra::port {net layer x1 y1 x2 y2} {
+    variable labels
+    lappend labels [list $net $layer $x1 $y1 $x2 $y2]
+}
+
+proc centra::use {cell instance x y} {
+    variable uses
+    lappend uses [list $cell $instance $x $y]
+}
+
+# --------------------------------------------------------------------
+# Contact arrays
+# --------------------------------------------------------------------
+
+# How many cuts of a size and space fit in a span, and where the first
+# one starts when the group is centred.  Returns {count start}.
+proc centra::fit {low high size space} {
+    set span [expr {$high - $low}]
+    set count [expr {($span + $space) / ($size + $space)}]
+    if {$count < 1} {
+        return [list 0 $low]
+    }
+    set used  [expr {$count * $size + ($count - 1) * $space}]
+    set start [expr {$low + ($span - $used) / 2}]
+    set grid  [centra::r grid]
+    set start [expr {$start - ($start % $grid)}]
+    return [list $count $start]
+}
+
+# Cuts of a contact type over a rectangle, centred in both directions.
+# Returns the number of cuts placed.
+proc centra::cuts {type x1 y1 x2 y2 size space} {
+    lassign [centra::fit $x1 $x2 $size $space] nx sx
+    lassign [centra::fit $y1 $y2 $size $space] ny sy
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set x [expr {$sx + $i * ($size + $space)}]
+            set y [expr {$sy + $j * ($size + $space)}]
+            centra::rect $type $x $y [expr {$x + $size}] [expr {$y + $size}]
+        }
+    }
+    return [expr {$nx * $ny}]
+}
+
+# --------------------------------------------------------------------
+# Queries
+# --------------------------------------------------------------------
+
+proc centra::bbox {{layers {}}} {
+    variable shapes
+    set box {}
+    foreach shape $shapes {
+        lassign $shape layer x1 y1 x2 y2
+        if {[llength $layers] && $layer ni $layers} continue
+        if {![llength $box]} {
+            set box [list $x1 $y1 $x2 $y2]
+            continue
+        }
+        lassign $box bx1 by1 bx2 by2
+        set box [list [expr {min($bx1,$x1)}] [expr {min($by1,$y1)}] \
+                      [expr {max($bx2,$x2)}] [expr {max($by2,$y2)}]]
+    }
+    return $box
+}
+
+proc centra::count {layer} {
+    variable shapes
+    set n 0
+    foreach shape $shapes {
+        if {[lindex $shape 0] eq $layer} { incr n }
+    }
+    return $n
+}
+
+# --------------------------------------------------------------------
+# Magic output
+# --------------------------------------------------------------------
+
+proc centra::in_magic {} {
+    return [expr {[info commands ::magic::paint] ne ""}]
+}
+
+proc centra::um {value} {
+    return [format %.3fum [expr {$value / 1000.0}]]
+}
+
+proc centra::emit {name} {
+    variable shapes
+    variable labels
+    variable uses
+    variable order
+    variable outdir
+
+    if {![centra::in_magic]} {
+        error "centra: drawing $name needs Magic with the sky130A technology"
+    }
+    file mkdir $outdir
+    set here [pwd]
+    cd $outdir
+
+    # Draw into a scratch cell, so that an old NAME.mag on disk or a
+    # cell of the same name in memory is never painted over.
+    variable scratches
+    set scratch centra_scratch_[incr scratches]
+    if {[lsearch -exact [magic::cellname list allcells] $name] >= 0} {
+        magic::cellname delete $name
+    }
+    magic::load $scratch -silent
+    magic::drc off
+
+    foreach use $uses {
+        lassign $use cell instance x y
+        magic::box values [centra::um $x] [centra::um $y] [centra::um $x] [centra::um $y]
+        magic::getcell $cell child 0 0
+        magic::identify $instance
+    }
+
+    foreach layer $order {
+        foreach shape $shapes {
+            lassign $shape kind x1 y1 x2 y2
+            if {$kind ne $layer} continue
+            magic::box values [centra::um $x1] [centra::um $y1] [centra::um $x2] [centra::um $y2]
+            magic::paint $layer
+        }
+    }
+    foreach shape $shapes {
+        if {[lindex $shape 0] ni $order} {
+            error "centra: layer [lindex $shape 0] has no place in the paint order"
+        }
+    }
+
+    set index 0
+    foreach label $labels {
+        lassign $label net layer x1 y1 x2 y2
+        magic::box values [centra::um $x1] [centra::um $y1] [centra::um $x2] [centra::um $y2]
+        magic::label $net c $layer
+        magic::port make [incr index]
+    }
+
+    magic::select top cell
+    magic::save $name
+    magic::drc on
+    cd $here
+    return [file join $outdir $name.mag]
+}
