@@ -1,0 +1,32 @@
+# ====================================================================
+# sweep.tcl
+# Primitive variants built and signed off in CI
+# ====================================================================
+
+# Constraints between options, each refused by the primitive itself:
+#   pair    -pattern ABBA and AABB need -nf a multiple of 4
+#   switch  -dummies 1 needs -w of at least 0.84 and a multiple of 0.02
+#   ring    -around names cells built earlier in this list
+#
+# Values: -dev nfet_01v8 and pfet_01v8, -w at the minimum and large,
+# -l at the minimum and long.  The list covers every legal pair of values
+# of any two options of a primitive at least once (pairwise cover), which
+# tests/sweep.test checks.
+
+namespace eval centra {
+    variable sweep {
+        pair   pair_bench                     {-dev nfet_01v8 -w 5    -l 0.15 -nf 16 -pattern ABBA -dummies 1}
+        pair   pairn_w0p42_l0p15_nf2_abab_d0  {-dev nfet_01v8 -w 0.42 -l 0.15 -nf 2  -pattern ABAB -dummies 0}
+        pair   pairp_w0p42_l1_nf8_abba_d2     {-dev pfet_01v8 -w 0.42 -l 1    -nf 8  -pattern ABBA -dummies 2}
+        pair   pairp_w5_l0p15_nf32_aabb_d1    {-dev pfet_01v8 -w 5    -l 0.15 -nf 32 -pattern AABB -dummies 1}
+        pair   pairn_w5_l1_nf8_aabb_d0        {-dev nfet_01v8 -w 5    -l 1    -nf 8  -pattern AABB -dummies 0}
+        pair   pairn_w5_l0p15_nf32_abba_d2    {-dev nfet_01v8 -w 5    -l 0.15 -nf 32 -pattern ABBA -dummies 2}
+        pair   pairp_w5_l1_nf2_abab_d1        {-dev pfet_01v8 -w 5    -l 1    -nf 2  -pattern ABAB -dummies 1}
+        pair   pairn_w0p42_l0p15_nf8_abab_d1  {-dev nfet_01v8 -w 0.42 -l 0.15 -nf 8  -pattern ABAB -dummies 1}
+        pair   pairp_w0p42_l1_nf32_abab_d0    {-dev pfet_01v8 -w 0.42 -l 1    -nf 32 -pattern ABAB -dummies 0}
+        pair   pairn_w0p42_l0p15_nf2_abab_d2  {-dev nfet_01v8 -w 0.42 -l 0.15 -nf 2  -pattern ABAB -dummies 2}
+        pair   pairn_w0p42_l0p15_nf8_aabb_d2  {-dev nfet_01v8 -w 0.42 -l 0.15 -nf 8  -pattern AABB -dummies 2}
+        pair   pairn_w0p42_l0p15_nf8_abba_d0  {-dev nfet_01v8 -w 0.42 -l 0.15 -nf 8  -pattern ABBA -dummies 0}
+        pair   pairn_w0p42_l0p15_nf8_abba_d1  {-dev nfet_01v8 -w 0.42 -l 0.15 -nf 8  -pattern ABBA -dummies 1}
+    }
+}
