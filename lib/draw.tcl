@@ -107,6 +107,23 @@ proc centra::bbox {{layers {}}} {
     return $box
 }
 
+# Bounding box of the cell as Magic writes it: the select implants
+# that Magic adds around every diffusion and tap are counted.
+proc centra::extent {} {
+    variable shapes
+    set grow [centra::r psd.5a]
+    lassign [centra::bbox] x1 y1 x2 y2
+    foreach shape $shapes {
+        lassign $shape layer sx1 sy1 sx2 sy2
+        if {$layer ni {ndiff pdiff psd nsd}} continue
+        set x1 [expr {min($x1, $sx1 - $grow)}]
+        set y1 [expr {min($y1, $sy1 - $grow)}]
+        set x2 [expr {max($x2, $sx2 + $grow)}]
+        set y2 [expr {max($y2, $sy2 + $grow)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
 proc centra::count {layer} {
     variable shapes
     set n 0

@@ -219,21 +219,21 @@ proc centra::pair_shapes {opts} {
 
         set lx1 [expr {[lindex $drains 0] - $chalf}]
         set lx2 [expr {[lindex $drains end] + $chalf}]
-
-        # a strap over one contact is widened to the metal1 area rule
-        set least [expr {([centra::r m1.6] + 2 * $strap - 1) / (2 * $strap) - 2 * [centra::r m1.5]}]
-        set short [expr {$least - ($lx2 - $lx1)}]
-        if {$short > 0} {
-            set grow [expr {($short + 2 * [centra::r grid] - 1) / (2 * [centra::r grid]) * [centra::r grid]}]
-            set lx1 [expr {$lx1 - $grow}]
-            set lx2 [expr {$lx2 + $grow}]
-        }
         centra::rect locali [expr {$lx1 - [centra::r li.5]}] [expr {$y - $chalf}] \
             [expr {$lx2 + [centra::r li.5]}] [expr {$y + $chalf}]
-        centra::rect metal1 [expr {$lx1 - [centra::r m1.5]}] [expr {$y - $strap}] \
-            [expr {$lx2 + [centra::r m1.5]}] [expr {$y + $strap}]
-        centra::port G$device metal1 [expr {$lx1 - [centra::r m1.5]}] [expr {$y - $strap}] \
-            [expr {$lx2 + [centra::r m1.5]}] [expr {$y + $strap}]
+
+        # a metal1 strap over one contact is widened to the area rule
+        set mx1 [expr {$lx1 - [centra::r m1.5]}]
+        set mx2 [expr {$lx2 + [centra::r m1.5]}]
+        set least [expr {([centra::r m1.6] + 2 * $strap - 1) / (2 * $strap)}]
+        set short [expr {$least - ($mx2 - $mx1)}]
+        if {$short > 0} {
+            set grow [expr {($short + 2 * [centra::r grid] - 1) / (2 * [centra::r grid]) * [centra::r grid]}]
+            set mx1 [expr {$mx1 - $grow}]
+            set mx2 [expr {$mx2 + $grow}]
+        }
+        centra::rect metal1 $mx1 [expr {$y - $strap}] $mx2 [expr {$y + $strap}]
+        centra::port G$device metal1 $mx1 [expr {$y - $strap}] $mx2 [expr {$y + $strap}]
         foreach cx $drains {
             centra::rect pc [expr {$cx - $chalf}] [expr {$y - $chalf}] [expr {$cx + $chalf}] [expr {$y + $chalf}]
             centra::rect mcon [expr {$cx - $chalf}] [expr {$y - $chalf}] [expr {$cx + $chalf}] [expr {$y + $chalf}]

@@ -38,6 +38,7 @@ namespace eval centra {
         licon.14       190
         licon.9        110
         psdm.5a        125
+        psd.5a         125
 
         li.1           170
         li.3           170

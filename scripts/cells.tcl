@@ -23,7 +23,7 @@ set failed 0
 foreach {primitive name options} $centra::sweep {
     if {[catch {
         centra::$primitive $name {*}$options
-        lassign [centra::bbox] x1 y1 x2 y2
+        lassign [centra::extent] x1 y1 x2 y2
         set area  [expr {($x2 - $x1) * ($y2 - $y1) / 1.0e6}]
         set bound [centra::bound $primitive {*}$options]
     } message]} {

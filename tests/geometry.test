@@ -13,7 +13,7 @@ proc shapes_of {layer} {
 proc pair_area {options} {
     set opts [centra::options pair $options $centra::pair_spec]
     centra::pair_shapes $opts
-    lassign [centra::bbox] x1 y1 x2 y2
+    lassign [centra::extent] x1 y1 x2 y2
     expr {($x2 - $x1) * ($y2 - $y1) / 1.0e6}
 }
 
@@ -68,6 +68,12 @@ test pair-centroid-abab "ABAB centroids differ by one unit pitch" -body {
     # four A units against four B units, each sum over 8 fingers of 2 x centre
     expr {($b - $a) / 16}
 } -result 860
+
+# signoff reported pair_bench.area_um2=110.98 in the first CI run of the
+# sweep, from the GDS that Magic writes.
+test pair-area-signoff "the pair bench cell's extent agrees with signoff's area" -body {
+    format %.2f [pair_area {-dev nfet_01v8 -w 5 -l 0.15 -nf 16 -pattern ABBA -dummies 1}]
+} -result 110.98
 
 test pair-area-above-bound "every swept pair is at least its bound" -body {
     source [file join $root signoff sweep.tcl]
