@@ -44,7 +44,7 @@ proc centra::options {primitive given spec} {
 }
 
 proc centra::check_value {primitive option kind range value} {
-    switch -- $kind {
+    ::switch -- $kind {
         length {
             lassign $range low high
             if {![string is double -strict $value]} {

@@ -15,18 +15,32 @@ namespace eval centra {
 }
 
 # Unit order of a pattern.  A unit is two fingers around one drain, so
-# every diffusion at a unit's edge is the common source.
+# every diffusion at a unit's edge is the common source.  Each order is
+# the complement of its own mirror image (the unit at i and the unit at
+# 2n-1-i belong to different devices): A ends the row on one side and B
+# on the other, and any source drop that is symmetric about the centre
+# reaches A and B alike.  ABBA puts BAAB in the right half for this.
 proc centra::pattern {pattern units} {
-    switch -- $pattern {
+    set half {}
+    ::switch -- $pattern {
         ABAB { set period {A B} }
         ABBA { set period {A B B A} }
         AABB { set period {A A B B} }
         default { error "centra: unknown pattern $pattern" }
     }
-    set order {}
     set repeats [expr {2 * $units / [llength $period]}]
+    if {$pattern eq "ABBA"} {
+        set repeats [expr {$units / [llength $period]}]
+    }
     for {set i 0} {$i < $repeats} {incr i} {
-        lappend order {*}$period
+        lappend half {*}$period
+    }
+    if {$pattern ne "ABBA"} {
+        return $half
+    }
+    set order $half
+    foreach unit [lreverse $half] {
+        lappend order [expr {$unit eq "A" ? "B" : "A"}]
     }
     return $order
 }
@@ -35,8 +49,11 @@ proc centra::pair_check {name opts} {
     centra::check_name pair $name
     set nf      [dict get $opts -nf]
     set pattern [dict get $opts -pattern]
-    if {$pattern in {ABBA AABB} && $nf % 4} {
-        centra::fail pair "-pattern $pattern needs -nf a multiple of 4 (two units of two fingers for each device in a period), got $nf"
+    if {$pattern eq "AABB" && $nf % 4} {
+        centra::fail pair "-pattern AABB needs -nf a multiple of 4 (two units of two fingers for each device in a period), got $nf"
+    }
+    if {$pattern eq "ABBA" && $nf % 8} {
+        centra::fail pair "-pattern ABBA needs -nf a multiple of 8 (ABBA on the left and BAAB on the right, units of two fingers), got $nf"
     }
 }
 
@@ -175,10 +192,14 @@ proc centra::pair_shapes {opts} {
 
     set tleft  [expr {[lindex $columns $dummies] - $vhalf - $more}]
     set tright [expr {[lindex $columns $last] + $vhalf + $more}]
+    # Ports are labelled at the centre column, where the extracted port
+    # node then sits, so that wire drops are symmetric about it.
     set thalf [expr {$track / 2}]
+    set middle [lindex $columns [expr {$fingers / 2}]]
     dict for {net y} $level {
         centra::rect metal2 $tleft [expr {$y - $thalf}] $tright [expr {$y + $thalf}]
-        centra::port $net metal2 $tleft [expr {$y - $thalf}] $tright [expr {$y + $thalf}]
+        centra::port $net metal2 [expr {$middle - $vhalf}] [expr {$y - $thalf}] \
+            [expr {$middle + $vhalf}] [expr {$y + $thalf}]
     }
 
     set chalf [expr {[centra::r ct.1] / 2}]
@@ -245,7 +266,7 @@ proc centra::pair_shapes {opts} {
     set pad [expr {[centra::r licon.1] / 2 + [centra::r licon.8a]}]
     for {set j 0} {$j < $fingers} {incr j} {
         lassign [lindex $gates $j] x1 x2
-        switch -- [lindex $owners $j] {
+        ::switch -- [lindex $owners $j] {
             A     { centra::rect poly $x1 [expr {-$endcap}] $x2 $top }
             B     { centra::rect poly $x1 $bottom $x2 [expr {$w + $endcap}] }
             dummy { centra::rect poly $x1 [expr {$bottom - $pad}] $x2 [expr {$top + $pad}] }

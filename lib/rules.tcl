@@ -65,8 +65,13 @@ namespace eval centra {
         m2.5           85
         m2.6           67600
 
+        m3.2           300
+
         nwell.1        840
         nwell.2a       1270
+
+        LU.2           15000
+        LU.3           15000
     }
 }
 

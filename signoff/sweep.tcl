@@ -28,5 +28,9 @@ namespace eval centra {
         pair   pairn_w0p42_l0p15_nf8_aabb_d2  {-dev nfet_01v8 -w 0.42 -l 0.15 -nf 8  -pattern AABB -dummies 2}
         pair   pairn_w0p42_l0p15_nf8_abba_d0  {-dev nfet_01v8 -w 0.42 -l 0.15 -nf 8  -pattern ABBA -dummies 0}
         pair   pairn_w0p42_l0p15_nf8_abba_d1  {-dev nfet_01v8 -w 0.42 -l 0.15 -nf 8  -pattern ABBA -dummies 1}
+        ring   ring_ptap_pn                   {-around pairn_w0p42_l0p15_nf2_abab_d2 -type ptap -net VSS}
+        ring   ring_ntap_pp                   {-around pairp_w5_l1_nf2_abab_d1 -type ntap -net VDD}
+        ring   ring_ntap_pn                   {-around pairn_w0p42_l0p15_nf2_abab_d0 -type ntap -net VDD}
+        ring   ring_ptap_pair2                {-around {pairn_w0p42_l0p15_nf8_abab_d1 pairp_w0p42_l1_nf8_abba_d2} -type ptap -net VSS}
     }
 }

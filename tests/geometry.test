@@ -17,8 +17,26 @@ proc pair_area {options} {
     expr {($x2 - $x1) * ($y2 - $y1) / 1.0e6}
 }
 
+# Unit orders: ABBA mirrors into BAAB, and in every order the unit at i
+# and the unit at 2n-1-i belong to different devices.
+test pattern-orders "unit orders of the three patterns" -body {
+    list [centra::pattern ABAB 2] [centra::pattern ABBA 4] [centra::pattern AABB 2]
+} -result {{A B A B} {A B B A B A A B} {A A B B}}
+
+test pattern-mirror "every order is the complement of its mirror image" -body {
+    set bad {}
+    foreach {pattern units} {ABAB 1 ABAB 5 ABBA 4 ABBA 16 AABB 2 AABB 16} {
+        set order [centra::pattern $pattern $units]
+        foreach unit $order mirror [lreverse $order] {
+            if {$unit eq $mirror} { lappend bad $pattern$units; break }
+        }
+        if {[llength $order] != 2 * $units} { lappend bad $pattern$units-length }
+    }
+    set bad
+} -result {}
+
 test pair-grid "every edge of a pair lies on the 5 nm grid" -body {
-    centra::pair_shapes [centra::options pair {-w 0.97 -l 0.33 -nf 4 -pattern ABBA -dummies 2} $centra::pair_spec]
+    centra::pair_shapes [centra::options pair {-w 0.97 -l 0.33 -nf 8 -pattern ABBA -dummies 2} $centra::pair_spec]
     set off 0
     foreach shape $centra::shapes {
         foreach value [lrange $shape 1 end] {

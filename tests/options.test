@@ -60,21 +60,28 @@ test pair-no-pdk "without PDK_ROOT a device can't be checked and is refused" -se
 } -match glob -result "*PDK_ROOT is not set*"
 
 # --- Pair: refused combinations ---------------------------------------
-foreach {name pattern nf} {
-    pair-abba-nf2  ABBA 2
-    pair-abba-nf6  ABBA 6
-    pair-aabb-nf2  AABB 2
-    pair-aabb-nf10 AABB 10
+foreach {name pattern nf multiple} {
+    pair-abba-nf2  ABBA 2  8
+    pair-abba-nf4  ABBA 4  8
+    pair-abba-nf12 ABBA 12 8
+    pair-aabb-nf2  AABB 2  4
+    pair-aabb-nf10 AABB 10 4
 } {
     test $name "pair refuses -pattern $pattern with -nf $nf" -body {
         refused {centra::pair_check probe [centra::options pair \
             [list -pattern $pattern -nf $nf] $centra::pair_spec]}
-    } -match glob -result "*-pattern $pattern needs -nf a multiple of 4*got $nf"
+    } -match glob -result "*-pattern $pattern needs -nf a multiple of $multiple*got $nf"
 }
 
-test pair-abab-nf6 "ABAB takes any even -nf" -body {
-    legal pair {-pattern ABAB -nf 6}
-} -result 1
+foreach {name pattern nf} {
+    pair-abab-nf6  ABAB 6
+    pair-abba-nf8  ABBA 8
+    pair-aabb-nf4  AABB 4
+} {
+    test $name "pair takes -pattern $pattern with -nf $nf" -body {
+        legal pair [list -pattern $pattern -nf $nf]
+    } -result 1
+}
 
 # --- No partial file --------------------------------------------------
 test pair-no-file-on-refusal "a refused call leaves no file" -setup {
