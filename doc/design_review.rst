@@ -1,36 +1,34 @@
-..
-   ====================================================================
-   design_review.rst
-   Findings of the plan's design review
-   ====================================================================
+.. ====================================================================
+.. design_review.rst
+.. Findings of the architecture plan's review
+.. ====================================================================
 
 =====================
 Design review results
 =====================
 
-*Centra architecture* was reviewed once, before any design work, by three
-reviewers who had no part in the plan and got only the requirements, the plan,
-the locked limits and the sign-off command's help. Their findings are recorded
-in *Design review of the architecture plan*, and the plan was fixed as stated
-in each of them, with no requirement or limit eased.
+*Centra architecture* was reviewed once, before any design work. The findings
+are recorded in *Design review of the architecture plan*, and the plan was
+fixed as each of them states, with no requirement or limit eased.
 
 1 Findings
 ----------
 
-The table lists each finding with its failing case, its severity, the fix made
-in the plan and the test or run that covers it. Section numbers refer to
+The table gives each finding with its failing case, its severity, the fix
+made in the plan and the test or run that covers it. Section numbers refer to
 *Centra architecture*. Where the covering test or run is not built yet, the
-last column names the step of the order of work (section 7) that adds it.
+last column says so and names the step of the order of work (section 7) that
+adds it.
 
 .. list-table::
    :header-rows: 1
    :widths: 5 34 8 33 20
 
-   * - ID
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
    * - R1
      - CACE sets corner, temperature and supply only by replacing CACE{...}
        tokens, which ngspice rejects, and signoff voids a run on any ngspice
@@ -76,8 +74,8 @@ last column names the step of the order of work (section 7) that adds it.
    * - R4
      - At 1 pF, a 4 x 2 array of 0.5 pF units (15.66 um plates at 0.84 um
        spacing) inside a ring of full dummy units has 24 sites, or
-       98.4 x 65.4 um = 6,443 um2 rather than 2,400. The 5,000 um2 stretch row fails at
-       1 pF, and the 10,000 um2 binding row from about 1.2 pF.
+       98.4 x 65.4 um = 6,443 um2 rather than 2,400. The 5,000 um2 stretch
+       row fails at 1 pF, and the 10,000 um2 binding row from about 1.2 pF.
      - medium
      - The converter's array has no full-size dummy units. Each capacitor
        takes one corner and one middle unit, the edge is matched by a narrow
@@ -93,16 +91,21 @@ last column names the step of the order of work (section 7) that adds it.
        units are equally impossible. CI either fails on a refusal or gets a
        cell that breaks DRC.
      - medium
-     - Each primitive checks its options together (a switch dummy needs
-       -w of at least 0.84, ABBA and AABB need even nf, groups divide units).
-       The switch's device is named once by -dev, with -tgate for the
-       complement. The sweep list states its constraints and covers pairs of
-       legal values only, and every refused combination is a unit test that
-       must fail and name the option (sections 2.2 and 2.4).
-     - The option-combination unit tests in tests/options.test (``make test``),
-       with the sweep list signoff/sweep.tcl and its sign-off in
-       signoff/prims.toml. The caparr groups case follows with the caparr
-       primitive in step 5.
+     - Each primitive checks its options together. A switch dummy needs -w of
+       at least 0.84 um in steps of 0.02 um. The pair's -pattern ABBA needs
+       -nf a multiple of 8 (ABBA on the left half and BAAB on the right, in
+       units of two fingers), AABB a multiple of 4 and ABAB any even -nf.
+       Caparr groups must divide its units. The switch's device is named once
+       by -dev, with -tgate for the complement. The sweep list states its
+       constraints and covers pairs of legal values only, and every refused
+       combination is a unit test that must fail and name the option
+       (sections 2.2 and 2.4).
+     - The pair's refused and accepted pattern counts in tests/options.test
+       (``make test``). tests/sweep.test checks that the sweep list
+       signoff/sweep.tcl covers every legal pair of values and that each
+       entry passes its own checks, and signoff/prims.toml signs off every
+       swept cell. The switch's dummy width is not tested or swept yet. The
+       caparr groups case follows with the caparr primitive in step 5.
    * - R6
      - In hold, only leakage sets the held nodes at DC, so .op puts VC1A at
        0.82 V or 1.45 V where the transient holds 1.19 V with M2 off.
@@ -136,8 +139,9 @@ last column names the step of the order of work (section 7) that adds it.
        and every binding pump row stands on the pending list until the pump
        is built (section 4).
      - CI's signoff run of signoff/cp.toml, which ends OPEN with iup and idn
-       pending. The stretch row mismatch gates nothing and is printed as not
-       measured.
+       pending. The stretch row mismatch is listed in signoff/pending as the
+       project's own row ``centra:stretch:cp_mismatch``, because signoff
+       prints it as not measured.
    * - R9
      - The kit loads in 9.5 s per ngspice process, and a 6 ns conversion on a
        flattened 64-finger netlist with RC takes 6.3 s at a 1 ps step and

@@ -40,3 +40,76 @@ proc centra::bound_pair {opts} {
     set area [expr {[centra::row_length $fingers $l] * $height + [centra::tap_area]}]
     return [expr {$area / 1.0e6}]
 }
+
+# The enclosed cells' boxes, packed into the least rectangle W x H that
+# holds them (W and H at least the widest and tallest box, W H at least
+# their summed area), then the ring's clearance and width all round.  The
+# clearance is the least that any cell needs on any side.
+proc centra::bound_ring {opts} {
+    centra::ring_inputs $opts
+    set type [dict get $opts -type]
+
+    set boxes {}
+    foreach cell [dict get $opts -around] {
+        lappend boxes [centra::mag_extents [dict get [centra::mag_read $cell] rects]]
+    }
+    set filled [centra::ring_filled $type $boxes]
+    set rules  [centra::ring_rules $type $filled 0]
+
+    set area 0.0
+    set widest 0
+    set tallest 0
+    set clear {}
+    foreach extents $boxes {
+        lassign [dict get $extents all] x1 y1 x2 y2
+        set area    [expr {$area + double($x2 - $x1) * ($y2 - $y1)}]
+        set widest  [expr {max($widest, $x2 - $x1)}]
+        set tallest [expr {max($tallest, $y2 - $y1)}]
+        foreach side [centra::ring_clearance $extents $rules] {
+            set clear [expr {$clear eq "" ? $side : min($clear, $side)}]
+        }
+    }
+
+    if {double($widest) * $tallest >= $area} {
+        set width  $widest
+        set height $tallest
+    } else {
+        set width  [expr {min(max(sqrt($area), $widest), $area / $tallest)}]
+        set height [expr {$area / $width}]
+    }
+    set ring [expr {2 * ($clear + [centra::ring_outside $type $filled])}]
+    return [expr {($width + $ring) * ($height + $ring) / 1.0e6}]
+}
+
+# Each device holds its channel with the poly.7 diffusion ends on both
+# sides and its poly.8 endcaps.  A dummy's ends may share the Z
+# diffusion of its device, so only its channel and endcaps count.  A
+# pfet's channel and ends lie in n-well that stands difftap.8 past them
+# on every side; the dummy may lie in that margin, so the pfet counts
+# the larger of the two.  Each body type adds one tap.
+proc centra::bound_switch {opts} {
+    set w [centra::nm [dict get $opts -w]]
+    set l [centra::nm [dict get $opts -l]]
+    set main [string index [dict get $opts -dev] 0]
+    set types [list $main]
+    if {[dict get $opts -tgate]} {
+        lappend types [expr {$main eq "n" ? "p" : "n"}]
+    }
+
+    set ends    [expr {$l + 2 * [centra::r poly.7]}]
+    set endcaps [expr {2 * [centra::r poly.8] * $l}]
+    set device  [expr {$ends * $w + $endcaps}]
+    set dummy   [expr {[dict get $opts -dummies] * ($l * ($w / 2) + $endcaps)}]
+    set margin  [expr {2 * [centra::r difftap.8]}]
+    set well    [expr {($ends + $margin) * ($w + $margin)}]
+
+    set area 0
+    foreach type $types {
+        set part [expr {$device + $dummy}]
+        if {$type eq "p"} {
+            set part [expr {max($part, $well)}]
+        }
+        set area [expr {$area + $part + [centra::tap_area]}]
+    }
+    return [expr {$area / 1.0e6}]
+}

@@ -79,7 +79,12 @@ proc centra::mag_read {cell {depth 0}} {
     set rects {}
     set labels {}
     set use {}
+    set number 0
+    if {[lindex $lines 0] ne "magic"} {
+        error "centra: $path is garbled: its first line is not 'magic'"
+    }
     foreach line $lines {
+        incr number
         set words [regexp -all -inline {\S+} $line]
         ::switch -- [lindex $words 0] {
             magscale {
@@ -92,6 +97,10 @@ proc centra::mag_read {cell {depth 0}} {
             rect {
                 if {$layer eq "checkpaint" || [string match error* $layer]} continue
                 lassign $words - x1 y1 x2 y2
+                if {[llength $words] != 5 || ![string is integer -strict $x1] || ![string is integer -strict $y1]
+                    || ![string is integer -strict $x2] || ![string is integer -strict $y2]} {
+                    error "centra: $path is garbled at line $number: $line"
+                }
                 lappend rects [list $layer [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
                     [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
             }

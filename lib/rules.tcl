@@ -38,6 +38,9 @@ namespace eval centra {
         licon.14       190
         licon.9        110
         psdm.5a        125
+        nsdm.5a        125
+        psdm.1         380
+        nsdm.1         380
         psd.5a         125
 
         li.1           170

@@ -4,7 +4,7 @@
 # ====================================================================
 
 # Constraints between options, each refused by the primitive itself:
-#   pair    -pattern ABBA and AABB need -nf a multiple of 4
+#   pair    -pattern ABBA needs -nf a multiple of 8, AABB a multiple of 4
 #   switch  -dummies 1 needs -w of at least 0.84 and a multiple of 0.02
 #   ring    -around names cells built earlier in this list
 #
@@ -28,9 +28,19 @@ namespace eval centra {
         pair   pairn_w0p42_l0p15_nf8_aabb_d2  {-dev nfet_01v8 -w 0.42 -l 0.15 -nf 8  -pattern AABB -dummies 2}
         pair   pairn_w0p42_l0p15_nf8_abba_d0  {-dev nfet_01v8 -w 0.42 -l 0.15 -nf 8  -pattern ABBA -dummies 0}
         pair   pairn_w0p42_l0p15_nf8_abba_d1  {-dev nfet_01v8 -w 0.42 -l 0.15 -nf 8  -pattern ABBA -dummies 1}
+        switch switchn_w0p42_l0p15_t0_d0      {-dev nfet_01v8 -w 0.42 -l 0.15 -tgate 0 -dummies 0}
+        switch switchp_w6p4_l0p15_t1_d1       {-dev pfet_01v8 -w 6.4  -l 0.15 -tgate 1 -dummies 1}
+        switch switchp_w6p4_l1_t0_d0          {-dev pfet_01v8 -w 6.4  -l 1    -tgate 0 -dummies 0}
+        switch switchn_w0p42_l1_t1_d0         {-dev nfet_01v8 -w 0.42 -l 1    -tgate 1 -dummies 0}
+        switch switchn_w6p4_l1_t0_d1          {-dev nfet_01v8 -w 6.4  -l 1    -tgate 0 -dummies 1}
+        switch switchp_w0p42_l0p15_t0_d0      {-dev pfet_01v8 -w 0.42 -l 0.15 -tgate 0 -dummies 0}
         ring   ring_ptap_pn                   {-around pairn_w0p42_l0p15_nf2_abab_d2 -type ptap -net VSS}
+        ring   ring_ptap_pp                   {-around pairp_w5_l1_nf2_abab_d1 -type ptap -net VSS}
         ring   ring_ntap_pp                   {-around pairp_w5_l1_nf2_abab_d1 -type ntap -net VDD}
         ring   ring_ntap_pn                   {-around pairn_w0p42_l0p15_nf2_abab_d0 -type ntap -net VDD}
         ring   ring_ptap_pair2                {-around {pairn_w0p42_l0p15_nf8_abab_d1 pairp_w0p42_l1_nf8_abba_d2} -type ptap -net VSS}
+        ring   ring_ptap_switch               {-around switchn_w6p4_l1_t0_d1 -type ptap -net VSS}
+        ring   ring_ptap_tgate                {-around switchp_w6p4_l0p15_t1_d1 -type ptap -net VSS}
+        ring   ring_ntap_tgate                {-around switchp_w6p4_l0p15_t1_d1 -type ntap -net VGUARD}
     }
 }

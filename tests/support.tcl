@@ -12,7 +12,12 @@ proc refused {script} {
 }
 
 # Options of a primitive that the sweep uses, with the checks applied.
+# A name with no option spec, such as the ring's cover of child kinds,
+# takes every combination as legal.
 proc legal {primitive options} {
+    if {![info exists centra::${primitive}_spec]} {
+        return 1
+    }
     set spec [set centra::${primitive}_spec]
     if {[catch {
         set opts [centra::options $primitive $options $spec]

@@ -26,6 +26,43 @@ test sweep-pair-cover "the sweep covers every legal pair of pair values" -body {
     uncovered pair $values(pair) [entries_of pair]
 } -result {}
 
+set values(switch) {
+    -dev      {nfet_01v8 pfet_01v8}
+    -w        {0.42 6.4}
+    -l        {0.15 1}
+    -tgate    {0 1}
+    -dummies  {0 1}
+}
+
+test sweep-switch-cover "the sweep covers every legal pair of switch values" -body {
+    uncovered switch $values(switch) [entries_of switch]
+} -result {}
+
+# A ring is swept by its tap type against the devices that it encloses:
+# nfets only, pfets only, or both.
+proc ring_kind {around} {
+    set kinds {}
+    foreach cell $around {
+        foreach {primitive name options} $centra::sweep {
+            if {$name ne $cell} continue
+            lappend kinds [string index [dict get $options -dev] 0]
+            if {[dict exists $options -tgate] && [dict get $options -tgate]} {
+                lappend kinds n p
+            }
+        }
+    }
+    set kinds [lsort -unique $kinds]
+    return [join $kinds ""]
+}
+
+test sweep-ring-cover "the sweep covers both ring types around each kind of cell" -body {
+    set entries {}
+    foreach options [entries_of ring] {
+        lappend entries [list -type [dict get $options -type] -child [ring_kind [dict get $options -around]]]
+    }
+    uncovered ringcover {-type {ptap ntap} -child {n p np}} $entries
+} -result {}
+
 test sweep-legal "every swept entry passes its own option checks" -body {
     set bad {}
     foreach {primitive name options} $centra::sweep {

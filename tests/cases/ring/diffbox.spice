@@ -1,0 +1,3 @@
+* diffbox, a hand-written test input
+.subckt diffbox X
+.ends diffbox

@@ -1,0 +1,3 @@
+* garbled, a hand-written test input
+.subckt garbled X
+.ends garbled

@@ -1,17 +1,21 @@
 # Centra
 
-Centra is a Magic Tcl library of matched layout primitives for SKY130 and the analog blocks built from them. Each primitive call draws one cell at the least area the kit's rules allow and writes its layout (NAME.mag) and a subcircuit with the same ports (NAME.spice). The first block is a time-amplifier-based time-to-voltage converter (TVC), and the second is the charge pump (CP) of a PLL.
+Centra is a Magic Tcl library of matched layout primitives for SKY130 and the analog blocks built from them. Each primitive call draws one cell at the least area that the kit's rules allow and writes its layout (NAME.mag) and a subcircuit with the same ports (NAME.spice). The first block is the time-amplifier-based time-to-voltage converter (TVC) of *A Study of Time Amplifiers and Time-to-Voltage Converters for Data Conversion Applications* (section 4.3), and the second is the charge pump of a PLL. The design and its order of work are given in *Centra architecture*.
 
-## Set-up and use
+The pair, switch and ring primitives are drawn. The quad, mirror and caparr primitives, the converter and the charge pump are not built yet.
 
-PDK_ROOT must point at the open process kits, with sky130A under it. The make targets are run from the repository's root.
+## 1 Set-up and use
+
+PDK_ROOT must point at the open process kits, with sky130A under it, and the make targets are run from the repository's root. On a fresh machine `make tvc` and `make test` do all the set-up that the project needs beyond the machine's tools (.ci/run installs Debian's tcl, make, python3, patch and rsync if they are missing).
+
+The make targets are listed below.
 
 | command | what it does |
 |---|---|
-| `make cells` | builds every swept primitive into build/cells and prints area, lower bound and their ratio (the main job for now) |
-| `make tvc` | the main job for the converter, which builds the cells only for now, because the converter's schematic and layout do not exist yet |
-| `make test` | runs the tcltest unit tests, then `signoff run` on signoff/prims.toml, signoff/tvc.toml and signoff/cp.toml, then prints signoff/pending |
-| `make sweep` | builds the full cross product of primitive options, outside CI |
+| `make cells` | builds every entry of the sweep list into build/cells and prints area, lower bound and their ratio, which is the main job for now |
+| `make tvc` | builds the cells only, because the converter does not exist yet |
+| `make test` | the test command, which runs the unit tests, builds the cells, runs `signoff run` on signoff/prims.toml, signoff/tvc.toml and signoff/cp.toml, and prints the open rows of signoff/pending |
+| `make sweep` | builds the full cross product of primitive options and runs signoff's drc, lvs and pex on it, outside CI |
 
 In Magic, with CENTRA set to the repository, cells are drawn as follows.
 
@@ -23,20 +27,22 @@ centra::switch xs -dev pfet_01v8 -w 6.4 -l 0.15 -tgate 0 -dummies 1
 centra::ring   xg -around {xp} -type ptap -net VSS
 ```
 
-## Tools
+## 2 Tools
 
-The project needs Magic, Netgen, KLayout, ngspice, tclsh, make, python3 and the machine's sign-off command `signoff`. Only a last line reading SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that every failure is listed on signoff/pending, and is not a sign-off.
+The project needs Magic, Netgen, KLayout, ngspice, tclsh, make, python3, patch and rsync. It also needs `signoff`, the sign-off command that comes with the machine. A run of `signoff` is signed off only when its last line reads SIGNOFF PASS. SIGNOFF OPEN is not a sign-off, and means that every failure stands in signoff/pending. The converter will also need xschem, sympy and CACE, which nothing uses yet. No package was substituted for one that the plan names.
 
-## Folders
+## 3 Folders
 
 The repository is laid out as below.
 
 | folder | contents |
 |---|---|
-| centra.tcl | entry point, sources lib/ and defines namespace centra |
-| lib/ | rule values, option checks, drawing, netlist writer, area bounds, one file per primitive |
-| blocks/tvc/ | time-to-voltage converter |
-| blocks/cp/ | charge pump |
-| signoff/ | sign-off configurations, copied limits, sweep list and pending list |
-| tests/ | unit tests, cases, fixtures and planted faults |
+| centra.tcl | entry point, which sources lib/ and defines namespace centra |
+| lib/ | rule values, option checks, drawing, netlist writer, area bounds and one file for each primitive |
+| scripts/ | the cell build and the cross product of the sweep |
+| bench/ | testbenches of the primitives |
+| blocks/ | the converter and the charge pump, not built yet |
+| signoff/ | sign-off configurations, copied limits, the sweep list and the pending list |
+| tests/ | unit tests, planted faults and the list of known misses |
 | doc/ | datasheets and the design review |
+| .ci/ | the CI script |
