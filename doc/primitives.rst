@@ -1,0 +1,347 @@
+.. ====================================================================
+.. primitives.rst
+.. Datasheet of the matched primitive library
+.. ====================================================================
+
+=============================
+Centra primitives, datasheet
+=============================
+
+1 Design
+--------
+
+Each primitive is a Tcl procedure in namespace ``centra`` that takes the
+cell name first and options after it. It checks every option and every
+combination of options before anything is drawn, collects the cell's
+shapes as rectangles on the 5 nm grid, paints them in Magic and writes
+NAME.mag and NAME.spice into ``centra::outdir``. Both files land or
+neither does. Every spacing, width and enclosure is read from
+lib/rules.tcl, where each value is named by the kit's rule.
+
+Widths and lengths are given in micrometres on the 0.01 um grid, and
+``-w`` is the width of one finger. The subcircuit states each device as
+``w=FINGER l=L mult=N m=N``, because the kit's mismatch model scales with
+``mult`` and signoff's LVS multiplies by ``m`` alone. A device that has no
+model in the kit under PDK_ROOT is refused, as is any option outside its
+range.
+
+2 Primitives
+------------
+
+The primitives drawn so far are listed below with their options.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - primitive
+     - options and ranges
+     - ports
+   * - pair
+     - ``-dev`` nfet_01v8 or pfet_01v8, ``-w`` 0.42 to 20, ``-l`` 0.15 to
+       4, ``-nf`` even from 2 to 32, ``-pattern`` ABAB, ABBA or AABB,
+       ``-dummies`` 0 to 2
+     - DA GA DB GB S B
+   * - switch
+     - ``-dev`` nfet_01v8 or pfet_01v8, ``-w`` 0.42 to 20, ``-l`` 0.15 to
+       4, ``-tgate`` 0 or 1, ``-dummies`` 0 or 1
+     - A Z G, GB with a complement or dummy, VDD with a pfet, VSS with an
+       nfet
+   * - ring
+     - ``-around`` cells built before, ``-type`` ptap or ntap, ``-net``
+       (VSS for ptap and VDD for ntap unless given)
+     - NET, then the enclosed cells' ports
+
+The combinations below are refused, each with an error that names the
+options and the allowed values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - primitive
+     - refused combination
+   * - pair
+     - ``-pattern ABBA`` with ``-nf`` not a multiple of 8, and ``-pattern
+       AABB`` with ``-nf`` not a multiple of 4
+   * - switch
+     - ``-dummies 1`` with ``-w`` under 0.84 um or not a multiple of
+       0.02 um, since the dummy is half as wide
+   * - ring
+     - a cell in ``-around`` that has not been built, or the ring's own
+       name
+
+2.1 Pair
+~~~~~~~~
+
+Devices A and B lie in one diffusion row. The row is built from units of
+two fingers around one drain, so that every diffusion at a unit's edge is
+the common source S. The pattern sets the order of the units, and each
+order is the complement of its own mirror image. A ends the row on one
+side and B on the other, and a source drop that is symmetric about the
+centre reaches both devices alike. ABBA places ABBA in the left half and
+BAAB in the right half, which keeps the centroids of A and B together.
+
+Drains and source are joined on three metal2 tracks over the row (DA
+above S above DB), reached by a metal1 column on every contacted
+diffusion. All tracks have the same length, and their port labels sit at
+the centre column, where the extracted port node then lies. The gates of
+A rise to a poly bar above the row and the gates of B fall to its mirror
+image below, each bar with a metal1 strap. Dummy fingers at both ends
+have gate, drain and source on S, so that LVS drops them. Body taps run
+above and below the cell and are joined by metal1 at both ends. A pfet
+pair lies in one n-well.
+
+2.2 Switch
+~~~~~~~~~~
+
+The switch is a single-finger pass device between A and Z. With
+``-tgate 1`` the complementary device is added beside it, the nfet row at
+the bottom and the pfet row above it in its n-well. With ``-dummies 1``
+each pass device gets a half-width dummy on the Z side, with drain and
+source on Z and the gate on the complement of its own device's gate, to
+cancel the injected charge. The Z diffusion steps down to half height
+under the dummy. Body taps are drawn inside the cell, and a second tap is
+added on a single device once its width passes the latch-up reach.
+
+2.3 Ring
+~~~~~~~~
+
+The ring places the named cells left to right and draws a closed tap
+ring of one licon width around them at the least clearance that the
+rules between its tap, its well and the cells' layers allow. An ntap ring
+fills its n-well over the interior when every enclosed cell is itself in
+an n-well, and otherwise draws a well ring at least 0.84 um wide. A body
+port of an enclosed cell that taps the ring's own substrate or well is
+joined to the ring by metal1 and is not a separate port. The ring's net
+is labelled on a metal1 strap with mcons along the top.
+
+An ntap ring whose net has the same name as the body port of an enclosed
+cell in a separate well is refused, with a message that names both ports.
+Such a guard ring must be given another net name.
+
+3 Area
+------
+
+The area of a cell is its bounding box as Magic writes it, including the
+select implants that Magic adds 0.125 um around every diffusion and tap,
+which is also signoff's ``CELL.area_um2``. The bound is the sum of the
+areas that every legal drawing must hold and that cannot overlap, with no
+routing and no implants: the diffusion row with its gates, contacted ends
+and poly endcaps, one minimum tap per body type, and for a ring the
+enclosed cells and the least ring around them. The bound of one case of
+each primitive is worked by hand in tests/bound.test, tests/switch.test
+and tests/ring.test.
+
+The table gives each swept cell, from ``make cells`` at commit 7f1baeb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - cell
+     - primitive
+     - area (um2)
+     - bound (um2)
+     - ratio
+   * - pair_bench
+     - pair
+     - 110.981
+     - 78.319
+     - 1.42
+   * - pairn_w0p42_l0p15_nf2_abab_d0
+     - pair
+     - 9.151
+     - 1.442
+     - 6.35
+   * - pairp_w0p42_l1_nf8_abba_d2
+     - pair
+     - 82.037
+     - 17.680
+     - 4.64
+   * - pairp_w5_l0p15_nf32_aabb_d1
+     - pair
+     - 215.976
+     - 150.696
+     - 1.43
+   * - pairn_w5_l1_nf8_aabb_d0
+     - pair
+     - 159.939
+     - 109.142
+     - 1.47
+   * - pairn_w5_l0p15_nf32_abba_d2
+     - pair
+     - 218.292
+     - 155.220
+     - 1.41
+   * - pairp_w5_l1_nf2_abab_d1
+     - pair
+     - 61.761
+     - 41.814
+     - 1.48
+   * - pairn_w0p42_l0p15_nf8_abab_d1
+     - pair
+     - 24.885
+     - 5.536
+     - 4.50
+   * - pairp_w0p42_l1_nf32_abab_d0
+     - pair
+     - 260.854
+     - 55.978
+     - 4.66
+   * - pairn_w0p42_l0p15_nf2_abab_d2
+     - pair
+     - 11.899
+     - 2.612
+     - 4.56
+   * - pairn_w0p42_l0p15_nf8_aabb_d2
+     - pair
+     - 27.482
+     - 6.120
+     - 4.49
+   * - pairn_w0p42_l0p15_nf8_abba_d0
+     - pair
+     - 24.734
+     - 4.951
+     - 5.00
+   * - pairn_w0p42_l0p15_nf8_abba_d1
+     - pair
+     - 24.885
+     - 5.536
+     - 4.50
+   * - switchn_w0p42_l0p15_t0_d0
+     - switch
+     - 1.414
+     - 0.414
+     - 3.41
+   * - switchp_w6p4_l0p15_t1_d1
+     - switch
+     - 23.317
+     - 11.751
+     - 1.98
+   * - switchp_w6p4_l1_t0_d0
+     - switch
+     - 13.759
+     - 12.676
+     - 1.09
+   * - switchn_w0p42_l1_t1_d0
+     - switch
+     - 5.112
+     - 2.546
+     - 2.01
+   * - switchn_w6p4_l1_t0_d1
+     - switch
+     - 22.386
+     - 13.422
+     - 1.67
+   * - switchp_w0p42_l0p15_t0_d0
+     - switch
+     - 1.690
+     - 0.890
+     - 1.90
+   * - ring_ptap_pn
+     - ring
+     - 18.798
+     - 16.635
+     - 1.13
+   * - ring_ptap_pp
+     - ring
+     - 75.862
+     - 71.564
+     - 1.06
+   * - ring_ntap_pp
+     - ring
+     - 76.386
+     - 76.386
+     - 1.00
+   * - ring_ntap_pn
+     - ring
+     - 22.231
+     - 22.231
+     - 1.00
+   * - ring_ptap_pair2
+     - ring
+     - 141.409
+     - 122.669
+     - 1.15
+   * - ring_ptap_switch
+     - ring
+     - 32.200
+     - 26.768
+     - 1.20
+   * - ring_ptap_tgate
+     - ring
+     - 37.893
+     - 33.157
+     - 1.14
+   * - ring_ntap_tgate
+     - ring
+     - 102.372
+     - 58.174
+     - 1.76
+
+The worst ratio is 6.35, for the smallest pair. At 0.42 um width the
+three metal2 tracks, the two gate straps and the two taps set the height,
+and the bound counts none of them. Wide devices come within 1.5 of the
+bound. The ring's bound contains the enclosed cells, so its ratio
+measures the ring alone.
+
+The area figure was checked against a second calculation at one point.
+signoff reported ``pair_bench.area_um2 = 110.98`` from the GDS that Magic
+writes, and the extent of the shape list gives 110.981 um2
+(tests/geometry.test).
+
+4 Sign-off
+----------
+
+The sweep list signoff/sweep.tcl names 27 cells and covers every legal
+pair of option values of pair and switch, and both ring types around
+nfet, pfet and mixed cells, which tests/sweep.test checks. The run
+``signoff run signoff/prims.toml`` at commit 7f1baeb passed drc (the
+KLayout deck and Magic's full rules), lvs and pex on all 27 cells, and
+the planted poly_spacing fault failed drc as required. ``make sweep``
+built the full cross product of 210 cells at the same commit, and all 210
+passed drc, lvs and pex.
+
+The table gives the locked row pair_offset, measured by
+bench/prims/pair.spice on the extracted pair_bench cell with wire
+resistance, from ``signoff sim signoff/prims.toml pair`` at each corner.
+The drains are held at VDD/2 and GA at 0.7 V, and the figure is the GB
+voltage less the GA voltage at which the drain currents are equal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - corner
+     - offset (uV)
+     - drain current (uA)
+     - limit (uV)
+   * - tt
+     - -2.54
+     - 333.1
+     - -100 to 100
+   * - ss_cold
+     - -0.46
+     - 59.4
+     - -100 to 100
+   * - ff_hot
+     - -8.52
+     - 1094.9
+     - -100 to 100
+
+An earlier drawing ended the ABBA row with A on both sides and labelled
+the source port at one end of its track. The same bench read +84.8 uV at
+tt and +284.1 uV at ff_hot, failing the row. The offset scaled with the
+drain current, about 0.25 ohm in every corner, and shorting the extracted
+source resistors in a debug copy removed it. The complement-mirror orders
+and the centred port labels of section 2.1 brought it to the figures
+above.
+
+The bench's figure was compared with a hand calculation on the
+schematic at tt, where the offset must be zero and was. A 0.2 ohm
+resistor put in B's source lead, with B's body on port B, moves the
+balance point by I R (1 + (gds + gmb) / gm). With I = 341.72 uA and the
+operating point's gm, gds and gmb, the hand value is +82.857 uV and the
+bench printed +82.856 uV. The same resistor in A's lead gave -82.741 uV
+against -82.741 uV by hand.
