@@ -14,6 +14,9 @@ proc centra::bound {primitive args} {
         error "centra: no bound for primitive '$primitive'"
     }
     set opts [centra::options $primitive $args [set ${primitive}_spec]]
+    if {$primitive eq "quad"} {
+        set opts [centra::quad_check probe $opts $args]
+    }
     return [centra::bound_$primitive $opts]
 }
 
@@ -38,6 +41,17 @@ proc centra::bound_pair {opts} {
     set fingers [expr {2 * [dict get $opts -nf] + 2 * [dict get $opts -dummies]}]
     set height [expr {$w + 2 * [centra::r poly.8]}]
     set area [expr {[centra::row_length $fingers $l] * $height + [centra::tap_area]}]
+    return [expr {$area / 1.0e6}]
+}
+
+proc centra::bound_quad {opts} {
+    set w  [centra::nm [dict get $opts -w]]
+    set l  [centra::nm [dict get $opts -l]]
+    set l2 [centra::nm [dict get $opts -l2]]
+    set fingers [expr {[dict get $opts -nf] + 2}]
+    set height [expr {$w + 2 * [centra::r poly.8]}]
+    set rows [expr {[centra::row_length $fingers $l] + [centra::row_length $fingers $l2]}]
+    set area [expr {2 * $rows * $height + [centra::tap_area]}]
     return [expr {$area / 1.0e6}]
 }
 

@@ -68,7 +68,13 @@ namespace eval centra {
         m2.5           85
         m2.6           67600
 
+        m3.1           300
         m3.2           300
+        m3.4           65
+        via2.1a        200
+        via2.4         40
+        via2.4a        85
+        via2.5         85
 
         nwell.1        840
         nwell.2a       1270

@@ -20,6 +20,14 @@ set values {
         -pattern  {ABAB ABBA AABB}
         -dummies  {0 1 2}
     }
+    quad {
+        -dev      {nfet_01v8 pfet_01v8}
+        -w        {0.42 5}
+        -l        {0.15 1}
+        -l2       {0.15 1}
+        -nf       {4 16}
+        -cross    {0 1}
+    }
     switch {
         -dev      {nfet_01v8 pfet_01v8}
         -w        {0.42 0.84 6.4}

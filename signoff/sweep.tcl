@@ -6,6 +6,7 @@
 # Constraints between options, each refused by the primitive itself:
 #   pair    -pattern ABBA needs -nf a multiple of 8, AABB a multiple of 4
 #   switch  -dummies 1 needs -w of at least 0.84 and a multiple of 0.02
+#   quad    -nf from 4, so that the cross routes clear the crossing
 #   ring    -around names cells built earlier in this list
 #
 # Values: -dev nfet_01v8 and pfet_01v8, -w at the minimum and large,
@@ -28,12 +29,21 @@ namespace eval centra {
         pair   pairn_w0p42_l0p15_nf8_aabb_d2  {-dev nfet_01v8 -w 0.42 -l 0.15 -nf 8  -pattern AABB -dummies 2}
         pair   pairn_w0p42_l0p15_nf8_abba_d0  {-dev nfet_01v8 -w 0.42 -l 0.15 -nf 8  -pattern ABBA -dummies 0}
         pair   pairn_w0p42_l0p15_nf8_abba_d1  {-dev nfet_01v8 -w 0.42 -l 0.15 -nf 8  -pattern ABBA -dummies 1}
+        quad   quad_bench                     {-dev nfet_01v8 -w 5    -l 0.15 -nf 16 -cross 1}
+        quad   quadn_w0p42_l0p15_l0p15_nf4_x0 {-dev nfet_01v8 -w 0.42 -l 0.15 -l2 0.15 -nf 4  -cross 0}
+        quad   quadp_w0p42_l1_l1_nf16_x1      {-dev pfet_01v8 -w 0.42 -l 1    -l2 1    -nf 16 -cross 1}
+        quad   quadp_w5_l0p15_l0p15_nf16_x0   {-dev pfet_01v8 -w 5    -l 0.15 -l2 0.15 -nf 16 -cross 0}
+        quad   quadn_w5_l1_l1_nf4_x1          {-dev nfet_01v8 -w 5    -l 1    -l2 1    -nf 4  -cross 1}
+        quad   quadn_w0p42_l0p15_l0p15_nf16_x1 {-dev nfet_01v8 -w 0.42 -l 0.15 -l2 0.15 -nf 16 -cross 1}
+        quad   quadp_w0p42_l0p15_l1_nf4_x0    {-dev pfet_01v8 -w 0.42 -l 0.15 -l2 1    -nf 4  -cross 0}
+        quad   quadn_w0p42_l1_l0p15_nf4_x0    {-dev nfet_01v8 -w 0.42 -l 1    -l2 0.15 -nf 4  -cross 0}
         switch switchn_w0p42_l0p15_t0_d0      {-dev nfet_01v8 -w 0.42 -l 0.15 -tgate 0 -dummies 0}
         switch switchp_w6p4_l0p15_t1_d1       {-dev pfet_01v8 -w 6.4  -l 0.15 -tgate 1 -dummies 1}
         switch switchp_w6p4_l1_t0_d0          {-dev pfet_01v8 -w 6.4  -l 1    -tgate 0 -dummies 0}
         switch switchn_w0p42_l1_t1_d0         {-dev nfet_01v8 -w 0.42 -l 1    -tgate 1 -dummies 0}
         switch switchn_w6p4_l1_t0_d1          {-dev nfet_01v8 -w 6.4  -l 1    -tgate 0 -dummies 1}
         switch switchp_w0p42_l0p15_t0_d0      {-dev pfet_01v8 -w 0.42 -l 0.15 -tgate 0 -dummies 0}
+        ring   quad_bench_ring                {-around quad_bench -type ptap -net VSS}
         ring   ring_ptap_pn                   {-around pairn_w0p42_l0p15_nf2_abab_d2 -type ptap -net VSS}
         ring   ring_ptap_pp                   {-around pairp_w5_l1_nf2_abab_d1 -type ptap -net VSS}
         ring   ring_ntap_pp                   {-around pairp_w5_l1_nf2_abab_d1 -type ntap -net VDD}

@@ -34,6 +34,22 @@ set values(switch) {
     -dummies  {0 1}
 }
 
+set values(quad) {
+    -dev      {nfet_01v8 pfet_01v8}
+    -w        {0.42 5}
+    -l        {0.15 1}
+    -l2       {0.15 1}
+    -nf       {4 16}
+    -cross    {0 1}
+}
+
+test sweep-quad-cover "the sweep covers every legal pair of quad values" -body {
+    uncovered quad $values(quad) [lmap entry [entries_of quad] {
+        if {![dict exists $entry -l2]} { dict set entry -l2 [dict get $entry -l] }
+        set entry
+    }]
+} -result {}
+
 test sweep-switch-cover "the sweep covers every legal pair of switch values" -body {
     uncovered switch $values(switch) [entries_of switch]
 } -result {}

@@ -1,0 +1,102 @@
+# ====================================================================
+# quad.test
+# Quad options, netlist, bound and symmetry
+# ====================================================================
+
+set base {-dev nfet_01v8 -w 1 -l 0.15 -nf 4 -cross 1}
+
+foreach {name option good bad pattern} {
+    quad-w-low     -w      0.42       0.41       {-w must be from 0.42 to 20}
+    quad-w-high    -w      20         20.01      {-w must be from 0.42 to 20}
+    quad-l-low     -l      0.15       0.14       {-l must be from 0.15 to 4}
+    quad-l2-high   -l2     4          4.01       {-l2 must be from 0.15 to 4}
+    quad-nf-low    -nf     4          2          {-nf must be from 4 to 32}
+    quad-nf-high   -nf     32         34         {-nf must be from 4 to 32}
+    quad-nf-odd    -nf     6          5          {-nf must be even}
+    quad-cross     -cross  0          2          {-cross must be from 0 to 1}
+    quad-dev       -dev    pfet_01v8  nokit_nfet {-dev must be one of nfet_01v8, pfet_01v8}
+} {
+    test $name-accepted "quad accepts $option $good" -body {
+        legal quad [dict replace $base $option $good]
+    } -result 1
+    test $name-refused "quad refuses $option $bad and names the option" -body {
+        refused {centra::options quad [dict replace $base $option $bad] $centra::quad_spec}
+    } -match glob -result "*$pattern*"
+}
+
+test quad-l2-default "-l2 follows -l unless given" -body {
+    set opts [centra::options quad {-l 0.5} $centra::quad_spec]
+    list [dict get [centra::quad_check q $opts {-l 0.5}] -l2] \
+         [dict get [centra::quad_check q [dict replace $opts -l2 1] {-l 0.5 -l2 1}] -l2]
+} -result {0.5 1}
+
+# --- Netlist ------------------------------------------------------------
+proc quad_text {options} {
+    set opts [centra::options quad $options $centra::quad_spec]
+    centra::quad_netlist q [centra::quad_check q $opts $options]
+}
+
+test quad-netlist-cross "the cross-coupled quad ties each lower gate to the other drain" -body {
+    quad_text {-dev nfet_01v8 -w 5 -l 0.15 -l2 0.5 -nf 16 -cross 1}
+} -result {* q, written by centra
+.subckt q DA GA NA SA DB GB NB SB B
+XUA DA GA NA B sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=16 m=16
+XLA NA DB SA B sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=16 m=16
+XUB DB GB NB B sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=16 m=16
+XLB NB DA SB B sky130_fd_pr__nfet_01v8 w=5 l=0.5 mult=16 m=16
+.ends q
+}
+
+test quad-netlist-open "without -cross the lower gates are ports" -body {
+    lrange [split [quad_text {-dev pfet_01v8 -w 1 -nf 4 -cross 0}] \n] 1 3
+} -result {{.subckt q DA GA NA SA DB GB NB SB G2A G2B B} {XUA DA GA NA B sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4} {XLA NA G2A SA B sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4}}
+
+# --- Bound, worked by hand ----------------------------------------------
+# -w 1 -l 0.15 -nf 4: six fingers a device with its dummies,
+#   row     2 x 0.125 + 6 x 0.43           = 2.83 um
+#   height  1 + 2 x 0.13                   = 1.26 um
+#   bound   4 x 2.83 x 1.26 + 0.1025 (tap) = 14.3657 um2
+test quad-bound-hand "quad bound against the hand calculation" -body {
+    format %.4f [centra::bound quad -w 1 -l 0.15 -nf 4]
+} -result 14.3657
+
+test quad-bound-l2 "the lower pair's length widens only the lower row" -body {
+    set short [centra::bound quad -w 1 -l 0.15 -nf 4]
+    set long  [centra::bound quad -w 1 -l 0.15 -l2 1 -nf 4]
+    format %.4f [expr {$long - $short}]
+} -result [format %.4f [expr {2 * 6 * 0.85 * 1.26}]]
+
+test quad-area-above-bound "every swept quad is at least its bound" -body {
+    source [file join $root signoff sweep.tcl]
+    set low {}
+    foreach {primitive name options} $centra::sweep {
+        if {$primitive ne "quad"} continue
+        set opts [centra::quad_check $name [centra::options quad $options $centra::quad_spec] $options]
+        centra::quad_shapes $opts
+        lassign [centra::extent] x1 y1 x2 y2
+        if {($x2 - $x1) * ($y2 - $y1) / 1.0e6 < [centra::bound quad {*}$options]} {
+            lappend low $name
+        }
+    }
+    set low
+} -result {}
+
+# --- Mirror symmetry ------------------------------------------------------
+# Every shape but the crossing has a twin mirrored about x = 0.  The
+# crossing is two metal2 channels, four metal3 drops and the four via2
+# cuts on the channels (the landings on the N tracks mirror each other).
+test quad-mirror "only the crossing breaks the mirror symmetry" -body {
+    set opts [centra::quad_check q [centra::options quad {-w 5 -nf 16 -cross 1} $centra::quad_spec] {}]
+    centra::quad_shapes $opts
+    set seen [dict create]
+    foreach shape $centra::shapes { dict incr seen $shape }
+    set lone [dict create]
+    foreach shape $centra::shapes {
+        lassign $shape layer x1 y1 x2 y2
+        set twin [list $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2]
+        if {![dict exists $seen $twin]} { dict incr lone $layer }
+    }
+    lsort -stride 2 [dict get $lone]
+} -result {metal2 2 metal3 4 via2 4}
+
+cleanupTests
