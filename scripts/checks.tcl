@@ -1,0 +1,85 @@
+# ====================================================================
+# checks.tcl
+# Ring and centroid checks on the swept cells
+# ====================================================================
+
+# Run in Magic from the project's root, after scripts/cells.tcl:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/checks.tcl
+
+source [file join [pwd] centra.tcl]
+
+set list    [expr {[info exists ::env(SWEEP)] ? $::env(SWEEP) : "signoff/sweep.tcl"}]
+set cells   [expr {[info exists ::env(CELLS)] ? $::env(CELLS) : "build/cells"}]
+set scratch [expr {[info exists ::env(CHECKS)] ? $::env(CHECKS) : "build/checks"}]
+
+if {[catch {source $list} message]} {
+    puts stderr "checks: can't read the sweep list $list: $message"
+    exit 1
+}
+
+# Extraction goes to the scratch folder, so that no .ext lands beside
+# the built cells.
+file mkdir $scratch
+extract path $scratch
+
+# Extracts one cell into the scratch folder and checks its centroids with
+# the groups and expected offset of its plan.
+proc check_extracted {cells scratch name plan} {
+    set mag [file join $cells $name.mag]
+    if {![file readable $mag]} {
+        return [centra::check_failed $name "no $mag (run make cells first)"]
+    }
+
+    # A stale .ext would be read if extraction failed, so it goes first.
+    set ext [file join $scratch $name.ext]
+    file delete $ext
+    if {[catch {
+        load [file join $cells $name]
+        extract all
+    } message]} {
+        return [centra::check_failed $name "extraction failed: $message"]
+    }
+    lassign $plan groups expect
+    return [centra::check_centroid $ext -groups $groups -expect $expect]
+}
+
+# --- Checks ----------------------------------------------------------
+# Magic prints while it loads and extracts, so the table comes after.
+set passed 0
+set failed 0
+set rows {}
+foreach {primitive name options} $centra::sweep {
+    set code [catch {
+        if {$primitive eq "ring"} {
+            set opts [centra::options ring $options $centra::ring_spec]
+            set type [dict get $opts -type]
+            set check "ring $type"
+            set result [centra::check_ring [file join $cells $name.mag] $type]
+        } else {
+            set check centroid
+            set plan [centra::check_centroid_plan $primitive $options]
+            set result [expr {$plan eq "" ? "" : [check_extracted $cells $scratch $name $plan]}]
+        }
+    } message]
+    if {$code} {
+        set check $primitive
+        set result [centra::check_failed $name "the check could not run: $message"]
+    }
+    if {$result eq ""} continue
+    lappend rows [centra::check_report $name $check $result]
+    if {[dict get $result ok]} {
+        incr passed
+    } else {
+        incr failed
+    }
+}
+
+puts [format "%-32s %-14s %-5s %s" cell check result figure]
+foreach row $rows {
+    puts $row
+}
+puts "checks: $passed passed, $failed failed"
+if {$failed || !$passed} {
+    exit 1
+}
+exit 0

@@ -1,0 +1,13 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< psubdiff >>
+rect -94 -94 294 -60
+rect -94 460 100 494
+rect 134 460 294 494
+rect -94 -60 -60 460
+rect 260 -60 294 460
+<< psubdiffcont >>
+rect 100 460 134 494
+use child child_0

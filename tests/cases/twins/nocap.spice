@@ -1,0 +1,5 @@
+* devices only
+.subckt nocap DA GA DB GB B
+X0 DA GA 0 B sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 DB GB 0 B sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends nocap
