@@ -682,10 +682,8 @@ proc centra::check_centroid_plan {primitive options} {
         quad {
             # Half A is UA (gate GA) at the upper left with LA at the lower
             # right, whose gate is G2A, or DB under -cross 1; half B is its
-            # mirror image.  The halves share a centroid only when -l
-            # equals -l2.  Otherwise a row of nf + 2 fingers (a dummy at
-            # each end) is (nf + 2)(l - l2) wider than the other, and half
-            # B lies half of that to the right of half A.
+            # mirror image, and each block is centred in the wider one's
+            # place, so the halves share a centroid for any -l and -l2.
             variable quad_spec
             set opts [centra::options quad $options $quad_spec]
             if {![dict exists $options -l2]} {
@@ -696,9 +694,7 @@ proc centra::check_centroid_plan {primitive options} {
             } else {
                 set groups {{GA G2A} {GB G2B}}
             }
-            set fingers [expr {[dict get $opts -nf] + 2}]
-            set shift [expr {$fingers * ([centra::nm [dict get $opts -l]] - [centra::nm [dict get $opts -l2]]) / 2.0}]
-            return [list $groups [list $shift 0]]
+            return [list $groups {0 0}]
         }
     }
     return ""

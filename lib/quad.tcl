@@ -301,8 +301,11 @@ proc centra::quad_shapes {opts} {
     set upper_width [expr {[lindex [dict get $probe diff] 2]}]
     set lower_width [lindex [dict get [centra::row_geometry $w $l2 $fingers] diff] 2]
 
-    set ua [centra::quad_block [expr {-$ghalf - $upper_width}] $upper_y0 $w $l $nf $diff $contact]
-    set la [centra::quad_block $ghalf 0 $w $l2 $nf $diff $contact]
+    # Each block is centred in the wider one's place, so that the halves
+    # share a centroid whatever -l and -l2 are.
+    set widest [expr {max($upper_width, $lower_width)}]
+    set ua [centra::quad_block [expr {-$ghalf - ($widest + $upper_width) / 2}] $upper_y0 $w $l $nf $diff $contact]
+    set la [centra::quad_block [expr {$ghalf + ($widest - $lower_width) / 2}] 0 $w $l2 $nf $diff $contact]
 
     set ua_low  [expr {$upper_centre - $below}]
     set ua_high [expr {$upper_centre + $above}]

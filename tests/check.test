@@ -272,12 +272,13 @@ test check-plan-pair "a swept pair is planned from its options" -body {
     centra::check_centroid_plan pair {-dev nfet_01v8 -w 5 -l 1 -nf 8 -pattern AABB -dummies 0}
 } -result {{GA GB} {5120 0}}
 
-# Rows of nf + 2 = 6 fingers differ by 6 x (1 - 0.15) um = 5.1 um, and the
-# halves by half of that.
-test check-plan-quad "a quad of unequal rows expects its halves apart" -body {
+# Rows of nf + 2 = 6 fingers differ by 6 x (1 - 0.15) um = 5.1 um, but
+# each block is centred in the wider one's place, so the halves still
+# share a centroid.
+test check-plan-quad "a quad of unequal rows expects its halves together" -body {
     list [centra::check_centroid_plan quad {-dev nfet_01v8 -w 0.42 -l 1 -l2 0.15 -nf 4 -cross 0}] \
          [centra::check_centroid_plan quad {-dev nfet_01v8 -w 5 -l 0.15 -nf 16 -cross 1}]
-} -result {{{{GA G2A} {GB G2B}} {2550.0 0}} {{{GA DB} {GB DA}} {0.0 0}}}
+} -result {{{{GA G2A} {GB G2B}} {0 0}} {{{GA DB} {GB DA}} {0 0}}}
 
 test check-plan-none "a switch has no centroid check" -body {
     centra::check_centroid_plan switch {-dev nfet_01v8}
