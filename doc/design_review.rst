@@ -69,8 +69,13 @@ adds it.
        rather than narrowing them (2.19 mV/ps and 4.4 ps at L = 0.5 um, 30
        samples at tt). Layout asymmetry stays under 2 fF per node, because
        2.7 fF on one C1 node costs 1 ps (sections 3.4, 3.5 and 5.4).
-     - The sizing study's offset table and the 500-sample ``make mc`` run. Not
-       yet built; the table is added with step 3, the run with step 7.
+     - The 2 fF layout part is covered for the quad by ``make twins``, whose
+       table of every node of half A against its twin in half B (worst
+       0.26 fF, NA against NB) stands in the primitives datasheet, and by the
+       quad's mirror-symmetry test in tests/quad.test. The sizing study's
+       offset table and the 500-sample ``make mc`` run are not yet built;
+       the table is added with step 3, the run with step 7, and the twin
+       table of the whole converter with step 6.
    * - R4
      - At 1 pF, a 4 x 2 array of 0.5 pF units (15.66 um plates at 0.84 um
        spacing) inside a ring of full dummy units has 24 sites, or
@@ -130,7 +135,10 @@ adds it.
      - The patch edits the quad's drawing and the schematic in the copy so
        that M2 alone is 4 x 0.42 um, which gives 0.175 mV/ps at tt, 2.3 times
        under the limit (section 5.3).
-     - The narrow_m2 fault. Not yet built; added with step 6.
+     - The narrow_m2 fault. Not yet built; added with step 6, when the
+       converter exists. The quad now draws the four devices from one -w and
+       -nf and lets the lower pair have its own length (-l2), so the patch
+       will edit the lower device of half A in lib/quad.tcl.
    * - R8
      - A cp.toml that includes a missing cp.limits.toml stops with SIGNOFF
        ERROR, and one without the include fails the lock check.

@@ -42,6 +42,11 @@ The primitives drawn so far are listed below with their options.
        4, ``-nf`` even from 2 to 32, ``-pattern`` ABAB, ABBA or AABB,
        ``-dummies`` 0 to 2
      - DA GA DB GB S B
+   * - quad
+     - ``-dev`` nfet_01v8 or pfet_01v8, ``-w`` 0.42 to 20, ``-l`` and
+       ``-l2`` 0.15 to 4 (``-l2`` follows ``-l`` unless given), ``-nf``
+       even from 4 to 32, ``-cross`` 0 or 1
+     - DA GA NA SA DB GB NB SB, G2A G2B with ``-cross 0``, B
    * - switch
      - ``-dev`` nfet_01v8 or pfet_01v8, ``-w`` 0.42 to 20, ``-l`` 0.15 to
        4, ``-tgate`` 0 or 1, ``-dummies`` 0 or 1
@@ -64,6 +69,9 @@ options and the allowed values.
    * - pair
      - ``-pattern ABBA`` with ``-nf`` not a multiple of 8, and ``-pattern
        AABB`` with ``-nf`` not a multiple of 4
+   * - quad
+     - ``-nf`` under 4, so that the cross routes clear the crossing at the
+       centre
    * - switch
      - ``-dummies 1`` with ``-w`` under 0.84 um or not a multiple of
        0.02 um, since the dummy is half as wide
@@ -92,7 +100,33 @@ have gate, drain and source on S, so that LVS drops them. Body taps run
 above and below the cell and are joined by metal1 at both ends. A pfet
 pair lies in one n-well.
 
-2.2 Switch
+2.2 Quad
+~~~~~~~~
+
+The quad holds two halves of two series devices. In half A the upper
+device UA (drain DA, gate GA, length ``-l``) feeds the inner node NA, and
+the lower device LA (drain NA, source SA, length ``-l2``) is gated by
+G2A, or with ``-cross 1`` by DB, the upper drain of the other half. Half
+B is the same with the letters swapped. The devices sit in two rows, UA
+at the upper left and LA at the lower right, and half B is the mirror
+image of half A about the vertical axis, so that the halves share a
+centroid. Each block is centred in the wider block's place, which keeps
+the centroids together when ``-l`` and ``-l2`` differ.
+
+Every device is a row of ``-nf`` fingers in units of two around one
+drain, with a tied-off dummy finger at each end. The upper row carries
+the D and N tracks of its devices and the channel of NA on metal2, the
+lower row the channel of NB and the N and S tracks. NA drops on metal3
+from UA's N track to its channel, crosses the centre and drops again to
+LA's N track. NB does the same through the lower row's channel, so the
+two routes cross once, at the centre, and have the same length on each
+layer. With ``-cross 1`` each lower gate strap is reached on metal3 from
+the other half's D track near the outer end of the row. The upper gates
+have their bars above the upper row and the lower gates below the lower
+row. Body taps run above and below the cell and are joined by metal1 at
+both ends.
+
+2.3 Switch
 ~~~~~~~~~~
 
 The switch is a single-finger pass device between A and Z. With
@@ -104,7 +138,7 @@ cancel the injected charge. The Z diffusion steps down to half height
 under the dummy. Body taps are drawn inside the cell, and a second tap is
 added on a single device once its width passes the latch-up reach.
 
-2.3 Ring
+2.4 Ring
 ~~~~~~~~
 
 The ring places the named cells left to right and draws a closed tap
@@ -133,7 +167,7 @@ enclosed cells and the least ring around them. The bound of one case of
 each primitive is worked by hand in tests/bound.test, tests/switch.test
 and tests/ring.test.
 
-The table gives each swept cell, from ``make cells`` at commit 7f1baeb.
+The table gives each swept cell, from ``make cells`` at commit c09a601.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +243,46 @@ The table gives each swept cell, from ``make cells`` at commit 7f1baeb.
      - 24.885
      - 5.536
      - 4.50
+   * - quad_bench
+     - quad
+     - 211.365
+     - 168.212
+     - 1.26
+   * - quadn_w0p42_l0p15_l0p15_nf4_x0
+     - quad
+     - 27.192
+     - 7.800
+     - 3.49
+   * - quadp_w0p42_l1_l1_nf16_x1
+     - quad
+     - 212.917
+     - 63.451
+     - 3.36
+   * - quadp_w5_l0p15_l0p15_nf16_x0
+     - quad
+     - 214.601
+     - 168.212
+     - 1.28
+   * - quadn_w5_l1_l1_nf4_x1
+     - quad
+     - 209.828
+     - 166.950
+     - 1.26
+   * - quadn_w0p42_l0p15_l0p15_nf16_x1
+     - quad
+     - 72.600
+     - 21.835
+     - 3.32
+   * - quadp_w0p42_l0p15_l1_nf4_x0
+     - quad
+     - 74.370
+     - 14.736
+     - 5.05
+   * - quadn_w0p42_l1_l0p15_nf4_x0
+     - quad
+     - 72.072
+     - 14.736
+     - 4.89
    * - switchn_w0p42_l0p15_t0_d0
      - switch
      - 1.414
@@ -239,6 +313,11 @@ The table gives each swept cell, from ``make cells`` at commit 7f1baeb.
      - 1.690
      - 0.890
      - 1.90
+   * - quad_bench_ring
+     - ring
+     - 237.932
+     - 230.056
+     - 1.03
    * - ring_ptap_pn
      - ring
      - 18.798
@@ -280,7 +359,9 @@ The table gives each swept cell, from ``make cells`` at commit 7f1baeb.
      - 58.174
      - 1.76
 
-The worst ratio is 6.35, for the smallest pair. At 0.42 um width the
+The worst ratio is 6.35, for the smallest pair. The quads of 0.42 um
+width come to between 3.3 and 5.1 of their bound, for the same reason
+and for the crossing routes, which the bound does not count either. At 0.42 um width the
 three metal2 tracks, the two gate straps and the two taps set the height,
 and the bound counts none of them. Wide devices come within 1.5 of the
 bound. The ring's bound contains the enclosed cells, so its ratio
@@ -294,14 +375,16 @@ writes, and the extent of the shape list gives 110.981 um2
 4 Sign-off
 ----------
 
-The sweep list signoff/sweep.tcl names 27 cells and covers every legal
-pair of option values of pair and switch, and both ring types around
-nfet, pfet and mixed cells, which tests/sweep.test checks. The run
-``signoff run signoff/prims.toml`` at commit 7f1baeb passed drc (the
-KLayout deck and Magic's full rules), lvs and pex on all 27 cells, and
-the planted poly_spacing fault failed drc as required. ``make sweep``
-built the full cross product of 210 cells at the same commit, and all 210
-passed drc, lvs and pex.
+The sweep list signoff/sweep.tcl names 36 cells and covers every legal
+pair of option values of pair, quad and switch, and both ring types
+around nfet, pfet and mixed cells, which tests/sweep.test checks. The
+run ``signoff run signoff/prims.toml`` at commit c09a601 passed drc (the
+KLayout deck and Magic's full rules), lvs and pex on all 36 cells, and
+the planted faults poly_spacing and no_quad_ring were both caught.
+``make sweep`` built the full cross product of 210 pair and switch cells
+at commit 7f1baeb, before the quad existed, and all 210 passed drc, lvs
+and pex. The cross product now holds the quad as well, and has not been
+run again since.
 
 The table gives the locked row pair_offset, measured by
 bench/prims/pair.spice on the extracted pair_bench cell with wire
@@ -338,6 +421,38 @@ source resistors in a debug copy removed it. The complement-mirror orders
 and the centred port labels of section 2.1 brought it to the figures
 above.
 
+The locked row quad_offset is measured the same way by
+bench/prims/quad.spice on quad_bench_ring, the converter's quad
+(``-w 5 -l 0.15 -nf 16 -cross 1``) inside a ptap ring, extracted with
+wire resistance. The upper gates carry the input, and the lower gates sit
+on the other half's drain at VDD/2. The table gives the figures from
+``signoff sim signoff/prims.toml quad`` at commit c09a601.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - corner
+     - offset (uV)
+     - drain current (uA)
+     - limit (uV)
+   * - tt
+     - -0.062
+     - 241.8
+     - -100 to 100
+   * - ss_cold
+     - -0.014
+     - 52.6
+     - -100 to 100
+   * - ff_hot
+     - -0.080
+     - 609.7
+     - -100 to 100
+
+The halves are mirror images, so their wires match to the extent that
+the crossing allows, and the offset is three orders of magnitude below
+the pair's.
+
 The bench's figure was compared with a hand calculation on the
 schematic at tt, where the offset must be zero and was. A 0.2 ohm
 resistor put in B's source lead, with B's body on port B, moves the
@@ -345,3 +460,70 @@ balance point by I R (1 + (gds + gmb) / gm). With I = 341.72 uA and the
 operating point's gm, gds and gmb, the hand value is +82.857 uV and the
 bench printed +82.856 uV. The same resistor in A's lead gave -82.741 uV
 against -82.741 uV by hand.
+
+5 Twin nodes of the converter's quad
+------------------------------------
+
+The converter allows at most 2 fF between the extracted capacitance of a
+node of half A and its twin in half B. ``make twins`` extracts
+quad_bench with ``signoff extract`` and adds up, for each node, every
+capacitor that touches it. The table gives the result at commit c09a601.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - node A
+     - node B
+     - C A (fF)
+     - C B (fF)
+     - A less B (fF)
+   * - DA
+     - DB
+     - 22.699
+     - 22.750
+     - -0.051
+   * - GA
+     - GB
+     - 5.516
+     - 5.531
+     - -0.015
+   * - NA
+     - NB
+     - 35.871
+     - 36.128
+     - -0.256
+   * - SA
+     - SB
+     - 18.581
+     - 18.519
+     - +0.062
+
+The inner nodes differ most, by 0.26 fF, because NA's channel runs over
+the upper row and NB's over the lower row. The total of each node was
+checked against a second calculation, an ngspice AC run of the extracted
+capacitors with a 1 A source on the node (tests/twins_test.py), which
+agreed within 1 % on NA and, in a run outside the tests, to six digits
+on all eight nodes.
+
+6 Library checks
+----------------
+
+Two checks of the library's own run on every swept cell in ``make
+checks``. The centroid check extracts each pair and quad with Magic and
+finds the width-weighted centroid of each matched group of fingers
+(dummies, whose gate and terminals are one net, are left out). ABBA
+pairs and both halves of every quad must share a centroid within one
+5 nm grid step. ABAB and AABB pairs are interdigitated rather than
+common-centroid, and must sit apart by exactly one and two units of two
+fingers. The ring check reads each ring cell's own tap paint and passes
+when it closes around the enclosed cells, reporting the place of any gap.
+
+At commit c09a601 all 13 pairs and 8 quads passed the centroid check,
+the ABBA pairs and every quad at 0 nm, and all 9 ring cells passed the
+ring check. The planted fault no_quad_ring removes the tap of every ring
+and is caught by the ring check, which reports that the ringed quad has
+no ptap paint of its own.
+
+The ring check judges only whether the tap diffusion closes. Contacts,
+strap, well and spacing are left to signoff's drc and lvs.
