@@ -8,6 +8,7 @@ PDK      ?= sky130A
 export PDK_ROOT PDK
 
 MAGIC  = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEM = xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIGS = signoff/prims.toml signoff/tvc.toml signoff/cp.toml
 
 .PHONY: cells tvc test unit signoff sweep twins pending clean
@@ -16,10 +17,20 @@ CONFIGS = signoff/prims.toml signoff/tvc.toml signoff/cp.toml
 cells:
 	$(MAGIC) scripts/cells.tcl
 
-# The converter's schematic and layout do not exist yet, so its main
-# job builds the primitives it will be assembled from.
-tvc: cells
-	@echo "tvc: the converter's schematic and layout are not built yet; the swept cells are in build/cells"
+# The converter's layout does not exist yet, so its main job netlists
+# the schematic and builds the primitives it will be assembled from.
+tvc: cells build/tvc/tvc.spice
+	@echo "tvc: schematic netlisted to build/tvc/tvc.spice; the layout is not built yet, the swept cells are in build/cells"
+
+# xschem can exit 1 without a netlist where HOME has no .xschem folder.
+# The subcircuit line is checked, so that a missing netlist or a changed
+# pin order stops the build even when xschem exits 0.
+build/tvc/tvc.spice: blocks/tvc/tvc.sch blocks/tvc/tvc.sym blocks/tvc/xschemrc
+	mkdir -p $(HOME)/.xschem $(@D)
+	rm -f $@
+	$(XSCHEM) --rcfile blocks/tvc/xschemrc -o $(@D) $<
+	grep -q '^\.subckt tvc VDD VSS PHI1 PHI2 RST VC2A VC2B$$' $@
+	! grep -E '^X[^ ]+ sky130_fd_pr__' $@
 
 sweep:
 	SWEEP=build/sweep/list.tcl CELLS=build/sweep/cells tclsh scripts/cross.tcl
