@@ -9,6 +9,8 @@ export PDK_ROOT PDK
 
 MAGIC  = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM = xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
+XSCHEM_BENCH = xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 0'
+TVC_BENCHES  = $(patsubst %,build/tvc/bench/%.spice,transfer offset cycle supply)
 CONFIGS = signoff/prims.toml signoff/tvc.toml signoff/cp.toml
 
 .PHONY: cells tvc test unit signoff sweep twins pending clean
@@ -19,8 +21,8 @@ cells:
 
 # The converter's layout does not exist yet, so its main job netlists
 # the schematic and builds the primitives it will be assembled from.
-tvc: cells build/tvc/tvc.spice
-	@echo "tvc: schematic netlisted to build/tvc/tvc.spice; the layout is not built yet, the swept cells are in build/cells"
+tvc: cells build/tvc/tvc.spice $(TVC_BENCHES)
+	@echo "tvc: schematic and benches netlisted into build/tvc; the layout is not built yet, the swept cells are in build/cells"
 
 # xschem can exit 1 without a netlist where HOME has no .xschem folder.
 # The subcircuit line is checked, so that a missing netlist or a changed
@@ -31,6 +33,20 @@ build/tvc/tvc.spice: blocks/tvc/tvc.sch blocks/tvc/tvc.sym blocks/tvc/xschemrc
 	$(XSCHEM) --rcfile blocks/tvc/xschemrc -o $(@D) $<
 	grep -q '^\.subckt tvc VDD VSS PHI1 PHI2 RST VC2A VC2B$$' $@
 	! grep -E '^X[^ ]+ sky130_fd_pr__' $@
+
+# Each bench is netlisted as a plain deck. xschem can exit 0 when it cannot
+# find a symbol, so the deck is checked for its converter instance and
+# control block, and a deck that fails is removed so that the next make
+# does not take it as built.
+build/tvc/bench/%.spice: blocks/tvc/bench/%.sch blocks/tvc/tvc.sch blocks/tvc/tvc.sym blocks/tvc/xschemrc
+	mkdir -p $(HOME)/.xschem $(@D)
+	rm -f $@
+	$(XSCHEM_BENCH) --rcfile blocks/tvc/xschemrc -o $(@D) $< \
+	    && test -s $@ \
+	    && grep -q '^\.control$$' $@ \
+	    && grep -q '^xdut vdd 0 phi1 phi2 rst vc2a vc2b tvc$$' $@ \
+	    && ! grep -q 'IS MISSING' $@ \
+	    || { rm -f $@; exit 1; }
 
 sweep:
 	SWEEP=build/sweep/list.tcl CELLS=build/sweep/cells tclsh scripts/cross.tcl
@@ -56,7 +72,7 @@ checks:
 	$(MAGIC) scripts/checks.tcl
 
 # Every configuration is run even when one fails, and make fails after.
-signoff: cells
+signoff: cells tvc
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; exit $$status
