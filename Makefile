@@ -55,8 +55,8 @@ sweep:
 
 # Total extracted capacitance of each quad node against its twin
 twins:
-	signoff extract signoff/prims.toml quad_bench
-	python3 scripts/twins.py build/extracted/quad_bench.spice
+	signoff extract signoff/prims.toml quad_tvc
+	python3 scripts/twins.py build/extracted/quad_tvc.spice
 
 # --- Tests and sign-off ---------------------------------------------
 test: unit cells checks signoff pending

@@ -48,9 +48,10 @@ proc centra::bound_quad {opts} {
     set w  [centra::nm [dict get $opts -w]]
     set l  [centra::nm [dict get $opts -l]]
     set l2 [centra::nm [dict get $opts -l2]]
-    set fingers [expr {[dict get $opts -nf] + 2}]
+    set upper [expr {[dict get $opts -nf] + 2}]
+    set lower [expr {[dict get $opts -nf2] + 2}]
     set height [expr {$w + 2 * [centra::r poly.8]}]
-    set rows [expr {[centra::row_length $fingers $l] + [centra::row_length $fingers $l2]}]
+    set rows [expr {[centra::row_length $upper $l] + [centra::row_length $lower $l2]}]
     set area [expr {2 * $rows * $height + [centra::tap_area]}]
     return [expr {$area / 1.0e6}]
 }

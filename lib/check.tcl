@@ -682,19 +682,24 @@ proc centra::check_centroid_plan {primitive options} {
         quad {
             # Half A is UA (gate GA) at the upper left with LA at the lower
             # right, whose gate is G2A, or DB under -cross 1; half B is its
-            # mirror image, and each block is centred in the wider one's
-            # place, so the halves share a centroid for any -l and -l2.
+            # mirror image.  Each block is centred at x = -+X, X half the
+            # gap plus half the wider block, so the halves share a centroid
+            # when both devices have as many fingers.  With -nf2 unlike -nf
+            # half A's finger centroid sits at X (nf2 - nf) / (nf + nf2) and
+            # half B's at the mirror place.
             variable quad_spec
-            set opts [centra::options quad $options $quad_spec]
-            if {![dict exists $options -l2]} {
-                dict set opts -l2 [dict get $opts -l]
-            }
+            set opts [centra::quad_check probe [centra::options quad $options $quad_spec] $options]
             if {[dict get $opts -cross]} {
                 set groups {{GA DB} {GB DA}}
             } else {
                 set groups {{GA G2A} {GB G2B}}
             }
-            return [list $groups {0 0}]
+            set nf  [dict get $opts -nf]
+            set nf2 [dict get $opts -nf2]
+            set upper [centra::row_length [expr {$nf + 2}] [centra::nm [dict get $opts -l]]]
+            set lower [centra::row_length [expr {$nf2 + 2}] [centra::nm [dict get $opts -l2]]]
+            set x [expr {[centra::r difftap.3] / 2.0 + max($upper, $lower) / 2.0}]
+            return [list $groups [list [expr {2 * $x * ($nf - $nf2) / double($nf + $nf2)}] 0]]
         }
     }
     return ""

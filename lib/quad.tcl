@@ -10,18 +10,18 @@ namespace eval centra {
         {-l        0.15      length {0.15 4}}
         {-l2       0.15      length {0.15 4}}
         {-nf       4         even   {4 32}}
+        {-nf2      4         even   {4 32}}
         {-cross    1         int    {0 1}}
     }
 }
 
+# The lower pair's -l2 and -nf2 follow -l and -nf unless given.
 proc centra::quad_check {name opts {given {}}} {
     centra::check_name quad $name
-    set named 0
-    foreach {option value} $given {
-        if {$option eq "-l2"} { set named 1 }
-    }
-    if {!$named} {
-        dict set opts -l2 [dict get $opts -l]
+    foreach {lower upper} {-l2 -l -nf2 -nf} {
+        if {![dict exists $given $lower]} {
+            dict set opts $lower [dict get $opts $upper]
+        }
     }
     return $opts
 }
@@ -54,6 +54,7 @@ proc centra::quad_netlist {name opts} {
     set l   [dict get $opts -l]
     set l2  [dict get $opts -l2]
     set nf  [dict get $opts -nf]
+    set nf2 [dict get $opts -nf2]
     if {[dict get $opts -cross]} {
         lassign {DB DA} gate2a gate2b
     } else {
@@ -61,9 +62,9 @@ proc centra::quad_netlist {name opts} {
     }
     set lines [list \
         [centra::mos UA DA GA NA B $dev $w $l $nf] \
-        [centra::mos LA NA $gate2a SA B $dev $w $l2 $nf] \
+        [centra::mos LA NA $gate2a SA B $dev $w $l2 $nf2] \
         [centra::mos UB DB GB NB B $dev $w $l $nf] \
-        [centra::mos LB NB $gate2b SB B $dev $w $l2 $nf]]
+        [centra::mos LB NB $gate2b SB B $dev $w $l2 $nf2]]
     return [centra::subckt $name [centra::quad_ports $opts] $lines]
 }
 
@@ -225,6 +226,7 @@ proc centra::quad_shapes {opts} {
     set l     [centra::nm [dict get $opts -l]]
     set l2    [centra::nm [dict get $opts -l2]]
     set nf    [dict get $opts -nf]
+    set nf2   [dict get $opts -nf2]
     set cross [dict get $opts -cross]
     set pmos  [expr {[dict get $opts -dev] eq "pfet_01v8"}]
     if {$pmos} {
@@ -299,13 +301,14 @@ proc centra::quad_shapes {opts} {
     # --- Half A ---------------------------------------------------------
     set first [centra::mark]
     set upper_width [expr {[lindex [dict get $probe diff] 2]}]
-    set lower_width [lindex [dict get [centra::row_geometry $w $l2 $fingers] diff] 2]
+    set lower_fingers [expr {$nf2 + 2}]
+    set lower_width [lindex [dict get [centra::row_geometry $w $l2 $lower_fingers] diff] 2]
 
     # Each block is centred in the wider one's place, so that the halves
     # share a centroid whatever -l and -l2 are.
     set widest [expr {max($upper_width, $lower_width)}]
     set ua [centra::quad_block [expr {-$ghalf - ($widest + $upper_width) / 2}] $upper_y0 $w $l $nf $diff $contact]
-    set la [centra::quad_block [expr {$ghalf + ($widest - $lower_width) / 2}] 0 $w $l2 $nf $diff $contact]
+    set la [centra::quad_block [expr {$ghalf + ($widest - $lower_width) / 2}] 0 $w $l2 $nf2 $diff $contact]
 
     set ua_low  [expr {$upper_centre - $below}]
     set ua_high [expr {$upper_centre + $above}]
@@ -404,7 +407,7 @@ proc centra::quad_shapes {opts} {
     set ucols [dict get $ua columns]
     set lcols [dict get $la columns]
     set umid [lindex $ucols [expr {$fingers / 2}]]
-    set lmid [lindex $lcols [expr {$fingers / 2}]]
+    set lmid [lindex $lcols [expr {$lower_fingers / 2}]]
     foreach {net x name} [list \
         DA $umid UD  NA $umid UN  SA $lmid LS \
         DB [expr {-$umid}] UD  NB [expr {-$umid}] UN  SB [expr {-$lmid}] LS] {

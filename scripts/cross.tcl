@@ -26,6 +26,7 @@ set values {
         -l        {0.15 1}
         -l2       {0.15 1}
         -nf       {4 16}
+        -nf2      {4 16}
         -cross    {0 1}
     }
     switch {

@@ -278,7 +278,15 @@ test check-plan-pair "a swept pair is planned from its options" -body {
 test check-plan-quad "a quad of unequal rows expects its halves together" -body {
     list [centra::check_centroid_plan quad {-dev nfet_01v8 -w 0.42 -l 1 -l2 0.15 -nf 4 -cross 0}] \
          [centra::check_centroid_plan quad {-dev nfet_01v8 -w 5 -l 0.15 -nf 16 -cross 1}]
-} -result {{{{GA G2A} {GB G2B}} {0 0}} {{{GA DB} {GB DA}} {0 0}}}
+} -result {{{{GA G2A} {GB G2B}} {0.0 0}} {{{GA DB} {GB DA}} {0.0 0}}}
+
+# -nf 32 -nf2 16 at 0.15 um: rows of 34 and 18 fingers, 14.87 and 7.99 um,
+# so X = 0.135 + 7.435 = 7.57 um and the halves sit 2 X 16 / 48 apart,
+# 5046.67 nm.
+test check-plan-quad-nf2 "a quad of unequal finger counts expects its halves apart" -body {
+    lassign [centra::check_centroid_plan quad {-w 5 -l 0.15 -l2 0.5 -nf 32 -nf2 16 -cross 1}] groups expect
+    format %.2f [lindex $expect 0]
+} -result 5046.67
 
 test check-plan-none "a switch has no centroid check" -body {
     centra::check_centroid_plan switch {-dev nfet_01v8}

@@ -13,6 +13,8 @@ foreach {name option good bad pattern} {
     quad-nf-low    -nf     4          2          {-nf must be from 4 to 32}
     quad-nf-high   -nf     32         34         {-nf must be from 4 to 32}
     quad-nf-odd    -nf     6          5          {-nf must be even}
+    quad-nf2-low   -nf2    4          2          {-nf2 must be from 4 to 32}
+    quad-nf2-high  -nf2    32         34         {-nf2 must be from 4 to 32}
     quad-cross     -cross  0          2          {-cross must be from 0 to 1}
     quad-dev       -dev    pfet_01v8  nokit_nfet {-dev must be one of nfet_01v8, pfet_01v8}
 } {
@@ -24,11 +26,13 @@ foreach {name option good bad pattern} {
     } -match glob -result "*$pattern*"
 }
 
-test quad-l2-default "-l2 follows -l unless given" -body {
-    set opts [centra::options quad {-l 0.5} $centra::quad_spec]
-    list [dict get [centra::quad_check q $opts {-l 0.5}] -l2] \
-         [dict get [centra::quad_check q [dict replace $opts -l2 1] {-l 0.5 -l2 1}] -l2]
-} -result {0.5 1}
+test quad-l2-default "-l2 and -nf2 follow -l and -nf unless given" -body {
+    set opts [centra::options quad {-l 0.5 -nf 8} $centra::quad_spec]
+    list [dict get [centra::quad_check q $opts {-l 0.5 -nf 8}] -l2] \
+         [dict get [centra::quad_check q [dict replace $opts -l2 1] {-l 0.5 -l2 1}] -l2] \
+         [dict get [centra::quad_check q $opts {-l 0.5 -nf 8}] -nf2] \
+         [dict get [centra::quad_check q [dict replace $opts -nf2 4] {-nf 8 -nf2 4}] -nf2]
+} -result {0.5 1 8 4}
 
 # --- Netlist ------------------------------------------------------------
 proc quad_text {options} {
@@ -59,6 +63,12 @@ test quad-netlist-open "without -cross the lower gates are ports" -body {
 test quad-bound-hand "quad bound against the hand calculation" -body {
     format %.4f [centra::bound quad -w 1 -l 0.15 -nf 4]
 } -result 14.3657
+
+# -nf 8 -nf2 4: rows of 10 and 6 fingers, 4.55 and 2.83 um, so
+# 2 x (4.55 + 2.83) x 1.26 + 0.1025 = 18.7001 um2.
+test quad-bound-nf2 "the lower pair's finger count sets only the lower row" -body {
+    format %.4f [centra::bound quad -w 1 -l 0.15 -nf 8 -nf2 4]
+} -result 18.7001
 
 test quad-bound-l2 "the lower pair's length widens only the lower row" -body {
     set short [centra::bound quad -w 1 -l 0.15 -nf 4]

@@ -40,12 +40,14 @@ set values(quad) {
     -l        {0.15 1}
     -l2       {0.15 1}
     -nf       {4 16}
+    -nf2      {4 16}
     -cross    {0 1}
 }
 
 test sweep-quad-cover "the sweep covers every legal pair of quad values" -body {
     uncovered quad $values(quad) [lmap entry [entries_of quad] {
         if {![dict exists $entry -l2]} { dict set entry -l2 [dict get $entry -l] }
+        if {![dict exists $entry -nf2]} { dict set entry -nf2 [dict get $entry -nf] }
         set entry
     }]
 } -result {}

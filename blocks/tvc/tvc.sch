@@ -114,14 +114,14 @@ C {sky130_fd_pr/nfet_01v8.sym} -580 -480 0 0 {name=M1
 W=5
 L=0.15
 nf=1
-mult=16
+mult=32
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@mult"
 }
 C {sky130_fd_pr/nfet_01v8.sym} -580 -360 0 0 {name=M2
 W=5
-L=0.15
+L=0.5
 nf=1
 mult=16
 model=nfet_01v8
@@ -132,14 +132,14 @@ C {sky130_fd_pr/nfet_01v8.sym} 580 -480 0 1 {name=M3
 W=5
 L=0.15
 nf=1
-mult=16
+mult=32
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@mult"
 }
 C {sky130_fd_pr/nfet_01v8.sym} 580 -360 0 1 {name=M4
 W=5
-L=0.15
+L=0.5
 nf=1
 mult=16
 model=nfet_01v8
@@ -150,7 +150,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -500 0 0 {name=C1A
 model=cap_mim_m3_1
 W=15.66
 L=15.66
-MF=2
+MF=3
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@MF m=@MF"
 }
@@ -158,7 +158,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -160 0 0 {name=C2A
 model=cap_mim_m3_1
 W=15.66
 L=15.66
-MF=2
+MF=3
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@MF m=@MF"
 }
@@ -166,7 +166,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -500 0 1 {name=C1B
 model=cap_mim_m3_1
 W=15.66
 L=15.66
-MF=2
+MF=3
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@MF m=@MF"
 }
@@ -174,12 +174,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -160 0 1 {name=C2B
 model=cap_mim_m3_1
 W=15.66
 L=15.66
-MF=2
+MF=3
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@MF m=@MF"
 }
 C {sky130_fd_pr/pfet_01v8.sym} -580 -700 0 0 {name=MP1
-W=6.4
+W=12.8
 L=0.15
 nf=1
 mult=1
@@ -188,7 +188,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@mult"
 }
 C {sky130_fd_pr/pfet_01v8.sym} 580 -700 0 1 {name=MP2
-W=6.4
+W=12.8
 L=0.15
 nf=1
 mult=1
@@ -197,7 +197,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@mult"
 }
 C {sky130_fd_pr/pfet_01v8.sym} -420 -600 0 0 {name=MP1D
-W=3.2
+W=6.4
 L=0.15
 nf=1
 mult=1
@@ -206,7 +206,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@mult"
 }
 C {sky130_fd_pr/pfet_01v8.sym} 420 -600 0 1 {name=MP2D
-W=3.2
+W=6.4
 L=0.15
 nf=1
 mult=1
@@ -215,7 +215,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@mult"
 }
 C {sky130_fd_pr/nfet_01v8.sym} -580 -140 0 0 {name=MN1
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -224,7 +224,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@mult"
 }
 C {sky130_fd_pr/nfet_01v8.sym} 580 -140 0 1 {name=MN2
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -233,7 +233,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@mult"
 }
 C {sky130_fd_pr/nfet_01v8.sym} -420 -260 0 0 {name=MN1D
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -242,7 +242,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@mult"
 }
 C {sky130_fd_pr/nfet_01v8.sym} 420 -260 0 1 {name=MN2D
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
