@@ -1,0 +1,25 @@
+* tvc prototype netlist
+* ====================================================================
+* tvc.spice
+* Prototype netlist of the converter
+* ====================================================================
+
+* The project's prototype netlist of the converter, written here as the
+* circuit against which the sizing model's gain is checked.  It has no
+* dummy switches, unlike the schematic.
+.subckt tvc VDD VSS PHI1 PHI2 RST VC2A VC2B
+XM1 VC1A PHI1 NA VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=16 m=16
+XM2 NA VC1B VC2A VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=16 m=16
+XM3 VC1B PHI2 NB VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=16 m=16
+XM4 NB VC1A VC2B VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 mult=16 m=16
+XC1A VC1A VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=2 m=2
+XC2A VC2A VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=2 m=2
+XC1B VC1B VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=2 m=2
+XC2B VC2B VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 mult=2 m=2
+XMP1 VC1A RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 mult=1 m=1
+XMP2 VC1B RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 mult=1 m=1
+XMN1 VC2A RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=1 m=1
+XMN2 VC2B RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=1 m=1
+XMRP RSTB RST VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=1 m=1
+XMRN RSTB RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 mult=1 m=1
+.ends
