@@ -39,8 +39,11 @@ adds it.
        the CACE template from it by fixed substitution, and a test compares
        the rendering. The short or full form is a deck parameter whose default
        is the short form (section 3.6).
-     - The rendering test, and a ``make full`` run whose figures differ across
-       corners. Not yet built; added with step 7.
+     - Each bench is an xschem testbench whose netlist is the deck that
+       signoff runs, with ``.param full=0`` for the short form, checked by
+       tests/benches_test.py. The CACE rendering, its test and a ``make
+       full`` run whose figures differ across corners are not yet built;
+       added with step 7.
    * - R2
      - With the precharge switch MP1 open, VC1A never returns within 1 mV of
        VDD, so cycle_ns is never printed. With VC2A shorted to VC2B the
@@ -52,9 +55,10 @@ adds it.
        C1, VSS for C2). The transfer script always prints the gain, and a
        finite failing INL for a zero span. The open_precharge patch removes
        MP1 from schematic and layout (sections 3.3, 3.6 and 5.3).
-     - Post-script tests with a flat transfer and a node that never settles,
-       and the short_vc2 and open_precharge faults. Not yet built; the tests
-       are added with step 3, the faults with step 6.
+     - tests/post_test.py, whose cases include a flat transfer (gain printed,
+       INL finite and failing) and a node that never settles (the window's
+       end printed). The short_vc2 and open_precharge faults are not yet
+       built; added with step 6.
    * - R3
      - At 16 x 5 um / 0.15 um, sigma Vt is 1.50 mV per device (length factor
        1.42 included) and the cutoff multiplies a gate shift by about
@@ -69,13 +73,14 @@ adds it.
        rather than narrowing them (2.19 mV/ps and 4.4 ps at L = 0.5 um, 30
        samples at tt). Layout asymmetry stays under 2 fF per node, because
        2.7 fF on one C1 node costs 1 ps (sections 3.4, 3.5 and 5.4).
-     - The 2 fF layout part is covered for the quad by ``make twins``, whose
-       table of every node of half A against its twin in half B (worst
-       0.26 fF, NA against NB) stands in the primitives datasheet, and by the
-       quad's mirror-symmetry test in tests/quad.test. The sizing study's
-       offset table and the 500-sample ``make mc`` run are not yet built;
-       the table is added with step 3, the run with step 7, and the twin
-       table of the whole converter with step 6.
+     - The sizing study's table in the converter datasheet (section 4),
+       whose chosen design lengthens M2/M4 to 0.5 um and gives -3.09 to
+       +3.16 ps over 30 samples at tt. The 2 fF layout part is covered for
+       the converter's quad (quad_tvc) by ``make twins`` (worst 0.28 fF, NA
+       against NB, in the primitives datasheet) and by the quad's
+       mirror-symmetry test in tests/quad.test. The 500-sample ``make mc``
+       run is not yet built; added with step 7, and the twin table of the
+       whole converter with step 6.
    * - R4
      - At 1 pF, a 4 x 2 array of 0.5 pF units (15.66 um plates at 0.84 um
        spacing) inside a ring of full dummy units has 24 sites, or
@@ -162,5 +167,7 @@ adds it.
        covers +-100 ps only, the fft runs N = 16, M = 3 continuous at
        50 MS/s, and the supply bench runs one warm-up and two conversions
        (sections 3.6 and 5.4).
-     - The run-count table in the datasheet and the CI time on a two-core
-       machine. Not yet built; added with step 7.
+     - The run-count table of the benches in the converter datasheet
+       (section 6: 272 transients for a schematic run of the converter).
+       The CI time on a two-core machine has not been measured; this
+       machine has eight cores.

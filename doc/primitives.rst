@@ -44,8 +44,9 @@ The primitives drawn so far are listed below with their options.
      - DA GA DB GB S B
    * - quad
      - ``-dev`` nfet_01v8 or pfet_01v8, ``-w`` 0.42 to 20, ``-l`` and
-       ``-l2`` 0.15 to 4 (``-l2`` follows ``-l`` unless given), ``-nf``
-       even from 4 to 32, ``-cross`` 0 or 1
+       ``-l2`` 0.15 to 4, ``-nf`` and ``-nf2`` even from 4 to 32 (``-l2``
+       and ``-nf2`` follow ``-l`` and ``-nf`` unless given), ``-cross`` 0
+       or 1
      - DA GA NA SA DB GB NB SB, G2A G2B with ``-cross 0``, B
    * - switch
      - ``-dev`` nfet_01v8 or pfet_01v8, ``-w`` 0.42 to 20, ``-l`` 0.15 to
@@ -105,13 +106,18 @@ pair lies in one n-well.
 
 The quad holds two halves of two series devices. In half A the upper
 device UA (drain DA, gate GA, length ``-l``) feeds the inner node NA, and
-the lower device LA (drain NA, source SA, length ``-l2``) is gated by
+the lower device LA (drain NA, source SA, length ``-l2``, ``-nf2``
+fingers) is gated by
 G2A, or with ``-cross 1`` by DB, the upper drain of the other half. Half
 B is the same with the letters swapped. The devices sit in two rows, UA
 at the upper left and LA at the lower right, and half B is the mirror
 image of half A about the vertical axis, so that the halves share a
 centroid. Each block is centred in the wider block's place, which keeps
-the centroids together when ``-l`` and ``-l2`` differ.
+the centroids together when ``-l`` and ``-l2`` differ. With ``-nf2``
+unlike ``-nf`` the two devices of a half carry unequal weight, and the
+finger centroids of the halves sit apart by 2 X (nf - nf2) / (nf + nf2),
+X being the distance of a block's centre from the axis. Each device is
+then still the mirror image of its twin in the other half.
 
 Every device is a row of ``-nf`` fingers in units of two around one
 drain, with a tied-off dummy finger at each end. The upper row carries
@@ -167,7 +173,7 @@ enclosed cells and the least ring around them. The bound of one case of
 each primitive is worked by hand in tests/bound.test, tests/switch.test
 and tests/ring.test.
 
-The table gives each swept cell, from ``make cells`` at commit c09a601.
+The table gives each swept cell, from ``make cells`` at commit 23ebf99.
 
 .. list-table::
    :header-rows: 1
@@ -248,41 +254,46 @@ The table gives each swept cell, from ``make cells`` at commit c09a601.
      - 211.365
      - 168.212
      - 1.26
-   * - quadn_w0p42_l0p15_l0p15_nf4_x0
+   * - quad_tvc
+     - quad
+     - 387.631
+     - 306.866
+     - 1.26
+   * - quadn_w0p42_l0p15_0p15_nf4_4_x0
      - quad
      - 27.192
      - 7.800
      - 3.49
-   * - quadp_w0p42_l1_l1_nf16_x1
+   * - quadp_w0p42_l1_1_nf16_16_x1
      - quad
      - 212.917
      - 63.451
      - 3.36
-   * - quadp_w5_l0p15_l0p15_nf16_x0
+   * - quadp_w5_l0p15_0p15_nf16_16_x0
      - quad
      - 214.601
      - 168.212
      - 1.28
-   * - quadn_w5_l1_l1_nf4_x1
+   * - quadn_w5_l1_1_nf4_4_x1
      - quad
      - 209.828
      - 166.950
      - 1.26
-   * - quadn_w0p42_l0p15_l0p15_nf16_x1
+   * - quadn_w0p42_l0p15_0p15_nf4_16_x1
      - quad
      - 72.600
-     - 21.835
-     - 3.32
-   * - quadp_w0p42_l0p15_l1_nf4_x0
+     - 14.818
+     - 4.90
+   * - quadn_w0p42_l0p15_1_nf16_4_x0
+     - quad
+     - 72.600
+     - 21.754
+     - 3.34
+   * - quadp_w0p42_l1_0p15_nf4_4_x0
      - quad
      - 74.370
      - 14.736
      - 5.05
-   * - quadn_w0p42_l1_l0p15_nf4_x0
-     - quad
-     - 72.072
-     - 14.736
-     - 4.89
    * - switchn_w0p42_l0p15_t0_d0
      - switch
      - 1.414
@@ -375,11 +386,11 @@ writes, and the extent of the shape list gives 110.981 um2
 4 Sign-off
 ----------
 
-The sweep list signoff/sweep.tcl names 36 cells and covers every legal
+The sweep list signoff/sweep.tcl names 37 cells and covers every legal
 pair of option values of pair, quad and switch, and both ring types
 around nfet, pfet and mixed cells, which tests/sweep.test checks. The
-run ``signoff run signoff/prims.toml`` at commit c09a601 passed drc (the
-KLayout deck and Magic's full rules), lvs and pex on all 36 cells, and
+run ``signoff run signoff/prims.toml`` at commit 23ebf99 passed drc (the
+KLayout deck and Magic's full rules), lvs and pex on all 37 cells, and
 the planted faults poly_spacing and no_quad_ring were both caught.
 ``make sweep`` built the full cross product of 210 pair and switch cells
 at commit 7f1baeb, before the quad existed, and all 210 passed drc, lvs
@@ -465,9 +476,10 @@ against -82.741 uV by hand.
 ------------------------------------
 
 The converter allows at most 2 fF between the extracted capacitance of a
-node of half A and its twin in half B. ``make twins`` extracts
-quad_bench with ``signoff extract`` and adds up, for each node, every
-capacitor that touches it. The table gives the result at commit c09a601.
+node of half A and its twin in half B. ``make twins`` extracts the
+converter's quad (quad_tvc, ``-w 5 -l 0.15 -l2 0.5 -nf 32 -nf2 16
+-cross 1``) with ``signoff extract`` and adds up, for each node, every
+capacitor that touches it. The table gives the result at commit 23ebf99.
 
 .. list-table::
    :header-rows: 1
@@ -480,31 +492,33 @@ capacitor that touches it. The table gives the result at commit c09a601.
      - A less B (fF)
    * - DA
      - DB
-     - 22.699
-     - 22.750
-     - -0.051
+     - 44.669
+     - 44.809
+     - -0.140
    * - GA
      - GB
-     - 5.516
-     - 5.531
-     - -0.015
+     - 10.912
+     - 10.962
+     - -0.050
    * - NA
      - NB
-     - 35.871
-     - 36.128
-     - -0.256
+     - 48.756
+     - 49.040
+     - -0.285
    * - SA
      - SB
-     - 18.581
-     - 18.519
-     - +0.062
+     - 15.118
+     - 15.040
+     - +0.079
 
-The inner nodes differ most, by 0.26 fF, because NA's channel runs over
-the upper row and NB's over the lower row. The total of each node was
-checked against a second calculation, an ngspice AC run of the extracted
-capacitors with a 1 A source on the node (tests/twins_test.py), which
-agreed within 1 % on NA and, in a run outside the tests, to six digits
-on all eight nodes.
+The inner nodes differ most, by 0.28 fF, because NA's channel runs over
+the upper row and NB's over the lower row. The same table for quad_bench
+(16 fingers in both rows) gave 0.26 fF for NA against NB at commit
+c09a601. The total of each node was checked against a second
+calculation, an ngspice AC run of the extracted capacitors of quad_bench
+with a 1 A source on the node (tests/twins_test.py), which agreed within
+1 % on NA and, in a run outside the tests, to six digits on all eight
+nodes.
 
 6 Library checks
 ----------------
@@ -519,9 +533,10 @@ common-centroid, and must sit apart by exactly one and two units of two
 fingers. The ring check reads each ring cell's own tap paint and passes
 when it closes around the enclosed cells, reporting the place of any gap.
 
-At commit c09a601 all 13 pairs and 8 quads passed the centroid check,
-the ABBA pairs and every quad at 0 nm, and all 9 ring cells passed the
-ring check. The planted fault no_quad_ring removes the tap of every ring
+At commit 23ebf99 all 13 pairs and 9 quads passed the centroid check,
+the ABBA pairs and every quad with equal finger counts at 0 nm, and
+quad_tvc at 5046.66 nm against the 5046.67 nm that its finger counts
+give. All 9 ring cells passed the ring check. The planted fault no_quad_ring removes the tap of every ring
 and is caught by the ring check, which reports that the ringed quad has
 no ptap paint of its own.
 

@@ -2,19 +2,20 @@
 
 Centra is a Magic Tcl library of matched layout primitives for SKY130 and the analog blocks built from them. Each primitive call draws one cell at the least area that the kit's rules allow and writes its layout (NAME.mag) and a subcircuit with the same ports (NAME.spice). The first block is the time-amplifier-based time-to-voltage converter (TVC) of *A Study of Time Amplifiers and Time-to-Voltage Converters for Data Conversion Applications* (section 4.3), and the second is the charge pump of a PLL. The design and its order of work are given in *Centra architecture*.
 
-The pair, switch and ring primitives are drawn. The quad, mirror and caparr primitives, the converter and the charge pump are not built yet.
+The pair, quad, switch and ring primitives are drawn. The converter has its schematic, sizing model and benches, and is sized on the schematic, but has no layout yet. The mirror and caparr primitives and the charge pump are not built yet.
 
 ## 1 Set-up and use
 
-PDK_ROOT must point at the open process kits, with sky130A under it, and the make targets are run from the repository's root. On a fresh machine `make tvc` and `make test` do all the set-up that the project needs beyond the machine's tools (.ci/run installs Debian's tcl, make, python3, patch and rsync if they are missing).
+PDK_ROOT must point at the open process kits, with sky130A under it, and the make targets are run from the repository's root. On a fresh machine `make tvc` and `make test` do all the set-up that the project needs beyond the machine's tools (.ci/run installs Debian's tcl, make, python3, patch and rsync, and sympy from PyPI, if they are missing).
 
 The make targets are listed below.
 
 | command | what it does |
 |---|---|
 | `make cells` | builds every entry of the sweep list into build/cells and prints area, lower bound and their ratio, which is the main job for now |
-| `make tvc` | builds the cells only, because the converter does not exist yet |
-| `make test` | the test command, which runs the unit tests, builds the cells, runs `signoff run` on signoff/prims.toml, signoff/tvc.toml and signoff/cp.toml, and prints the open rows of signoff/pending |
+| `make tvc` | builds the cells and netlists the converter's schematic and benches into build/tvc, since the converter has no layout yet |
+| `make test` | the test command, which runs the unit tests, builds the cells and the converter's netlists, runs the library's ring and centroid checks, runs `signoff run` on signoff/prims.toml, signoff/tvc.toml and signoff/cp.toml, and prints the open rows of signoff/pending |
+| `make twins` | extracts the converter's quad and prints the capacitance of each node against its twin |
 | `make sweep` | builds the full cross product of primitive options and runs signoff's drc, lvs and pex on it, outside CI |
 
 In Magic, with CENTRA set to the repository, cells are drawn as follows.
@@ -29,7 +30,7 @@ centra::ring   xg -around {xp} -type ptap -net VSS
 
 ## 2 Tools
 
-The project needs Magic, Netgen, KLayout, ngspice, tclsh, make, python3, patch and rsync. It also needs `signoff`, the sign-off command that comes with the machine. A run of `signoff` is signed off only when its last line reads SIGNOFF PASS. SIGNOFF OPEN is not a sign-off, and means that every failure stands in signoff/pending. The converter will also need xschem, sympy and CACE, which nothing uses yet. No package was substituted for one that the plan names.
+The project needs Magic, Netgen, KLayout, ngspice, xschem, tclsh, make, python3 with sympy, patch and rsync. It also needs `signoff`, the sign-off command that comes with the machine. A run of `signoff` is signed off only when its last line reads SIGNOFF PASS. SIGNOFF OPEN is not a sign-off, and means that every failure stands in signoff/pending. The converter's datasheet will also need CACE, which nothing uses yet. No package was substituted for one that the plan names.
 
 ## 3 Folders
 
@@ -41,7 +42,7 @@ The repository is laid out as below.
 | lib/ | rule values, option checks, drawing, netlist writer, area bounds and one file for each primitive |
 | scripts/ | the cell build and the cross product of the sweep |
 | bench/ | testbenches of the primitives |
-| blocks/ | the converter and the charge pump, not built yet |
+| blocks/ | the converter's schematic, benches, post scripts and sizing model; the charge pump is not built yet |
 | signoff/ | sign-off configurations, copied limits, the sweep list and the pending list |
 | tests/ | unit tests, planted faults and the list of known misses |
 | doc/ | datasheets and the design review |
