@@ -87,6 +87,34 @@ proc centra::cuts {type x1 y1 x2 y2 size space} {
 }
 
 # --------------------------------------------------------------------
+# Body ties
+# --------------------------------------------------------------------
+
+# Tap rails from left to right at each y of ys, with licons, li, mcons
+# and a metal1 rail of half height rail, joined by metal1 columns of half
+# width half at each x of sides.  Returns the rails' y extent.
+proc centra::body_rails {tap contact left right ys sides half rail} {
+    set tapc  [expr {[centra::r licon.1] / 2 + [centra::r licon.5a]}]
+    set chalf [expr {[centra::r ct.1] / 2}]
+    set edge  [centra::r licon.7]
+    foreach y $ys {
+        centra::rect $tap $left [expr {$y - $tapc}] $right [expr {$y + $tapc}]
+        centra::cuts $contact [expr {$left + $edge}] [expr {$y - $chalf}] [expr {$right - $edge}] [expr {$y + $chalf}] \
+            [centra::r licon.1] [centra::r licon.2]
+        centra::rect locali $left [expr {$y - $chalf}] $right [expr {$y + $chalf}]
+        centra::cuts mcon [expr {$left + [centra::r m1.5]}] [expr {$y - $chalf}] [expr {$right - [centra::r m1.5]}] [expr {$y + $chalf}] \
+            [centra::r ct.1] [centra::r ct.2]
+        centra::rect metal1 $left [expr {$y - $rail}] $right [expr {$y + $rail}]
+    }
+    set low  [expr {[tcl::mathfunc::min {*}$ys] - $rail}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + $rail}]
+    foreach x $sides {
+        centra::rect metal1 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    }
+    return [list $low $high]
+}
+
+# --------------------------------------------------------------------
 # Queries
 # --------------------------------------------------------------------
 

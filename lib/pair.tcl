@@ -315,20 +315,8 @@ proc centra::pair_shapes {opts} {
         set left  [expr {[lindex $sides 0] - $m1half}]
         set right [expr {[lindex $sides 1] + $m1half}]
     }
-    foreach y [list $tapy $tapyb] {
-        centra::rect $tap $left [expr {$y - $tapc}] $right [expr {$y + $tapc}]
-        set edge [centra::r licon.7]
-        centra::cuts $tapcontact [expr {$left + $edge}] [expr {$y - $chalf}] [expr {$right - $edge}] [expr {$y + $chalf}] \
-            [centra::r licon.1] [centra::r licon.2]
-        centra::rect locali $left [expr {$y - $chalf}] $right [expr {$y + $chalf}]
-        centra::cuts mcon [expr {$left + [centra::r m1.5]}] [expr {$y - $chalf}] [expr {$right - [centra::r m1.5]}] [expr {$y + $chalf}] \
-            [centra::r ct.1] [centra::r ct.2]
-        centra::rect metal1 $left [expr {$y - $strap}] $right [expr {$y + $strap}]
-    }
+    centra::body_rails $tap $tapcontact $left $right [list $tapy $tapyb] $sides $m1half $strap
     centra::port B metal1 $left [expr {$tapy - $strap}] $right [expr {$tapy + $strap}]
-    foreach x $sides {
-        centra::rect metal1 [expr {$x - $m1half}] [expr {$tapyb - $strap}] [expr {$x + $m1half}] [expr {$tapy + $strap}]
-    }
 
     if {$pmos} {
         set enclose [centra::r difftap.8]

@@ -434,20 +434,9 @@ proc centra::quad_shapes {opts} {
     set right [expr {max([dict get $la right], -[dict get $ua left])}]
     set left  [expr {-$right}]
     set side  [expr {$right - [centra::r licon.5a] - $chalf}]
-    foreach y [list $top_tap $bottom_tap] {
-        centra::rect $tap $left [expr {$y - $tapc}] $right [expr {$y + $tapc}]
-        set edge [centra::r licon.7]
-        centra::cuts $tapcontact [expr {$left + $edge}] [expr {$y - $chalf}] [expr {$right - $edge}] [expr {$y + $chalf}] \
-            [centra::r licon.1] [centra::r licon.2]
-        centra::rect locali $left [expr {$y - $chalf}] $right [expr {$y + $chalf}]
-        centra::cuts mcon [expr {$left + [centra::r m1.5]}] [expr {$y - $chalf}] [expr {$right - [centra::r m1.5]}] [expr {$y + $chalf}] \
-            [centra::r ct.1] [centra::r ct.2]
-        centra::rect metal1 $left [expr {$y - $rail}] $right [expr {$y + $rail}]
-    }
+    centra::body_rails $tap $tapcontact $left $right [list $top_tap $bottom_tap] \
+        [list [expr {-$side}] $side] $vhalf $rail
     centra::port B metal1 $left [expr {$top_tap - $rail}] $right [expr {$top_tap + $rail}]
-    foreach x [list [expr {-$side}] $side] {
-        centra::rect metal1 [expr {$x - $vhalf}] [expr {$bottom_tap - $rail}] [expr {$x + $vhalf}] [expr {$top_tap + $rail}]
-    }
 
     if {$pmos} {
         set enclose [centra::r difftap.8]
