@@ -90,6 +90,22 @@ proc centra::cuts {type x1 y1 x2 y2 size space} {
 # Body ties
 # --------------------------------------------------------------------
 
+# Diffusion, its contact, the body tap and the tap's contact of a device.
+proc centra::layers {device} {
+    if {$device eq "pfet_01v8"} {
+        return {pdiff pdc nsd nsc}
+    }
+    return {ndiff ndc psd psc}
+}
+
+# One n-well over every pdiff and ntap of the cell, at the enclosure of
+# difftap.8.
+proc centra::well {} {
+    set enclose [centra::r difftap.8]
+    lassign [centra::bbox [list pdiff nsd]] x1 y1 x2 y2
+    centra::rect nwell [expr {$x1 - $enclose}] [expr {$y1 - $enclose}] [expr {$x2 + $enclose}] [expr {$y2 + $enclose}]
+}
+
 # Tap rails from left to right at each y of ys, with licons, li, mcons
 # and a metal1 rail of half height rail, joined by metal1 columns of half
 # width half at each x of sides.  Returns the rails' y extent.

@@ -137,11 +137,7 @@ proc centra::pair_shapes {opts} {
     set dummies [dict get $opts -dummies]
     set pmos    [expr {[dict get $opts -dev] eq "pfet_01v8"}]
 
-    if {$pmos} {
-        lassign {pdiff pdc nsd nsc} diff contact tap tapcontact
-    } else {
-        lassign {ndiff ndc psd psc} diff contact tap tapcontact
-    }
+    lassign [centra::layers [dict get $opts -dev]] diff contact tap tapcontact
 
     set units   [centra::pattern [dict get $opts -pattern] [expr {$nf / 2}]]
     set fingers [expr {2 * $nf + 2 * $dummies}]
@@ -319,9 +315,7 @@ proc centra::pair_shapes {opts} {
     centra::port B metal1 $left [expr {$tapy - $strap}] $right [expr {$tapy + $strap}]
 
     if {$pmos} {
-        set enclose [centra::r difftap.8]
-        lassign [centra::bbox [list pdiff nsd]] x1 y1 x2 y2
-        centra::rect nwell [expr {$x1 - $enclose}] [expr {$y1 - $enclose}] [expr {$x2 + $enclose}] [expr {$y2 + $enclose}]
+        centra::well
     }
     return $row
 }

@@ -229,11 +229,7 @@ proc centra::quad_shapes {opts} {
     set nf2   [dict get $opts -nf2]
     set cross [dict get $opts -cross]
     set pmos  [expr {[dict get $opts -dev] eq "pfet_01v8"}]
-    if {$pmos} {
-        lassign {pdiff pdc nsd nsc} diff contact tap tapcontact
-    } else {
-        lassign {ndiff ndc psd psc} diff contact tap tapcontact
-    }
+    lassign [centra::layers [dict get $opts -dev]] diff contact tap tapcontact
 
     set grid   [centra::r grid]
     set via    [expr {[centra::r via.1a] + 2 * [centra::r via.4a]}]
@@ -439,9 +435,7 @@ proc centra::quad_shapes {opts} {
     centra::port B metal1 $left [expr {$top_tap - $rail}] $right [expr {$top_tap + $rail}]
 
     if {$pmos} {
-        set enclose [centra::r difftap.8]
-        lassign [centra::bbox [list pdiff nsd]] x1 y1 x2 y2
-        centra::rect nwell [expr {$x1 - $enclose}] [expr {$y1 - $enclose}] [expr {$x2 + $enclose}] [expr {$y2 + $enclose}]
+        centra::well
     }
     return [dict create d $d xr $xr pitch $pitch]
 }
