@@ -123,7 +123,7 @@ class EveryBench(unittest.TestCase):
         with open(CONFIG, "rb") as handle:
             benches = tomllib.load(handle)["bench"]
         self.assertEqual(sorted(bench["name"] for bench in benches),
-                         ["cycle", "offset", "supply", "transfer"])
+                         ["cycle", "fft", "noise", "offset", "supply", "transfer"])
         for bench in benches:
             with self.subTest(bench=bench["name"]):
                 self.assertEqual(bench["deck"], deck_path(bench["name"]))

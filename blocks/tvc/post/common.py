@@ -77,6 +77,14 @@ def read_table(path, columns):
     return {name: table[name] for name in columns}
 
 
+def constant(path, table, name):
+    """The one value of a column that repeats a deck setting on every row."""
+    values = table[name]
+    if any(value != values[0] for value in values):
+        raise PostError(f"{path}: column {name} changes from row to row")
+    return values[0]
+
+
 def check_time(path, times):
     for earlier, later in zip(times, times[1:]):
         if later < earlier:
