@@ -719,3 +719,215 @@ The full forms (``--at full=1``) sweep -500 to +500 ps in 5 ps steps and
 run 16 supply conversions. They belong to the datasheet run of a later
 step and were run once here at tt on the first netlist of the converter
 (gain 2.569 mV/ps, INL 0.405 %, saturation 538 mV).
+
+7 Noise and dynamic range
+-------------------------
+
+7.1 Noise bench
+~~~~~~~~~~~~~~~
+
+In hold nothing but leakage sets the held nodes at DC, so the noise bench
+first runs the transfer at zero skew to the sample instant and reads the
+voltage of each capacitor and inner node there. It then holds each node
+at that voltage with a noiseless 1 GOhm resistor and a current source
+that supplies what the devices still draw (M2 and M4 carry about 7 uA
+at tt when the sample is taken). The pole of the forcing network lies
+near 100 Hz. ``.noise`` on VC2A - VC2B is integrated from 1 Hz to
+100 GHz, two decades either side of that pole and of the transfer's RC
+pole near 1 GHz.
+
+The kT/C expectation comes from the node capacitances measured by AC in
+the same deck. While M1 and M2 conduct, C1 and C2 form a series loop with
+charge noise kT C1 C2 / (C1 + C2). C2 keeps that charge, so each half
+adds kT C1 / (C2 (C1 + C2)) and the two halves add for the difference,
+which gives kT/C when C1 = C2. The table gives both figures from
+``signoff sim signoff/tvc.toml noise --schematic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 18
+
+   * - corner
+     - vn (uV)
+     - kT/C (uV)
+     - ratio
+     - C1 / C2 (pF)
+   * - tt
+     - 246.7
+     - 52.7
+     - 4.68
+     - 1.904 / 1.616
+   * - tt_cold
+     - 185.5
+     - 46.4
+     - 4.00
+     - 1.911 / 1.620
+   * - tt_hot
+     - 410.3
+     - 60.8
+     - 6.75
+     - 1.912 / 1.614
+   * - ss_cold
+     - 184.5
+     - 43.7
+     - 4.22
+     - 2.116 / 1.817
+   * - ss_hot
+     - 489.5
+     - 57.2
+     - 8.56
+     - 2.106 / 1.809
+   * - ff_cold
+     - 185.4
+     - 49.4
+     - 3.75
+     - 1.717 / 1.436
+   * - ff_hot
+     - 351.3
+     - 64.9
+     - 5.41
+     - 1.734 / 1.429
+
+The integral does not agree with kT/C within the plan's 20 %. It lies 3.8
+to 8.6 times above it, and the bench prints ktc_agrees = 0 at every
+corner. At the sample M2 and M4 are still in their slow subthreshold
+tail, so the held difference has a time constant near 50 ns against the
+5 ns of a conversion. At tt, 185 uV of the integral is white channel
+noise above 100 kHz and 164 uV comes from flicker noise and slow modes
+below it, which also move with the forcing resistor (206, 247 and 319 uV
+at 10 MOhm, 1 GOhm and 100 GOhm). A frozen-bias integral over the whole
+band therefore overstates what one conversion collects. A time-domain
+noise method was not tried. The disagreement stands in signoff/pending
+as the project's own row centra:bench:noise_ktc.
+
+7.2 FFT bench
+~~~~~~~~~~~~~
+
+The fft bench runs continuous conversions at 50 MS/s. PHI1 rises every
+20 ns, and PHI2 of conversion k rises A sin(pi (2 M k + 1) / N) after it,
+with A = 316.2 ps (10 dB below 1 ns). The sine starts at a phase of pi/N
+so that no conversion has a skew of exactly zero, because coincident
+source corners stopped the full form with "Timestep too small". For the
+same reason PHI2 falls 20 ps after PHI1 and RST rises 5 ps later than
+0.5 ns after the sample, which puts every fixed corner on the 10 ps step.
+RST falls 1.0 ns before PHI1's 50 % point, 19.0 ns after the previous
+PHI1, so that a PHI2 316 ps early finds it low. That is 0.5 ns earlier
+than the timing table's earliest fall, and leaves 13.4 ns of reset.
+
+The difference sampled 5 ns after each PHI1 passes through a unity
+controlled source in series with a trrandom source, a gaussian value held
+for each 20 ns period with an rms of vn. Under signoff's fixed seed it
+repeats. vn defaults to 246.7 uV, the noise bench's figure at tt, which
+section 7.1 shows to be a pessimistic value. The post script takes the
+DFT of the N coherent samples with no window, counts bin M as the signal,
+harmonics 2 to 5 folded into the first Nyquist zone as distortion and the
+rest without DC as noise. The short form runs N = 16, M = 3 after one
+warm-up conversion, and the full form N = 1024, M = 101.
+
+The table gives the short form at every corner from ``signoff run
+signoff/tvc.toml`` at commit decc0d2, and the full form at tt from
+``signoff sim signoff/tvc.toml fft --schematic --corner tt --at full=1``
+(4 min 55 s on one thread).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 14 14 14
+
+   * - corner
+     - SNDR (dB)
+     - SFDR (dB)
+     - THD (dB)
+     - signal (mV rms)
+     - distortion (mV rms)
+   * - tt
+     - 20.27
+     - 20.34
+     - -20.27
+     - 347.6
+     - 33.7
+   * - tt_cold
+     - 19.59
+     - 19.65
+     - -19.60
+     - 377.5
+     - 39.5
+   * - tt_hot
+     - 21.23
+     - 21.34
+     - -21.23
+     - 309.4
+     - 26.8
+   * - ss_cold
+     - 19.78
+     - 19.87
+     - -19.78
+     - 350.2
+     - 35.9
+   * - ss_hot
+     - 21.54
+     - 21.67
+     - -21.54
+     - 292.8
+     - 24.5
+   * - ff_cold
+     - 19.46
+     - 19.52
+     - -19.51
+     - 396.6
+     - 42.0
+   * - ff_hot
+     - 21.00
+     - 21.07
+     - -21.00
+     - 314.6
+     - 28.0
+   * - tt, full form
+     - 20.22
+     - 20.31
+     - -20.22
+     - 347.7
+     - 33.9
+
+The stretch row asks for 30 dB, and the schematic misses it at every
+corner by 8.5 to 10.5 dB. The table gives the SNDR at tt against the
+input magnitude, with and without the noise source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 22 16 18
+
+   * - input (dB of 1 ns)
+     - SNDR (dB)
+     - SNDR, vn = 0 (dB)
+     - THD (dB)
+     - limited by
+   * - -40 (10 ps)
+     - 37.70
+     - 80.28
+     - -40.9
+     - noise
+   * - -30 (31.6 ps)
+     - 47.81
+     - 68.63
+     - -51.0
+     - noise
+   * - -20 (100 ps)
+     - 41.47
+     - 41.58
+     - -41.5
+     - distortion
+   * - -10 (316 ps)
+     - 20.27
+     - 20.27
+     - -20.3
+     - distortion
+
+At the stretch input the distortion is 34 mV rms against 0.25 mV of
+noise, so removing the noise changes nothing. A 316 ps swing at
+2 mV/ps would call for 630 mV, beyond the saturation near Vt
+(section 4.1), and the output clips. The row needs about 10 dB less THD,
+which means a gain near 0.5 mV/ps. The offset share of M2 and M4 grows
+as 1/G (section 4.2), so at a quarter of the gain the offset row would
+need M2 and M4 gate areas several times larger, as section 3.4 of
+*Centra architecture* states. The stretch row therefore stays unmet, with
+its best figure 21.5 dB at ss_hot.
