@@ -10,10 +10,10 @@ export PDK_ROOT PDK
 MAGIC  = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM = xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 XSCHEM_BENCH = xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 0'
-TVC_BENCHES  = $(patsubst %,build/tvc/bench/%.spice,transfer offset cycle supply)
+TVC_BENCHES  = $(patsubst %,build/tvc/bench/%.spice,transfer offset cycle supply fft noise)
 CONFIGS = signoff/prims.toml signoff/tvc.toml signoff/cp.toml
 
-.PHONY: cells tvc test unit signoff sweep twins pending clean
+.PHONY: cells tvc test unit signoff sweep twins thesis pending clean
 
 # --- Cells ----------------------------------------------------------
 cells:
@@ -57,6 +57,13 @@ sweep:
 twins:
 	signoff extract signoff/prims.toml quad_tvc
 	python3 scripts/twins.py build/extracted/quad_tvc.spice
+
+# The thesis's C1 = C2 sweep from full transfer runs at tt, and its plots
+# under doc/img, with the fft bench for comparison. THESIS_FLAGS passes
+# options such as --noise-uv.
+thesis: build/tvc/tvc.spice $(TVC_BENCHES)
+	python3 blocks/tvc/sizing/thesis.py --premise $(THESIS_FLAGS)
+	python3 blocks/tvc/sizing/plots.py
 
 # --- Tests and sign-off ---------------------------------------------
 test: unit cells checks signoff pending
