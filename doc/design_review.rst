@@ -129,8 +129,13 @@ adds it.
        node capacitance within 20 %, and it sizes a trrandom source in the fft
        bench. kT/C noise (about 130 uV) is far below the distortion at the
        stretch input, so the SNDR row is distortion-limited (section 3.6).
-     - The noise bench's own comparison with kT/C. Not yet built; added with
-       step 4.
+     - The noise bench's own comparison with kT/C, which it prints as
+       noise_ratio and ktc_agrees. On the schematic the integral lies 3.8 to
+       8.6 times above kT/C, outside the 20 %, because M2 and M4 are still
+       in their slow tail at the sample and the frozen bias counts slow
+       modes (converter datasheet, section 7.1). The disagreement stands in
+       signoff/pending as centra:bench:noise_ktc, and the fft bench's
+       trrandom source uses the bench's larger figure.
    * - R7
      - The gain hardly depends on M2's width. At 16 x 0.42 um it is
        0.58 mV/ps at tt and 0.357 mV/ps at ff_hot, a catch at one corner by

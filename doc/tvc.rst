@@ -931,3 +931,483 @@ as 1/G (section 4.2), so at a quarter of the gain the offset row would
 need M2 and M4 gate areas several times larger, as section 3.4 of
 *Centra architecture* states. The stretch row therefore stays unmet, with
 its best figure 21.5 dB at ss_hot.
+
+8 Capacitor sweep against the thesis
+------------------------------------
+
+8.1 Method
+~~~~~~~~~~
+
+The C1 = C2 sweep of *A Study of Time Amplifiers and Time-to-Voltage
+Converters for Data Conversion Applications* (section 4.4.1, Figures 4.10
+and 4.11) was repeated on the schematic at tt. The sweep keeps the
+study's base sizes, 16 fingers of 5 um / 0.15 um for M1 to M4 (W = 80 um
+as in the thesis), MP at 6.4 um and MN at 2 um, with C1 = C2 = 1, 2, 3
+and 4 pF and the 250 ps input ramps. The chosen design was run the same
+way.
+
+Every conversion starts from a full reset, so each sample of a record is
+the static transfer at its skew plus the noise of that conversion. The
+transfer bench's full form (``signoff sim CONFIG transfer --schematic
+--corner tt --at full=1``) gives the transfer from -500 to +500 ps in
+5 ps steps, and blocks/tvc/sizing/thesis.py reads each record off a
+natural cubic spline through it. A record is the thesis's coherent one,
+N = 1024 conversions at 50 MS/s with sample k at a skew of
+A sin(2 pi M k / N) and M = 101. Gaussian noise of 246.7 uV rms, the
+noise bench's figure at tt (section 7.1), is added to every sample under
+a fixed seed, for every capacitor alike. The signal, distortion and noise
+come from the spectrum function of the fft bench's post script
+(harmonics 2 to 5 as distortion, section 7.2). The input magnitude is the
+amplitude A in dB of 1 ns, so -40 dB is 10 ps and -10 dB is 316 ps.
+
+The spline was checked against the 5 ps grid. A spline through every
+other point misses the left-out points by at most 68 uV at 1 pF and by
+14 to 24 uV for the other designs, against 58 to 182 uV for straight
+lines. Read off that 10 ps grid instead, the SNDR of the magnitude sweep
+moves by at most 0.22 dB, and with straight lines on the 5 ps grid by at
+most 0.08 dB (0.43 and 0.12 dB with 52.7 uV of noise). The transfer
+points also alternate slightly between skews on and off the simulator's
+10 ps time step, by a few tens of uV at 1 pF and a few uV at 4 pF,
+which sets most of the 1 pF spline error.
+
+The figures below come from ``make thesis`` at commit c9a2d31, and the
+second noise level from ``python3 blocks/tvc/sizing/thesis.py --reuse
+--noise-uv 52.7``. The run took 2 min 51 s, of which 79 s were the five
+full transfers, run two at a time.
+
+8.2 Capacitor sweep
+~~~~~~~~~~~~~~~~~~~
+
+The figure repeats Figure 4.10 of the thesis. Distortion and noise are
+drawn on a logarithmic scale.
+
+.. figure:: img/tvc_thesis_signal.png
+   :width: 100%
+
+   Signal, distortion and noise (mV rms) against the input amplitude,
+   C1 = C2 = 1 to 4 pF, from ``make thesis``.
+
+The table gives the transfer of each design. The gain is the
+least-squares slope over +-100 ps, the output at 500 ps is the largest
+magnitude of VC2A - VC2B within +-500 ps, and the two range figures are
+the amplitudes at which the fundamental falls 1 dB below the gain of a
+10 ps record and at which the THD rises past -40 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - design
+     - C1 = C2 (pF)
+     - gain (mV/ps)
+     - output at 500 ps (mV)
+     - slope at 500 ps (mV/ps)
+     - 1 dB compression (ps)
+     - THD -40 dB (ps)
+   * - sweep
+     - 1
+     - 2.569
+     - 538.4
+     - 0.094
+     - 194
+     - 114
+   * - sweep
+     - 2
+     - 2.264
+     - 544.3
+     - 0.259
+     - 167
+     - 88
+   * - sweep
+     - 3
+     - 1.956
+     - 517.6
+     - 0.351
+     - 158
+     - 75
+   * - sweep
+     - 4
+     - 1.708
+     - 487.4
+     - 0.397
+     - 161
+     - 74
+   * - chosen
+     - 1.5
+     - 2.045
+     - 531.1
+     - 0.270
+     - 195
+     - 107
+
+The table gives the signal, distortion and noise at four amplitudes with
+246.7 uV of added noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 17 17 17 19
+
+   * - C1 = C2 (pF)
+     - input (ps)
+     - signal (mV rms)
+     - distortion (mV rms)
+     - noise (mV rms)
+     - SNDR (dB)
+   * - 1
+     - 100
+     - 181.37
+     - 0.832
+     - 0.249
+     - 46.4
+   * - 1
+     - 200
+     - 316.97
+     - 20.69
+     - 1.585
+     - 23.7
+   * - 1
+     - 300
+     - 390.34
+     - 50.10
+     - 1.841
+     - 17.8
+   * - 1
+     - 500
+     - 451.87
+     - 98.94
+     - 9.391
+     - 13.2
+   * - 2
+     - 100
+     - 159.00
+     - 2.253
+     - 0.251
+     - 36.9
+   * - 2
+     - 200
+     - 278.57
+     - 16.63
+     - 0.366
+     - 24.5
+   * - 2
+     - 300
+     - 355.66
+     - 37.20
+     - 0.885
+     - 19.6
+   * - 2
+     - 500
+     - 440.89
+     - 75.84
+     - 7.169
+     - 15.3
+   * - 3
+     - 100
+     - 137.19
+     - 2.345
+     - 0.249
+     - 35.3
+   * - 3
+     - 200
+     - 243.29
+     - 12.81
+     - 0.281
+     - 25.6
+   * - 3
+     - 300
+     - 318.10
+     - 28.18
+     - 0.975
+     - 21.0
+   * - 3
+     - 500
+     - 410.66
+     - 59.67
+     - 5.303
+     - 16.7
+   * - 4
+     - 100
+     - 119.84
+     - 2.012
+     - 0.255
+     - 35.4
+   * - 4
+     - 200
+     - 215.23
+     - 10.00
+     - 0.332
+     - 26.7
+   * - 4
+     - 300
+     - 286.52
+     - 21.90
+     - 0.918
+     - 22.3
+   * - 4
+     - 500
+     - 381.09
+     - 48.16
+     - 3.971
+     - 17.9
+
+Above 110 ps at 1 pF, and above 150 to 200 ps at the larger
+capacitances, the noise column holds harmonics 6 and higher of the
+clipping transfer, which the spectrum counts as noise, so there it is
+distortion by origin.
+
+The figure repeats Figure 4.11 of the thesis.
+
+.. figure:: img/tvc_thesis_sndr.png
+   :width: 75%
+
+   SNDR against the input magnitude in dB of 1 ns, C1 = C2 = 1 to 4 pF,
+   from ``make thesis``.
+
+The table gives the SNDR at four magnitudes, its peak, and the
+magnitudes at which it reaches the thesis's 8-bit figure of 48 dB, with
+the noise bench's 246.7 uV and with 52.7 uV, the kT/C figure of the
+noise bench at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 10 10 10 10 16 20
+
+   * - C1 = C2 (pF)
+     - noise (uV)
+     - -40 dB
+     - -30 dB
+     - -20 dB
+     - -10 dB
+     - peak (dB), at
+     - 48 dB or more at (dB)
+   * - 1
+     - 246.7
+     - 37.4
+     - 47.2
+     - 46.6
+     - 17.2
+     - 49.0, -22
+     - -28, -26 and -22
+   * - 1
+     - 52.7
+     - 50.7
+     - 56.3
+     - 46.9
+     - 17.2
+     - 56.3, -30
+     - -40 to -22
+   * - 2
+     - 246.7
+     - 36.5
+     - 46.5
+     - 36.9
+     - 19.1
+     - 49.1, -26
+     - -28 to -26
+   * - 2
+     - 52.7
+     - 49.9
+     - 58.5
+     - 37.0
+     - 19.1
+     - 58.5, -30
+     - -40 to -24
+   * - 3
+     - 246.7
+     - 35.2
+     - 45.3
+     - 35.3
+     - 20.5
+     - 46.2, -28
+     - none
+   * - 3
+     - 52.7
+     - 48.6
+     - 54.5
+     - 35.4
+     - 20.5
+     - 55.5, -32
+     - -40 to -28
+   * - 4
+     - 246.7
+     - 34.2
+     - 44.1
+     - 35.4
+     - 21.8
+     - 44.6, -28
+     - none
+   * - 4
+     - 52.7
+     - 47.7
+     - 53.0
+     - 35.5
+     - 21.8
+     - 53.8, -32
+     - -38 to -28
+
+8.3 Chosen design
+~~~~~~~~~~~~~~~~~
+
+The figure gives the same curves for the chosen design.
+
+.. figure:: img/tvc_chosen.png
+   :width: 100%
+
+   Chosen design: signal, distortion and noise against the input
+   amplitude, and SNDR against the input magnitude, from ``make thesis``.
+
+The table gives the chosen design's figures with 246.7 uV of added noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - input (ps)
+     - signal (mV rms)
+     - distortion (mV rms)
+     - noise (mV rms)
+     - SNDR (dB)
+   * - 100
+     - 144.00
+     - 1.204
+     - 0.254
+     - 41.4
+   * - 200
+     - 259.86
+     - 12.39
+     - 0.431
+     - 26.4
+   * - 300
+     - 337.77
+     - 30.76
+     - 0.543
+     - 20.8
+   * - 500
+     - 426.71
+     - 67.70
+     - 5.007
+     - 16.0
+
+Its SNDR is 35.6, 45.8, 41.5 and 20.2 dB at -40, -30, -20 and -10 dB
+with 246.7 uV of noise, and 49.0, 58.7, 41.6 and 20.2 dB with 52.7 uV.
+It peaks at 49.3 dB at -24 dB (59.5 dB at -28 dB), the best of the five
+designs at both noise levels, and reaches 48 dB from -26 to -24 dB
+(-40 to -24 dB).
+
+8.4 Static method against the fft bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The static method was checked against the fft bench, which runs
+conversions back to back. thesis.py builds the bench's short record
+(N = 16, M = 3, the sine starting pi/16 off zero) from the chosen
+design's transfer, and ``--premise`` runs ``signoff sim signoff/tvc.toml
+fft --schematic --corner tt`` at the same amplitudes without noise. The
+table compares the two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - input (dB of 1 ns)
+     - amplitude (ps)
+     - static SNDR (dB)
+     - fft bench SNDR (dB)
+   * - -40
+     - 10
+     - 78.78
+     - 80.28
+   * - -30
+     - 31.62
+     - 68.43
+     - 68.62
+   * - -20
+     - 100
+     - 41.58
+     - 41.58
+   * - -10
+     - 316.2
+     - 20.27
+     - 20.27
+
+With 246.7 uV of noise at 316.2 ps, the static method gives 20.28 dB on
+the short record and 20.22 dB on the full one, against 20.27 dB from the
+bench's short form and 20.22 dB from its full form (section 7.2). The
+two agree to 0.2 dB wherever the SNDR is under 70 dB. At -40 dB without
+noise the static figure is 1.5 dB lower, most likely from the
+alternation in the transfer points (section 8.1), and still 30 dB above
+the SNDR that either noise level leaves there.
+
+8.5 Comparison with the thesis
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table takes each trend that section 4.4.1 of the thesis states and
+gives what the SKY130 schematic shows at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 50 18
+
+   * - thesis, section 4.4.1
+     - SKY130 schematic, tt
+     - reproduced
+   * - "for smaller capacitances, the TVC has larger gain"
+     - The gain falls from 2.569 mV/ps at 1 pF to 2.264, 1.956 and
+       1.708 mV/ps at 2, 3 and 4 pF.
+     - yes
+   * - ... "and smaller linear input range"
+     - The range does not grow with the capacitance. The 1 dB
+       compression point is 194, 167, 158 and 161 ps, and the THD passes
+       -40 dB at 114, 88, 75 and 74 ps. At 1 pF the expansion of the
+       cross-coupled pair at small skews offsets the compression up to
+       about 110 ps (the dip in its distortion curve), while at 2 to 4 pF
+       the transfer compresses from the start.
+     - no
+   * - smaller capacitances "saturate sooner"
+     - At 500 ps the transfer still rises by 0.094 mV/ps at 1 pF and by
+       0.259, 0.351 and 0.397 mV/ps at 2, 3 and 4 pF.
+     - yes
+   * - "the output voltage will saturate near the threshold voltage Vt"
+     - The output flattens at 538 and 544 mV at 1 and 2 pF, the level
+       that section 4.1 takes as Vt of M2 and M4 at their stopping bias
+       (no threshold was simulated here). At 3 and 4 pF it has not
+       flattened by 500 ps (518 and 487 mV).
+     - in form, at 1 and 2 pF
+   * - "an increase in capacitance values reduces both noise and
+       distortion components"
+     - Distortion falls with the capacitance from 200 ps up (at 300 ps
+       50.1, 37.2, 28.2 and 21.9 mV rms), but not at 100 ps, where 1 pF
+       has the least (0.83 mV against 2.0 to 2.3 mV). The noise is the
+       added 246.7 uV at every capacitor up to 100 ps. Beyond, the high
+       harmonics counted as noise fall with the capacitance (9.39, 7.17,
+       5.30 and 3.97 mV rms at 500 ps).
+     - distortion from 200 ps up; noise only as high harmonics
+   * - "a decreasing SNDR" with the input magnitude
+     - Above its peak (-32 to -22 dB) the SNDR falls at every
+       capacitance, to 17.2 to 21.8 dB at -10 dB, apart from a 0.8 dB
+       rise at -22 dB for 1 pF with 52.7 uV. Below the peak the noise
+       sets it, so it rises with the input, from 34.2 to 37.4 dB at
+       -40 dB (47.7 to 50.7 dB with 52.7 uV).
+     - above the peak only
+   * - "an optimal capacitance value for peak SNDR"
+     - The peak is 49.0, 49.1, 46.2 and 44.6 dB at 1 to 4 pF (56.3,
+       58.5, 55.5 and 53.8 dB with 52.7 uV), best at 2 pF, with 1 pF
+       within 0.1 dB at 246.7 uV.
+     - yes, near 2 pF
+   * - SNDR "above approximately 48 dB" from "-40dB to -22dB" for 8 bits
+     - With the noise bench's 246.7 uV no capacitor reaches 48 dB below
+       -28 dB, and 3 and 4 pF never do. With 52.7 uV, 1 pF holds 48 dB
+       from -40 to -22 dB, the thesis's range, 2 pF from -40 to -24 dB
+       and 3 pF from -40 to -28 dB.
+     - only at the kT/C noise level
+
+The gain and the saturation follow the thesis. The linear range and the
+distortion at small inputs do not, because the SKY130 transfer changes
+shape with the capacitance instead of only stretching. The SNDR figures
+below the peak, and with them the 8-bit range, depend on the added noise.
+The noise bench's figure lies 4.7 times above kT/C at tt and section 7.1
+calls it pessimistic, so the two noise rows bracket the converter.
+
+At the stretch input (-10 dB) every design of the sweep stays between
+17.2 and 21.8 dB and the chosen design at 20.2 dB, which with the fft
+bench's 19.5 to 21.5 dB over the corners (section 7.2) makes the record
+of attempts behind the unmet stretch row.

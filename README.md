@@ -16,6 +16,9 @@ The make targets are listed below.
 | `make tvc` | builds the cells and netlists the converter's schematic and benches into build/tvc, since the converter has no layout yet |
 | `make test` | the test command, which runs the unit tests, builds the cells and the converter's netlists, runs the library's ring and centroid checks, runs `signoff run` on signoff/prims.toml, signoff/tvc.toml and signoff/cp.toml, and prints the open rows of signoff/pending |
 | `make twins` | extracts the converter's quad and prints the capacitance of each node against its twin |
+| `make thesis` | repeats the thesis's capacitor sweep on the schematic and redraws the plots under doc/img, outside CI (needs matplotlib) |
+| `python3 blocks/tvc/sizing/model.py` | the converter's sizing model, with the sizes as options |
+| `python3 blocks/tvc/sizing/study.py` | the sizing study, every candidate through `signoff sim` at every corner, outside CI |
 | `make sweep` | builds the full cross product of primitive options and runs signoff's drc, lvs and pex on it, outside CI |
 
 In Magic, with CENTRA set to the repository, cells are drawn as follows.
@@ -30,7 +33,7 @@ centra::ring   xg -around {xp} -type ptap -net VSS
 
 ## 2 Tools
 
-The project needs Magic, Netgen, KLayout, ngspice, xschem, tclsh, make, python3 with sympy, patch and rsync. It also needs `signoff`, the sign-off command that comes with the machine. A run of `signoff` is signed off only when its last line reads SIGNOFF PASS. SIGNOFF OPEN is not a sign-off, and means that every failure stands in signoff/pending. The converter's datasheet will also need CACE, which nothing uses yet. No package was substituted for one that the plan names.
+The project needs Magic, Netgen, KLayout, ngspice, xschem, tclsh, make, python3 with sympy, patch and rsync. The plots need matplotlib, which CI does not install because CI draws no plot. It also needs `signoff`, the sign-off command that comes with the machine. A run of `signoff` is signed off only when its last line reads SIGNOFF PASS. SIGNOFF OPEN is not a sign-off, and means that every failure stands in signoff/pending. The converter's datasheet will also need CACE, which nothing uses yet. No package was substituted for one that the plan names.
 
 ## 3 Folders
 
