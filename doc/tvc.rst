@@ -710,10 +710,20 @@ at one corner.
      - iavg_ua
      - one warm-up and two measured conversions at 50 MS/s
      - 1
+   * - fft
+     - sndr_db, sfdr_db, thd_db, signal_mv, distortion_mv, noise_mv
+     - 16 continuous conversions (M = 3) after one warm-up
+     - 1 (17 conversions)
+   * - noise
+     - vn_uv, ktc_uv, noise_ratio, ktc_agrees
+     - the transfer at zero skew, an AC run for the node capacitances and
+       .noise at the forced bias
+     - 1
 
 A run of ``signoff run signoff/tvc.toml`` on the schematic therefore
-holds 26 transients at each of the seven corners and 90 more for the
-mismatch samples, 272 in all. It took 14 s on eight cores (76 CPU-s).
+holds 28 transients at each of the seven corners and 90 more for the
+mismatch samples, 286 in all. At commit decc0d2 it took 26 s on eight
+cores (124 CPU-s).
 
 The full forms (``--at full=1``) sweep -500 to +500 ps in 5 ps steps and
 run 16 supply conversions. They belong to the datasheet run of a later
