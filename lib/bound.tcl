@@ -66,7 +66,7 @@ proc centra::bound_ring {opts} {
 
     set boxes {}
     foreach cell [dict get $opts -around] {
-        lappend boxes [centra::mag_extents [dict get [centra::mag_read $cell] rects]]
+        lappend boxes [centra::mag_extents [dict get [centra::mag_flat $cell] rects]]
     }
     set filled [centra::ring_filled $type $boxes]
     set rules  [centra::ring_rules $type $filled 0]

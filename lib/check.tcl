@@ -29,9 +29,11 @@ proc centra::check_report {cell check result} {
 # Layout reader
 # ====================================================================
 
-# Own paint and subcell boxes of one .mag, in nm.  Returns a dict with
-# rects (layer x1 y1 x2 y2) and uses (cell instance x1 y1 x2 y2).  A use's
-# box is taken over its whole array and moved by its transform.
+# Own paint, labels and subcells of one .mag, in nm.  Returns a dict with
+# rects (layer x1 y1 x2 y2), labels (text layer x1 y1 x2 y2 port, port ""
+# for a plain label), uses (cell instance x1 y1 x2 y2) and placements
+# (dicts of cell, instance, transform and array).  A use's box is taken
+# over its whole array and moved by its transform.
 proc centra::check_mag_read {path} {
     if {![file isfile $path] || [catch {open $path r} channel]} {
         error "can't read $path"
@@ -52,7 +54,9 @@ proc centra::check_mag_read {path} {
     set scale 10
     set layer ""
     set rects {}
+    set labels {}
     set uses {}
+    set placements {}
     set use {}
     set number 0
     foreach line $lines {
@@ -104,6 +108,10 @@ proc centra::check_mag_read {path} {
                 if {$use eq "" || [llength $numbers] != 6 || ![centra::check_integers $numbers]} {
                     error "$path is garbled at line $number: $line"
                 }
+                lassign $numbers a b - d e -
+                if {abs($a * $e - $b * $d) != 1 || max(abs($a), abs($b), abs($d), abs($e)) != 1} {
+                    error "$path is garbled at line $number, not a Manhattan transform: $line"
+                }
                 dict set use transform $numbers
             }
             box {
@@ -132,11 +140,92 @@ proc centra::check_mag_read {path} {
                     [expr {max($u1, $u2)}] [expr {max($v1, $v2)}]]
                 lappend uses [list [dict get $use cell] [dict get $use instance] \
                     {*}[centra::check_scaled $box $scale]]
+
+                lassign [dict get $use transform] a b c d e f
+                lassign [centra::check_scaled [list $c $f] $scale] c f
+                lassign [centra::check_scaled [list $xsep $ysep] $scale] xsep ysep
+                lappend placements [dict create cell [dict get $use cell] instance [dict get $use instance] \
+                    transform [list $a $b $c $d $e $f] array [list $xlo $xhi $xsep $ylo $yhi $ysep]]
                 set use {}
+            }
+            rlabel - flabel {
+                set fields [lrange $words 2 end]
+                if {[lindex $fields 0] eq "s"} {
+                    set fields [lrange $fields 1 end]
+                }
+                set numbers [lrange $fields 0 3]
+                if {[llength $fields] < 6 || ![centra::check_integers $numbers]} {
+                    error "$path is garbled at line $number: $line"
+                }
+                lappend labels [list [lindex $words end] [lindex $words 1] \
+                    {*}[centra::check_scaled $numbers $scale] {}]
+            }
+            port {
+                if {![llength $labels] || [llength $words] < 2 || ![string is integer -strict [lindex $words 1]]} {
+                    error "$path is garbled at line $number: $line"
+                }
+                lset labels end end [lindex $words 1]
             }
         }
     }
-    return [dict create rects $rects uses $uses]
+    return [dict create rects $rects labels $labels uses $uses placements $placements]
+}
+
+# Paint and port labels of a cell built into outdir, in nm, with its
+# subcells flattened through their transforms and arrays.  Returns a
+# dict with rects and labels as check_mag_read gives them, the labels
+# only of the cell's own ports.  Checkpaint and DRC error paint are left
+# out, because Magic grows checkpaint by the DRC halo.
+proc centra::mag_flat {cell {depth 0}} {
+    variable outdir
+    if {$depth > 16} {
+        error "centra: $cell.mag nests subcells more than 16 deep"
+    }
+    set path [file join $outdir $cell.mag]
+    if {[catch {centra::check_mag_read $path} layout]} {
+        error "centra: $layout"
+    }
+
+    set rects {}
+    foreach rect [dict get $layout rects] {
+        set layer [lindex $rect 0]
+        if {$layer eq "checkpaint" || [string match error* $layer]} continue
+        lappend rects $rect
+    }
+
+    # Array steps are in the child's coordinates, before the transform.
+    foreach placement [dict get $layout placements] {
+        set child [dict get [centra::mag_flat [dict get $placement cell] [expr {$depth + 1}]] rects]
+        lassign [dict get $placement transform] a b c d e f
+        lassign [dict get $placement array] xlo xhi xsep ylo yhi ysep
+        for {set i 0} {$i <= abs($xhi - $xlo)} {incr i} {
+            for {set j 0} {$j <= abs($yhi - $ylo)} {incr j} {
+                set dx [expr {$i * $xsep}]
+                set dy [expr {$j * $ysep}]
+                foreach rect $child {
+                    lassign $rect layer x1 y1 x2 y2
+                    set x1 [expr {$x1 + $dx}]
+                    set x2 [expr {$x2 + $dx}]
+                    set y1 [expr {$y1 + $dy}]
+                    set y2 [expr {$y2 + $dy}]
+                    set u1 [expr {$a * $x1 + $b * $y1 + $c}]
+                    set v1 [expr {$d * $x1 + $e * $y1 + $f}]
+                    set u2 [expr {$a * $x2 + $b * $y2 + $c}]
+                    set v2 [expr {$d * $x2 + $e * $y2 + $f}]
+                    lappend rects [list $layer [expr {min($u1, $u2)}] [expr {min($v1, $v2)}] \
+                        [expr {max($u1, $u2)}] [expr {max($v1, $v2)}]]
+                }
+            }
+        }
+    }
+
+    set ports {}
+    foreach label [dict get $layout labels] {
+        if {[lindex $label end] ne ""} {
+            lappend ports $label
+        }
+    }
+    return [dict create rects $rects labels $ports]
 }
 
 proc centra::check_integers {words} {
@@ -670,36 +759,23 @@ proc centra::check_centroid_expect {pattern l} {
     }
 }
 
-# Groups and expected offset of the centroid check for one swept cell,
-# as {groups expect}, or "" when its primitive has no centroid check.
+# Centroid checks of one swept cell, a list of {groups expect} with one
+# entry for each matched pair of devices, or "" when its primitive has
+# none.  A quad matches M1 (UA, gate GA) with M3 (UB, gate GB) and M2
+# (LA) with M4 (LB), whose gates are G2A and G2B, or DB and DA under
+# -cross 1; every one of them is common-centroid.
 proc centra::check_centroid_plan {primitive options} {
     ::switch -- $primitive {
         pair {
             variable pair_spec
             set opts [centra::options pair $options $pair_spec]
-            return [list {GA GB} [centra::check_centroid_expect [dict get $opts -pattern] [dict get $opts -l]]]
+            return [list [list {GA GB} [centra::check_centroid_expect [dict get $opts -pattern] [dict get $opts -l]]]]
         }
         quad {
-            # Half A is UA (gate GA) at the upper left with LA at the lower
-            # right, whose gate is G2A, or DB under -cross 1; half B is its
-            # mirror image.  Each block is centred at x = -+X, X half the
-            # gap plus half the wider block, so the halves share a centroid
-            # when both devices have as many fingers.  With -nf2 unlike -nf
-            # half A's finger centroid sits at X (nf2 - nf) / (nf + nf2) and
-            # half B's at the mirror place.
             variable quad_spec
-            set opts [centra::quad_check probe [centra::options quad $options $quad_spec] $options]
-            if {[dict get $opts -cross]} {
-                set groups {{GA DB} {GB DA}}
-            } else {
-                set groups {{GA G2A} {GB G2B}}
-            }
-            set nf  [dict get $opts -nf]
-            set nf2 [dict get $opts -nf2]
-            set upper [centra::row_length [expr {$nf + 2}] [centra::nm [dict get $opts -l]]]
-            set lower [centra::row_length [expr {$nf2 + 2}] [centra::nm [dict get $opts -l2]]]
-            set x [expr {[centra::r difftap.3] / 2.0 + max($upper, $lower) / 2.0}]
-            return [list $groups [list [expr {2 * $x * ($nf - $nf2) / double($nf + $nf2)}] 0]]
+            set opts [centra::options quad $options $quad_spec]
+            set lower [expr {[dict get $opts -cross] ? {DB DA} : {G2A G2B}}]
+            return [list [list {GA GB} {0 0}] [list $lower {0 0}]]
         }
     }
     return ""

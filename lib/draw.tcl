@@ -53,6 +53,28 @@ proc centra::use {cell instance x y} {
 }
 
 # --------------------------------------------------------------------
+# Grid
+# --------------------------------------------------------------------
+
+# Tcl's integer division and remainder round towards minus infinity, so
+# both hold for negative values.
+proc centra::up {value} {
+    set grid [centra::r grid]
+    if {![string is entier -strict $value]} {
+        error "centra: can't round $value nm to the grid, it is not a whole nm"
+    }
+    return [expr {($value + $grid - 1) / $grid * $grid}]
+}
+
+proc centra::down {value} {
+    set grid [centra::r grid]
+    if {![string is entier -strict $value]} {
+        error "centra: can't round $value nm to the grid, it is not a whole nm"
+    }
+    return [expr {$value - $value % $grid}]
+}
+
+# --------------------------------------------------------------------
 # Contact arrays
 # --------------------------------------------------------------------
 
@@ -65,10 +87,18 @@ proc centra::fit {low high size space} {
         return [list 0 $low]
     }
     set used  [expr {$count * $size + ($count - 1) * $space}]
-    set start [expr {$low + ($span - $used) / 2}]
-    set grid  [centra::r grid]
-    set start [expr {$start - ($start % $grid)}]
+    set start [centra::down [expr {$low + ($span - $used) / 2}]]
     return [list $count $start]
+}
+
+# The same row as {count start stop}, stop being the far edge of the
+# last cut.  A span too short for one cut gives {0 low low}.
+proc centra::span {low high size space} {
+    lassign [centra::fit $low $high $size $space] count start
+    if {$count < 1} {
+        return [list 0 $low $low]
+    }
+    return [list $count $start [expr {$start + $count * $size + ($count - 1) * $space}]]
 }
 
 # Cuts of a contact type over a rectangle, centred in both directions.
@@ -87,6 +117,79 @@ proc centra::cuts {type x1 y1 x2 y2 size space} {
 }
 
 # --------------------------------------------------------------------
+# Straps
+# --------------------------------------------------------------------
+
+namespace eval centra {
+    variable area_rules {
+        metal1  m1.6
+        metal2  m2.6
+        metal3  m3.6
+        metal4  m4.4a
+        metal5  m5.4
+    }
+}
+
+# Least length of a strap of a width on a layer, from the layer's area
+# rule, on the grid.
+proc centra::least {layer width} {
+    variable area_rules
+    if {![dict exists $area_rules $layer]} {
+        error "centra: layer $layer has no area rule"
+    }
+    set area [centra::r [dict get $area_rules $layer]]
+    return [centra::up [expr {($area + $width - 1) / $width}]]
+}
+
+# Ends x1 and x2 moved apart to at least least, towards grow: left,
+# right, or both with each side rounded up to the grid.
+proc centra::widen {x1 x2 least grow} {
+    set short [expr {$least - ($x2 - $x1)}]
+    if {$grow ni {left right both}} {
+        error "centra: a strap grows left, right or both, got '$grow'"
+    }
+    if {$short <= 0} {
+        return [list $x1 $x2]
+    }
+    ::switch -- $grow {
+        left  { set x1 [expr {$x1 - [centra::up $short]}] }
+        right { set x2 [expr {$x2 + [centra::up $short]}] }
+        both  {
+            set part [centra::up [expr {($short + 1) / 2}]]
+            set x1 [expr {$x1 - $part}]
+            set x2 [expr {$x2 + $part}]
+        }
+    }
+    return [list $x1 $x2]
+}
+
+# Strap on layer from x1 to x2, of half height half at y, lengthened to
+# the layer's area rule towards grow.  Returns the rectangle.
+proc centra::strap {layer x1 x2 y half grow} {
+    set least [centra::least $layer [expr {2 * $half}]]
+    lassign [centra::widen $x1 $x2 $least $grow] x1 x2
+    set rect [list $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]]
+    centra::rect $layer {*}$rect
+    return $rect
+}
+
+# li over a row of licons whose cuts run from x1 to x2 at y, with mcons
+# and a metal1 strap over them.  Returns the strap.
+proc centra::li_strap {x1 x2 y grow} {
+    set half [expr {[centra::r licon.1] / 2}]
+    set lx1  [expr {$x1 - [centra::r li.5]}]
+    set lx2  [expr {$x2 + [centra::r li.5]}]
+    centra::rect locali $lx1 [expr {$y - $half}] $lx2 [expr {$y + $half}]
+    lassign [centra::span $lx1 $lx2 [centra::r ct.1] [centra::r ct.2]] count start stop
+    if {$count < 1} {
+        error "centra: an li strap from $lx1 to $lx2 nm holds no mcon"
+    }
+    centra::cuts mcon $start [expr {$y - $half}] $stop [expr {$y + $half}] [centra::r ct.1] [centra::r ct.2]
+    set strap [expr {[centra::r ct.1] / 2 + [centra::r m1.4]}]
+    return [centra::strap metal1 [expr {$start - [centra::r m1.5]}] [expr {$stop + [centra::r m1.5]}] $y $strap $grow]
+}
+
+# --------------------------------------------------------------------
 # Body ties
 # --------------------------------------------------------------------
 
@@ -98,28 +201,55 @@ proc centra::layers {device} {
     return {ndiff ndc psd psc}
 }
 
-# One n-well over every pdiff and ntap of the cell, at the enclosure of
-# difftap.8.
+# One n-well over every pdiff and n-tap of the cell, holding difftap.8
+# to the pdiff and difftap.10 to the tap.  Returns the well, or {} when
+# the cell has neither.
 proc centra::well {} {
-    set enclose [centra::r difftap.8]
-    lassign [centra::bbox [list pdiff nsd]] x1 y1 x2 y2
-    centra::rect nwell [expr {$x1 - $enclose}] [expr {$y1 - $enclose}] [expr {$x2 + $enclose}] [expr {$y2 + $enclose}]
+    set box [centra::bbox {pdiff nsd}]
+    if {![llength $box]} {
+        return {}
+    }
+    set enclose [expr {max([centra::r difftap.8], [centra::r difftap.10])}]
+    lassign $box x1 y1 x2 y2
+    set rect [list [expr {$x1 - $enclose}] [expr {$y1 - $enclose}] [expr {$x2 + $enclose}] [expr {$y2 + $enclose}]]
+    centra::rect nwell {*}$rect
+    return $rect
 }
 
-# Tap rails from left to right at each y of ys, with licons, li, mcons
-# and a metal1 rail of half height rail, joined by metal1 columns of half
-# width half at each x of sides.  Returns the rails' y extent.
+# Tap band at y from x1 to x2: the tap, its licons held licon.7 from the
+# ends, li over them and an li strap with mcons and metal1 lengthened
+# towards grow.  reach, when given, is an x that the li runs on to.
+# grow none leaves out the mcons and metal1.  Returns the metal1 strap,
+# or {} for none.
+proc centra::tap_band {layers y x1 x2 grow {reach {}}} {
+    lassign $layers tap contact
+    set cut  [centra::r licon.1]
+    set half [expr {$cut / 2}]
+    set tapy [expr {$half + [centra::r licon.5a]}]
+    set edge [centra::r licon.7]
+    centra::rect $tap $x1 [expr {$y - $tapy}] $x2 [expr {$y + $tapy}]
+    lassign [centra::span [expr {$x1 + $edge}] [expr {$x2 - $edge}] $cut [centra::r licon.2]] count start stop
+    if {$count < 1} {
+        error "centra: a tap band from $x1 to $x2 nm holds no contact"
+    }
+    centra::cuts $contact $start [expr {$y - $half}] $stop [expr {$y + $half}] $cut [centra::r licon.2]
+    if {$reach ne ""} {
+        centra::rect locali $start [expr {$y - $half}] $reach [expr {$y + $half}]
+    }
+    if {$grow eq "none"} {
+        centra::rect locali [expr {$start - [centra::r li.5]}] [expr {$y - $half}] \
+            [expr {$stop + [centra::r li.5]}] [expr {$y + $half}]
+        return {}
+    }
+    return [centra::li_strap $start $stop $y $grow]
+}
+
+# Tap bands from left to right at each y of ys, each under a metal1 rail
+# of half height rail, joined by metal1 columns of half width half at
+# each x of sides.  Returns the rails' y extent.
 proc centra::body_rails {tap contact left right ys sides half rail} {
-    set tapc  [expr {[centra::r licon.1] / 2 + [centra::r licon.5a]}]
-    set chalf [expr {[centra::r ct.1] / 2}]
-    set edge  [centra::r licon.7]
     foreach y $ys {
-        centra::rect $tap $left [expr {$y - $tapc}] $right [expr {$y + $tapc}]
-        centra::cuts $contact [expr {$left + $edge}] [expr {$y - $chalf}] [expr {$right - $edge}] [expr {$y + $chalf}] \
-            [centra::r licon.1] [centra::r licon.2]
-        centra::rect locali $left [expr {$y - $chalf}] $right [expr {$y + $chalf}]
-        centra::cuts mcon [expr {$left + [centra::r m1.5]}] [expr {$y - $chalf}] [expr {$right - [centra::r m1.5]}] [expr {$y + $chalf}] \
-            [centra::r ct.1] [centra::r ct.2]
+        centra::tap_band [list $tap $contact] $y $left $right both
         centra::rect metal1 $left [expr {$y - $rail}] $right [expr {$y + $rail}]
     }
     set low  [expr {[tcl::mathfunc::min {*}$ys] - $rail}]
@@ -166,15 +296,6 @@ proc centra::extent {} {
         set y2 [expr {max($y2, $sy2 + $grow)}]
     }
     return [list $x1 $y1 $x2 $y2]
-}
-
-proc centra::count {layer} {
-    variable shapes
-    set n 0
-    foreach shape $shapes {
-        if {[lindex $shape 0] eq $layer} { incr n }
-    }
-    return $n
 }
 
 # --------------------------------------------------------------------

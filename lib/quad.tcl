@@ -69,158 +69,41 @@ proc centra::quad_netlist {name opts} {
 }
 
 # --------------------------------------------------------------------
-# Shape list edits
-# --------------------------------------------------------------------
-
-proc centra::mark {} {
-    variable shapes
-    return [llength $shapes]
-}
-
-# Copies of the shapes from index first on, mirrored about x = 0.
-proc centra::mirror_from {first} {
-    variable shapes
-    foreach shape [lrange $shapes $first end] {
-        lassign $shape layer x1 y1 x2 y2
-        centra::rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
-    }
-}
-
-proc centra::up {value} {
-    set grid [centra::r grid]
-    return [expr {($value + $grid - 1) / $grid * $grid}]
-}
-
-proc centra::down {value} {
-    set grid [centra::r grid]
-    return [expr {$value - (($value % $grid) + $grid) % $grid}]
-}
-
-# --------------------------------------------------------------------
-# Device block
-# --------------------------------------------------------------------
-
-# One device of nf fingers with a tied-off dummy finger at each end,
-# diffusion from x0 and y0.  Odd columns carry the outer net, even
-# columns the inner net.  Returns the block's coordinates.
-proc centra::quad_block {x0 y0 w l nf diff contact} {
-    set fingers [expr {$nf + 2}]
-    set row [centra::row_geometry $w $l $fingers]
-    set columns [lmap x [dict get $row columns] {expr {$x + $x0}}]
-    set gates   [lmap g [dict get $row gates] {
-        list [expr {[lindex $g 0] + $x0}] [expr {[lindex $g 1] + $x0}]
-    }]
-    lassign [dict get $row diff] dx1 dy1 dx2 dy2
-    centra::rect $diff [expr {$dx1 + $x0}] $y0 [expr {$dx2 + $x0}] [expr {$y0 + $w}]
-
-    set half [expr {[centra::r licon.1] / 2}]
-    set edge [centra::r licon.5c]
-    lassign [centra::fit $edge [expr {$w - $edge}] [centra::r licon.1] [centra::r licon.2]] count start
-    set top [expr {$start + $count * [centra::r licon.1] + ($count - 1) * [centra::r licon.2]}]
-    set li_low  [expr {$y0 + $start - [centra::r li.5]}]
-    set li_high [expr {$y0 + $top + [centra::r li.5]}]
-    lassign [centra::fit $li_low $li_high [centra::r ct.1] [centra::r ct.2]] mcount mstart
-    set mtop [expr {$mstart + $mcount * [centra::r ct.1] + ($mcount - 1) * [centra::r ct.2]}]
-
-    foreach cx $columns {
-        centra::cuts $contact [expr {$cx - $half}] [expr {$y0 + $edge}] [expr {$cx + $half}] \
-            [expr {$y0 + $w - $edge}] [centra::r licon.1] [centra::r licon.2]
-        centra::rect locali [expr {$cx - $half}] $li_low [expr {$cx + $half}] $li_high
-    }
-    return [dict create columns $columns gates $gates left [expr {$dx1 + $x0}] \
-        right [expr {$dx2 + $x0}] li [list $li_low $li_high] mcon [list $mstart $mtop]]
-}
-
-# Metal1 columns with mcons on every active column, metal2 tracks for
-# the outer and inner nets, and a via on each column to its own track.
-proc centra::quad_columns {block m1low m1high outer inner} {
-    set columns [dict get $block columns]
-    set via     [expr {[centra::r via.1a] + 2 * [centra::r via.4a]}]
-    set vhalf   [expr {$via / 2}]
-    set chalf   [expr {[centra::r ct.1] / 2}]
-    lassign [dict get $block li] li_low li_high
-    set last [expr {[llength $columns] - 2}]
-    for {set k 1} {$k <= $last} {incr k} {
-        set cx [lindex $columns $k]
-        centra::rect metal1 [expr {$cx - $vhalf}] $m1low [expr {$cx + $vhalf}] $m1high
-        centra::cuts mcon [expr {$cx - $chalf}] $li_low [expr {$cx + $chalf}] $li_high \
-            [centra::r ct.1] [centra::r ct.2]
-        set y [expr {$k % 2 ? $outer : $inner}]
-        centra::rect via1 [expr {$cx - $vhalf}] [expr {$y - $vhalf}] [expr {$cx + $vhalf}] [expr {$y + $vhalf}]
-    }
-}
-
-# Gate bar, li and metal1 strap over the inner columns, and the dummy
-# pads with their li ties to the first and last active columns.
-proc centra::quad_gates {block y strap l} {
-    set columns [dict get $block columns]
-    set gates   [dict get $block gates]
-    set fingers [llength $gates]
-    set chalf   [expr {[centra::r ct.1] / 2}]
-    set phalf   [expr {[centra::r licon.1] / 2 + [centra::r licon.8]}]
-    set pad     [expr {[centra::r licon.1] / 2 + [centra::r licon.8a]}]
-
-    set x1 [lindex $gates 1 0]
-    set x2 [lindex $gates end-1 1]
-    centra::rect poly $x1 [expr {$y - $phalf}] $x2 [expr {$y + $phalf}]
-    set inner {}
-    for {set k 2} {$k <= $fingers - 2} {incr k 2} {
-        lappend inner [lindex $columns $k]
-    }
-    set lx1 [expr {[lindex $inner 0] - $chalf}]
-    set lx2 [expr {[lindex $inner end] + $chalf}]
-    centra::rect locali [expr {$lx1 - [centra::r li.5]}] [expr {$y - $chalf}] \
-        [expr {$lx2 + [centra::r li.5]}] [expr {$y + $chalf}]
-    foreach cx $inner {
-        centra::rect pc [expr {$cx - $chalf}] [expr {$y - $chalf}] [expr {$cx + $chalf}] [expr {$y + $chalf}]
-        centra::rect mcon [expr {$cx - $chalf}] [expr {$y - $chalf}] [expr {$cx + $chalf}] [expr {$y + $chalf}]
-    }
-    set mx1 [expr {$lx1 - [centra::r m1.5]}]
-    set mx2 [expr {$lx2 + [centra::r m1.5]}]
-
-    # dummy pads, each tied by li to the neighbouring active column
-    set extra [expr {max(([centra::r licon.1] + 2 * [centra::r licon.8] - $l) / 2, 0)}]
-    foreach {j k1 k2} [list 0 0 1 [expr {$fingers - 1}] [expr {$fingers - 1}] $fingers] {
-        lassign [lindex $gates $j] gx1 gx2
-        centra::rect poly [expr {$gx1 - $extra}] [expr {$y - $pad}] [expr {$gx2 + $extra}] [expr {$y + $pad}]
-        set fx [centra::down [expr {($gx1 + $gx2) / 2}]]
-        centra::rect pc [expr {$fx - $chalf}] [expr {$y - $chalf}] [expr {$fx + $chalf}] [expr {$y + $chalf}]
-        lassign [dict get $block li] li_low li_high
-        set ly1 [expr {min($li_low, $y - $chalf)}]
-        set ly2 [expr {max($li_high, $y + $chalf)}]
-        centra::rect locali [expr {[lindex $columns $k1] - $chalf}] $ly1 \
-            [expr {[lindex $columns $k2] + $chalf}] $ly2
-    }
-    return [list $mx1 $mx2 $inner]
-}
-
-# Poly fingers from the endcap on one side to the gate bar on the other;
-# dummies reach their pads.
-proc centra::quad_fingers {block y0 w y} {
-    set endcap [centra::r poly.8]
-    set gates [dict get $block gates]
-    foreach gate $gates {
-        lassign $gate x1 x2
-        if {$y > $y0} {
-            set low [expr {$y0 - $endcap}]
-            set high $y
-        } else {
-            set low $y
-            set high [expr {$y0 + $w + $endcap}]
-        }
-        centra::rect poly $x1 $low $x2 $high
-    }
-}
-
-# --------------------------------------------------------------------
 # Quad layout
 # --------------------------------------------------------------------
 
-# Half A is drawn at the upper left (UA) and lower right (LA); half B is
-# its mirror image about x = 0.  The inner nodes cross at the centre on
-# metal3 through a metal2 channel, NA above the lower row's channel of NB,
-# so that both halves have the same length of each layer.
+# Each device is drawn as two equal islands with their own dummy end
+# fingers, in four rows:
+#
+#     U1   UA | UB        upper pair (M1 = UA, M3 = UB)
+#     U2   UB | UA
+#     L1   LA | LB        lower pair (M2 = LA, M4 = LB)
+#     L2   LB | LA
+#
+# so that the two islands of each device lie on one diagonal of their
+# pair and its twin's on the other.  Each row is a mirror image of
+# itself about x = 0 with halves A and B swapped, and every island of a
+# pair is the same drawing, so each finger of a device meets the same
+# diffusion ends as a finger of its twin.  U1 and U2 face each other
+# across a band that holds their gate bars and the GA and GB tracks;
+# L1 and L2 likewise.  Tap rails run above U1, between U2 and L1, and
+# below L2.  Metal2 tracks run the full width of each row, and metal3
+# verticals join the tracks of one net, half A's over the left islands
+# and half B's at the mirror places.
 proc centra::quad_shapes {opts} {
+    set room [expr {2 * ([centra::r via2.1a] / 2 + [centra::r m3.4]) + [centra::r m3.2]}]
+    for {set extra 0} {$extra <= 20 * $room} {incr extra $room} {
+        set result [centra::quad_draw $opts $extra]
+        if {$result ne ""} {
+            return $result
+        }
+    }
+    error "centra: no room for the quad's metal3 verticals"
+}
+
+# One drawing with extra nm between the islands of a row.  Returns ""
+# when the verticals find no room.
+proc centra::quad_draw {opts extra} {
     centra::begin
     set w     [centra::nm [dict get $opts -w]]
     set l     [centra::nm [dict get $opts -l]]
@@ -228,214 +111,312 @@ proc centra::quad_shapes {opts} {
     set nf    [dict get $opts -nf]
     set nf2   [dict get $opts -nf2]
     set cross [dict get $opts -cross]
-    set pmos  [expr {[dict get $opts -dev] eq "pfet_01v8"}]
     lassign [centra::layers [dict get $opts -dev]] diff contact tap tapcontact
 
-    set grid   [centra::r grid]
     set via    [expr {[centra::r via.1a] + 2 * [centra::r via.4a]}]
     set vhalf  [expr {$via / 2}]
     set more   [expr {[centra::r via.5a] - [centra::r via.4a]}]
+    set pad2   [expr {$vhalf + $more}]
     set via2   [expr {[centra::r via2.1a] + 2 * [centra::r via2.4]}]
     set v2half [expr {$via2 / 2}]
-    set m3half [expr {$v2half + [centra::r m3.4] - [centra::r via2.4]}]
-    set m3more [expr {[centra::r via2.5] - [centra::r via2.4]}]
     set track  [expr {max($via, $via2)}]
     set thalf  [expr {$track / 2}]
     set tpitch [expr {$track + [centra::r m2.2]}]
-    set pad2   [expr {$vhalf + $more}]
-    set v2more [expr {[centra::r via2.4a] - [centra::r via2.4]}]
-    set v2end  [expr {$v2half + $v2more}]
     set chalf  [expr {[centra::r ct.1] / 2}]
-    set strap  $vhalf
-    set phalf  [expr {[centra::r licon.1] / 2 + [centra::r licon.8]}]
-    set pad    [expr {[centra::r licon.1] / 2 + [centra::r licon.8a]}]
-    set endcap [centra::r poly.8]
-    set gap    [centra::r difftap.3]
-    set ghalf  [expr {$gap / 2}]
+    set strap  [expr {$chalf + [centra::r m1.4]}]
+    set tapc   [expr {[centra::r licon.1] / 2 + [centra::r licon.5a]}]
 
-    set fingers [expr {$nf + 2}]
-    set upper_pitch [expr {$l + 2 * [centra::r licon.11] + [centra::r licon.1]}]
-    set lower_pitch [expr {$l2 + 2 * [centra::r licon.11] + [centra::r licon.1]}]
+    # --- Islands ----------------------------------------------------------
+    # The upper islands end on the drain and the lower ones on the
+    # source, so that the dummies load the converter's capacitor nodes
+    # rather than the inner node.
+    set upper [centra::row_plan [list [lrepeat [expr {$nf / 2}] {UA DA NA}]] $l 1]
+    set lower [centra::row_plan [list [lrepeat [expr {$nf2 / 2}] {LA SA NA}]] $l2 1]
+    set gap   [expr {[centra::r difftap.3] + 2 * $extra}]
+    set slot  [expr {max([dict get $upper right], [dict get $lower right])}]
+    set slot  [expr {$slot + $slot % (2 * [centra::r grid])}]
+    set centre [expr {($gap + $slot) / 2}]
+    set twin [dict create UA UB LA LB DA DB NA NB SA SB]
 
-    # Rows: the lower row's diffusion starts at y = 0, its tracks from the
-    # top are the NB channel, N and S; the upper row's are D, N and the NA
-    # channel.
-    set lower_centre [centra::down [expr {$w / 2}]]
-    set probe [centra::row_geometry $w $l $fingers]
-    set halfband [expr {$tpitch + $vhalf + $more}]
+    # Island of each half at the left of a row, centred on -centre, and
+    # its twin at the right as the mirror image.
+    set islands [dict create]
+    foreach {name plan} [list U $upper L $lower] {
+        set width [dict get $plan right]
+        set left  [centra::row_moved $plan [centra::down [expr {-$centre - $width / 2}]]]
+        set right [centra::row_renamed [centra::row_mirrored $left] $twin]
+        dict set islands ${name}1 [list $left $right]
+        dict set islands ${name}2 [list [centra::row_moved $right [expr {-2 * $centre}]] \
+                                        [centra::row_moved $left [expr {2 * $centre}]]]
+    }
 
-    # metal1 column reach of a row about its own centre
-    set edge [centra::r licon.5c]
-    lassign [centra::fit $edge [expr {$w - $edge}] [centra::r licon.1] [centra::r licon.2]] count start
-    set top [expr {$start + $count * [centra::r licon.1] + ($count - 1) * [centra::r licon.2]}]
-    lassign [centra::fit [expr {$start - [centra::r li.5]}] [expr {$top + [centra::r li.5]}] \
-        [centra::r ct.1] [centra::r ct.2]] mcount mstart
-    set mtop [expr {$mstart + $mcount * [centra::r ct.1] + ($mcount - 1) * [centra::r ct.2]}]
-    set below [expr {max($halfband, $lower_centre - $mstart + [centra::r m1.5])}]
-    set above [expr {max($halfband, $mtop - $lower_centre + [centra::r m1.5])}]
+    # --- Row heights --------------------------------------------------------
+    # Tracks from the top of each row.  NA and NB stand at the same
+    # places in the upper and the lower rows, so that the verticals that
+    # join them are of one length between the rows.
+    set order [dict create U {DA NA NB DB} L {SA NA NB SB}]
+    lassign [centra::row_extents 0 $w] li_low li_high m_low m_high
+    set middle [centra::down [expr {$w / 2}]]
+    set reach_low  [expr {min($m_low - [centra::r m1.5], $middle - 3 * $tpitch / 2 - $pad2)}]
+    set reach_high [expr {max($m_high + [centra::r m1.5], $middle + 3 * $tpitch / 2 + $pad2)}]
+    set below [expr {max(-$reach_low, 0)}]
+    set above [expr {max($reach_high - $w, 0)}]
+    set li_below [expr {max(-$li_low, 0)}]
+    set li_above [expr {max($li_high - $w, 0)}]
+    set metal_out [expr {max($below, $above)}]
+    set li_out    [expr {max($li_below, $li_above)}]
 
-    set pitch [expr {max($w + 2 * $endcap + [centra::r poly.2], \
-                         $above + [centra::r m1.2] + $below, \
-                         2 * ($tpitch + $thalf) + [centra::r m2.2])}]
-    set pitch [centra::up $pitch]
-    set upper_y0 $pitch
-    set upper_centre [expr {$lower_centre + $pitch}]
+    # bar centre from the diffusion edge on the bar side
+    set pcspace [centra::r licon.14]
+    if {[dict get $opts -dev] eq "pfet_01v8"} {
+        set pcspace [expr {[centra::r licon.9] + [centra::r psdm.5a]}]
+    }
+    set bar [expr {max($pcspace + $chalf, \
+                       $metal_out + [centra::r m1.2] + $strap, \
+                       $li_out + [centra::r li.3] + $chalf)}]
+    set bar [centra::up $bar]
 
-    set level [dict create \
-        UD  [expr {$upper_centre + $tpitch}] UN [expr {$upper_centre}] UC [expr {$upper_centre - $tpitch}] \
-        LC  [expr {$lower_centre + $tpitch}] LN [expr {$lower_centre}] LS [expr {$lower_centre - $tpitch}]]
+    # tap centre from the diffusion edge on the far side
+    set tapd [expr {max([centra::r difftap.3] + $tapc, \
+                        $li_out + [centra::r li.3] + $chalf, \
+                        $metal_out + [centra::r m1.2] + $strap, \
+                        [centra::r poly.8] + [centra::r poly.5] + $tapc)}]
+    set tapd [centra::up $tapd]
 
-    # gate bars: above the upper row, below the lower row
-    set upper_gate [expr {max($upper_y0 + $w + $endcap + [centra::r poly.2] + $phalf, \
-                              $upper_centre + $above + [centra::r m1.2] + $strap)}]
-    set upper_gate [centra::up $upper_gate]
-    set lower_gate [expr {min(-$endcap - [centra::r poly.2] - $phalf, \
-                              $lower_centre - $below - [centra::r m1.2] - $strap, \
-                              $lower_centre - $tpitch - $thalf - [centra::r m2.2] - $pad2)}]
-    set lower_gate [centra::down $lower_gate]
+    # band between facing bars: a stub from either bar crosses to the
+    # far track and clears the other bar
+    set stub  [expr {$strap + [centra::r m1.2] + $pad2}]
+    set band  [expr {2 * $stub + $tpitch}]
 
-    # --- Half A ---------------------------------------------------------
-    set first [centra::mark]
-    set upper_width [expr {[lindex [dict get $probe diff] 2]}]
-    set lower_fingers [expr {$nf2 + 2}]
-    set lower_width [lindex [dict get [centra::row_geometry $w $l2 $lower_fingers] diff] 2]
+    # y of each row's diffusion, each band's bars and tracks, and taps
+    set y 0
+    set taps [list $y]
+    set rows [dict create]
+    set bands [dict create]
+    foreach {lower_row upper_row name} {L2 L1 G2 U2 U1 G} {
+        set y0 [expr {$y + $tapd}]
+        dict set rows $lower_row $y0
+        set low_bar [expr {$y0 + $w + $bar}]
+        set high_bar [expr {$low_bar + $band}]
+        dict set bands $name [list $low_bar [expr {$low_bar + $stub}] \
+            [expr {$low_bar + $stub + $tpitch}] $high_bar]
+        set y1 [expr {$high_bar + $bar}]
+        dict set rows $upper_row $y1
+        set y [expr {$y1 + $w + $tapd}]
+        lappend taps $y
+    }
 
-    # Each block is centred in the wider one's place, so that the halves
-    # share a centroid whatever -l and -l2 are.
-    set widest [expr {max($upper_width, $lower_width)}]
-    set ua [centra::quad_block [expr {-$ghalf - ($widest + $upper_width) / 2}] $upper_y0 $w $l $nf $diff $contact]
-    set la [centra::quad_block [expr {$ghalf + ($widest - $lower_width) / 2}] 0 $w $l2 $nf2 $diff $contact]
-
-    set ua_low  [expr {$upper_centre - $below}]
-    set ua_high [expr {$upper_centre + $above}]
-    set la_low  [expr {$lower_centre - $below}]
-    set la_high [expr {$lower_centre + $above}]
-    centra::quad_columns $ua $ua_low $ua_high [dict get $level UN] [dict get $level UD]
-    centra::quad_columns $la $la_low $la_high [dict get $level LS] [dict get $level LN]
-
-    # tracks of each device over its active columns
-    foreach {block names} [list $ua {UD UN} $la {LN LS}] {
-        set columns [dict get $block columns]
-        set tx1 [expr {[lindex $columns 1] - $vhalf - $more}]
-        set tx2 [expr {[lindex $columns end-1] + $vhalf + $more}]
-        foreach name $names {
-            set y [dict get $level $name]
-            centra::rect metal2 $tx1 [expr {$y - $thalf}] $tx2 [expr {$y + $thalf}]
+    # --- Rows ----------------------------------------------------------------
+    set levels [dict create]
+    set plans {}
+    foreach row {U1 U2 L1 L2} {
+        set kind [string index $row 0]
+        set y0 [dict get $rows $row]
+        set top [expr {$y0 + $middle + 3 * $tpitch / 2}]
+        set level [dict create]
+        foreach net [dict get $order $kind] {
+            dict set level $net $top
+            set top [expr {$top - $tpitch}]
+        }
+        dict set levels $row $level
+        set length [expr {$kind eq "U" ? $l : $l2}]
+        set band [dict get $bands [expr {$kind eq "U" ? "G" : "G2"}]]
+        set facing [expr {$row in {U1 L1} ? [lindex $band 3] : [lindex $band 0]}]
+        foreach plan [dict get $islands $row] {
+            set extents [centra::row_diffusion $plan $y0 $w $diff $contact]
+            centra::row_metal $plan $extents [expr {$y0 + $reach_low}] [expr {$y0 + $reach_high}]
+            centra::row_vias $plan $level
+            set owner [lindex [dict get $plan gates] 1 2]
+            centra::row_fingers $plan $y0 $w [dict create $owner $facing] [list $facing]
+            centra::row_ties $plan $extents [list $facing] $length
+            lappend plans [list $row $owner $facing $plan]
         }
     }
 
-    centra::quad_fingers $ua $upper_y0 $w $upper_gate
-    centra::quad_fingers $la 0 $w $lower_gate
-    lassign [centra::quad_gates $ua $upper_gate $strap $l] gax1 gax2
-    lassign [centra::quad_gates $la $lower_gate $strap $l2] g2x1 g2x2 inner2
+    # full-width tracks
+    set x1 [expr {-$centre - $slot / 2}]
+    set x2 [expr {$centre + $slot / 2}]
+    dict for {row level} $levels {
+        dict for {net y} $level {
+            centra::rect metal2 $x1 [expr {$y - $thalf}] $x2 [expr {$y + $thalf}]
+        }
+    }
 
-    # Crossing points: NA drops at -2d in the upper row and lands at +d in
-    # the lower row; the cross route of LA's gate runs at xr.
-    set d [expr {max(2 * $m3half + [centra::r m3.2], \
-                     [lindex [dict get $la columns] 1] - $vhalf - $more + $v2end, \
-                     (-[lindex [dict get $ua columns] end-1] - $vhalf - $more + $v2end + 1) / 2)}]
-    set d [centra::up $d]
-    set xr [expr {max([lindex $inner2 end], 2 * $d + 2 * $m3half + [centra::r m3.2])}]
-    set xr [centra::up $xr]
-
-    # the gate strap of LA reaches the cross route's stack
-    set g2x2 [expr {max($g2x2, $xr + $vhalf + $more)}]
-    centra::rect metal1 $gax1 [expr {$upper_gate - $strap}] $gax2 [expr {$upper_gate + $strap}]
-    centra::rect metal1 $g2x1 [expr {$lower_gate - $strap}] $g2x2 [expr {$lower_gate + $strap}]
-
+    # --- Gate bars and their tracks ----------------------------------------
+    # In each band the track nearer the first row (U1, L1) carries the
+    # gate of half A's device there.  Stubs on the left are short and on
+    # the right cross the other track, so each gate net has one of each.
+    set gate [dict create UA GA UB GB LA G2A LB G2B]
     if {$cross} {
-        # upper D track of the other half (mirror of UA's) to LA's gate
-        set ud [dict get $level UD]
-        centra::rect via1 [expr {$xr - $vhalf}] [expr {$lower_gate - $vhalf}] [expr {$xr + $vhalf}] [expr {$lower_gate + $vhalf}]
-        centra::rect metal2 [expr {$xr - $v2end}] [expr {$lower_gate - $pad2}] [expr {$xr + $v2end}] [expr {$lower_gate + $pad2}]
-        centra::rect via2 [expr {$xr - $v2half}] [expr {$lower_gate - $v2half}] [expr {$xr + $v2half}] [expr {$lower_gate + $v2half}]
-        centra::rect via2 [expr {$xr - $v2half}] [expr {$ud - $v2half}] [expr {$xr + $v2half}] [expr {$ud + $v2half}]
-        centra::rect metal3 [expr {$xr - $m3half}] [expr {$lower_gate - $v2half - $m3more}] \
-            [expr {$xr + $m3half}] [expr {$ud + $v2half + $m3more}]
-        # UB's D track must reach xr: its mirror here is UA's, at -xr
-        set ucols [dict get $ua columns]
-        set reach [expr {-$xr - $v2end}]
-        if {$reach < [lindex $ucols 1] - $vhalf - $more} {
-            centra::rect metal2 $reach [expr {$ud - $thalf}] [lindex $ucols 1] [expr {$ud + $thalf}]
+        dict set gate LA DB
+        dict set gate LB DA
+    }
+    set side [expr {$vhalf + ([centra::r m1.2] + 1) / 2}]
+    set side [centra::up $side]
+    set gates [dict create]
+    set stubs [dict create]
+    foreach entry $plans {
+        lassign $entry row owner facing plan
+        set kind [string index $row 0]
+        set band [dict get $bands [expr {$kind eq "U" ? "G" : "G2"}]]
+        lassign $band low_bar low_track high_track high_bar
+        set first [string index $owner 1]
+        set y [expr {$first eq "A" ? $high_track : $low_track}]
+        dict set gates [dict get $gate $owner] $y
+        set rect [centra::row_bar $plan $owner $facing]
+
+        # stub x: outer of the island's centre for the first row's bar,
+        # inner for the second's, mirrored on the left
+        lassign [centra::row_span $plan] left right
+        set mid [expr {($left + $right) / 2}]
+        set sign [expr {$mid < 0 ? -1 : 1}]
+        set outer [expr {$row in {U1 L1}}]
+        set x [expr {$mid + $sign * ($outer ? $side : -$side)}]
+        set x [expr {$sign < 0 ? [centra::down $x] : [centra::up $x]}]
+        lassign $rect sx1 sy1 sx2 sy2
+        centra::rect metal1 [expr {min($sx1, $x - $vhalf)}] $sy1 [expr {max($sx2, $x + $vhalf)}] $sy2
+        centra::rect metal1 [expr {$x - $vhalf}] [expr {min($facing, $y - $pad2)}] \
+            [expr {$x + $vhalf}] [expr {max($facing, $y + $pad2)}]
+        centra::rect via1 [expr {$x - $vhalf}] [expr {$y - $vhalf}] [expr {$x + $vhalf}] [expr {$y + $vhalf}]
+        if {$first eq "A" && $row in {U1 L1}} {
+            dict set stubs [dict get $gate $owner] $x
+        }
+    }
+    dict for {net y} $gates {
+        centra::rect metal2 $x1 [expr {$y - $thalf}] $x2 [expr {$y + $thalf}]
+    }
+    foreach {net twin_net} {GA GB G2A G2B} {
+        if {![dict exists $stubs $net]} continue
+        set x [dict get $stubs $net]
+        foreach name [list $net $twin_net] at [list $x [expr {-$x}]] {
+            set y [dict get $gates $name]
+            centra::port $name metal2 [expr {$at - $vhalf}] [expr {$y - $thalf}] [expr {$at + $vhalf}] [expr {$y + $thalf}]
         }
     }
 
-    # Dropping metal3 of NA's upper part lies in half A's own shapes, so
-    # that half B's mirror gives NB's upper part.
-    set un [dict get $level UN]
-    set uc [dict get $level UC]
-    set ln [dict get $level LN]
-    set lc [dict get $level LC]
-    foreach {x y} [list [expr {-2 * $d}] $un] {
-        centra::rect via2 [expr {$x - $v2half}] [expr {$y - $v2half}] [expr {$x + $v2half}] [expr {$y + $v2half}]
-    }
-
-    # A long lower pair pushes the crossing out past UA's first column:
-    # UA's N track is then carried on to it.
-    set ucols [dict get $ua columns]
-    set start [expr {[lindex $ucols 1] - $vhalf - $more}]
-    if {-2 * $d - $v2end < $start} {
-        centra::rect metal2 [expr {-2 * $d - $v2end}] [expr {$un - $thalf}] $start [expr {$un + $thalf}]
-    }
-
-    centra::mirror_from $first
-
-    # --- Crossing -------------------------------------------------------
-    # NA: UA's N track at -2d, down to the upper channel, across to +d,
-    # down to LA's N track.  NB: UB's N track at +2d, down to the lower
-    # channel, across to -d, down to LB's N track.
-    foreach {x1 y1 x2 y2} [list \
-        [expr {-2 * $d}] $un [expr {-2 * $d}] $uc \
-        $d $uc $d $ln \
-        [expr {2 * $d}] $un [expr {2 * $d}] $lc \
-        [expr {-$d}] $lc [expr {-$d}] $ln] {
-        centra::rect metal3 [expr {$x1 - $m3half}] [expr {min($y1, $y2) - $v2half - $m3more}] \
-            [expr {$x1 + $m3half}] [expr {max($y1, $y2) + $v2half + $m3more}]
-        foreach y [list $y1 $y2] {
-            if {$y == $un} continue
-            centra::rect via2 [expr {$x1 - $v2half}] [expr {$y - $v2half}] [expr {$x1 + $v2half}] [expr {$y + $v2half}]
+    # --- Verticals ----------------------------------------------------------
+    # Landings of each of half A's nets: tracks of the rows and bands.
+    set landings [dict create DA {} NA {} SA {}]
+    dict for {row level} $levels {
+        dict for {net y} $level {
+            if {[dict exists $landings $net]} { dict lappend landings $net [list $row $y] }
         }
     }
-    centra::rect metal2 [expr {-2 * $d - $v2end}] [expr {$uc - $thalf}] [expr {$d + $v2end}] [expr {$uc + $thalf}]
-    centra::rect metal2 [expr {-$d - $v2end}] [expr {$lc - $thalf}] [expr {2 * $d + $v2end}] [expr {$lc + $thalf}]
-
-    # --- Ports ----------------------------------------------------------
-    set ucols [dict get $ua columns]
-    set lcols [dict get $la columns]
-    set umid [lindex $ucols [expr {$fingers / 2}]]
-    set lmid [lindex $lcols [expr {$lower_fingers / 2}]]
-    foreach {net x name} [list \
-        DA $umid UD  NA $umid UN  SA $lmid LS \
-        DB [expr {-$umid}] UD  NB [expr {-$umid}] UN  SB [expr {-$lmid}] LS] {
-        set y [dict get $level $name]
-        centra::port $net metal2 [expr {$x - $vhalf}] [expr {$y - $thalf}] [expr {$x + $vhalf}] [expr {$y + $thalf}]
+    if {$cross} {
+        dict lappend landings DA [list G2 [dict get $gates DA]]
     }
-    centra::port GA metal1 $gax1 [expr {$upper_gate - $strap}] $gax2 [expr {$upper_gate + $strap}]
-    centra::port GB metal1 [expr {-$gax2}] [expr {$upper_gate - $strap}] [expr {-$gax1}] [expr {$upper_gate + $strap}]
-    if {!$cross} {
-        centra::port G2A metal1 $g2x1 [expr {$lower_gate - $strap}] $g2x2 [expr {$lower_gate + $strap}]
-        centra::port G2B metal1 [expr {-$g2x2}] [expr {$lower_gate - $strap}] [expr {-$g2x1}] [expr {$lower_gate + $strap}]
+    set lanes [centra::quad_lanes $landings $x2]
+    if {$lanes eq ""} {
+        return ""
     }
+    centra::quad_verticals $lanes $landings $twin $levels $gates
 
-    # --- Body taps --------------------------------------------------------
-    set tapc  [expr {[centra::r licon.1] / 2 + [centra::r licon.5a]}]
-    set rail  [expr {[centra::r ct.1] / 2 + [centra::r m1.4]}]
-    set clear [expr {max($strap + [centra::r m1.2] + $rail, \
-                         $chalf + [centra::r li.3] + $chalf, \
-                         $pad + [centra::r poly.4] + $tapc, \
-                         $chalf + [centra::r licon.9] + [centra::r psdm.5a] + $tapc)}]
-    set top_tap    [expr {$upper_gate + $clear}]
-    set bottom_tap [expr {$lower_gate - $clear}]
+    # --- Body taps ----------------------------------------------------------
+    set sides {}
+    foreach entry $plans {
+        lappend sides {*}[lmap column [dict get [lindex $entry 3] columns] {lindex $column 0}]
+    }
+    set outer [tcl::mathfunc::max {*}[lmap x $sides {expr {abs($x)}}]]
+    set left  [expr {-$outer - $tapc}]
+    set right [expr {$outer + $tapc}]
+    centra::body_rails $tap $tapcontact $left $right $taps [list [expr {-$outer}] $outer] $vhalf $strap
+    set top [lindex $taps end]
+    centra::port B metal1 $left [expr {$top - $strap}] $right [expr {$top + $strap}]
 
-    set right [expr {max([dict get $la right], -[dict get $ua left])}]
-    set left  [expr {-$right}]
-    set side  [expr {$right - [centra::r licon.5a] - $chalf}]
-    centra::body_rails $tap $tapcontact $left $right [list $top_tap $bottom_tap] \
-        [list [expr {-$side}] $side] $vhalf $rail
-    centra::port B metal1 $left [expr {$top_tap - $rail}] $right [expr {$top_tap + $rail}]
-
-    if {$pmos} {
+    if {[dict get $opts -dev] eq "pfet_01v8"} {
         centra::well
     }
-    return [dict create d $d xr $xr pitch $pitch]
+    return [dict create lanes $lanes rows $rows bands $bands levels $levels gates $gates]
+}
+
+# x of a metal3 vertical for each of half A's nets, half B's lying at
+# -x.  Candidates are scanned from the centre outwards, the left side
+# first, within limit of the centre.  A via2 on a track either sits
+# exactly on a via1 of that track or clears it, because Magic cuts a
+# partly stacked via into slivers.  Returns "" when they do not fit.
+proc centra::quad_lanes {landings limit} {
+    variable shapes
+    set vhalf  [expr {[centra::r via.1a] / 2 + [centra::r via.4a]}]
+    set v2half [expr {[centra::r via2.1a] / 2 + [centra::r via2.4]}]
+    set m3half [expr {$v2half + [centra::r m3.4] - [centra::r via2.4]}]
+    set apart  [expr {2 * $m3half + [centra::r m3.2]}]
+    set clear  [expr {$vhalf + $v2half}]
+    set grid   [centra::r grid]
+
+    set candidates {}
+    for {set x [centra::up [expr {$apart / 2}]]} {$x <= $limit - $m3half} {incr x $grid} {
+        lappend candidates [expr {-$x}] $x
+    }
+    set vias [lsearch -all -inline -index 0 $shapes via1]
+    set lanes [dict create]
+    foreach net [lsort [dict keys $landings]] {
+        set found ""
+        foreach x $candidates {
+            set good 1
+            dict for {other lane} $lanes {
+                if {abs($x - $lane) < $apart || abs($x + $lane) < $apart} { set good 0; break }
+            }
+            if {!$good} continue
+            foreach landing [dict get $landings $net] {
+                set y [lindex $landing 1]
+                foreach via $vias {
+                    lassign $via layer vx1 vy1 vx2 vy2
+                    if {$vy2 <= $y - $v2half || $vy1 >= $y + $v2half} continue
+                    set vx [expr {($vx1 + $vx2) / 2}]
+                    if {$vx != $x && abs($vx - $x) < $clear} { set good 0; break }
+                }
+                if {!$good} break
+            }
+            if {$good} {
+                set found $x
+                break
+            }
+        }
+        if {$found eq ""} {
+            return ""
+        }
+        dict set lanes $net $found
+    }
+    return $lanes
+}
+
+# Metal3 verticals of both halves with their via2s and port labels.
+# Each vertical and its twin span the landings of both, so that their
+# lengths are equal.
+proc centra::quad_verticals {lanes landings twin levels gates} {
+    set v2half [expr {[centra::r via2.1a] / 2 + [centra::r via2.4]}]
+    set m3half [expr {$v2half + [centra::r m3.4] - [centra::r via2.4]}]
+    set m3more [expr {[centra::r via2.5] - [centra::r via2.4]}]
+    set thalf  $v2half
+
+    dict for {net x} $lanes {
+        set other [dict get $twin $net]
+        set mine  [lmap landing [dict get $landings $net] {lindex $landing 1}]
+        set yours {}
+        dict for {row level} $levels {
+            if {[dict exists $level $other]} { lappend yours [dict get $level $other] }
+        }
+        if {[dict exists $gates $other] && [dict exists $gates $net]} {
+            lappend yours [dict get $gates $other]
+        }
+        set all [concat $mine $yours]
+        set y1 [expr {[tcl::mathfunc::min {*}$all] - $v2half - $m3more}]
+        set y2 [expr {[tcl::mathfunc::max {*}$all] + $v2half + $m3more}]
+        foreach name [list $net $other] at [list $x [expr {-$x}]] ys [list $mine $yours] {
+
+            # The label sits at the mean of the net's row landings, so
+            # that each half's current runs the same path.
+            set rows {}
+            dict for {row level} $levels {
+                if {[dict exists $level $name]} { lappend rows [dict get $level $name] }
+            }
+            set label [centra::down [expr {[tcl::mathfunc::round [expr {double([::tcl::mathop::+ {*}$rows]) / [llength $rows]}]]}]]
+            centra::rect metal3 [expr {$at - $m3half}] $y1 [expr {$at + $m3half}] $y2
+            foreach y $ys {
+                centra::rect via2 [expr {$at - $v2half}] [expr {$y - $v2half}] [expr {$at + $v2half}] [expr {$y + $v2half}]
+            }
+            centra::port $name metal3 [expr {$at - $m3half}] [expr {$label - $thalf}] \
+                [expr {$at + $m3half}] [expr {$label + $thalf}]
+        }
+    }
 }

@@ -59,97 +59,6 @@ proc centra::ring_inputs {opts} {
 # Reading built cells
 # --------------------------------------------------------------------
 
-# Rectangles of a .mag in nm, subcells flattened, and its own port
-# labels.  Returns a dict with keys rects and labels.  The checkpaint
-# area is skipped because Magic grows it by the DRC halo.
-proc centra::mag_read {cell {depth 0}} {
-    variable outdir
-    if {$depth > 16} {
-        error "centra: $cell.mag nests subcells more than 16 deep"
-    }
-    set path [file join $outdir $cell.mag]
-    if {[catch {open $path r} channel]} {
-        error "centra: can't read $path"
-    }
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set scale 10
-    set layer ""
-    set rects {}
-    set labels {}
-    set use {}
-    set number 0
-    if {[lindex $lines 0] ne "magic"} {
-        error "centra: $path is garbled: its first line is not 'magic'"
-    }
-    foreach line $lines {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        ::switch -- [lindex $words 0] {
-            magscale {
-                lassign $words - numerator denominator
-                set scale [expr {10 * $numerator / $denominator}]
-            }
-            << {
-                set layer [lindex $words 1]
-            }
-            rect {
-                if {$layer eq "checkpaint" || [string match error* $layer]} continue
-                lassign $words - x1 y1 x2 y2
-                if {[llength $words] != 5 || ![string is integer -strict $x1] || ![string is integer -strict $y1]
-                    || ![string is integer -strict $x2] || ![string is integer -strict $y2]} {
-                    error "centra: $path is garbled at line $number: $line"
-                }
-                lappend rects [list $layer [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
-                    [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
-            }
-            rlabel - flabel {
-                set numbers {}
-                foreach word [lrange $words 2 end] {
-                    if {[string is integer -strict $word]} {
-                        lappend numbers [expr {$word * $scale}]
-                    } elseif {[llength $numbers]} {
-                        break
-                    }
-                    if {[llength $numbers] == 4} break
-                }
-                lappend labels [list [lindex $words end] [lindex $words 1] {*}$numbers {}]
-            }
-            port {
-                if {[llength $labels]} {
-                    lset labels end end [lindex $words 1]
-                }
-            }
-            use {
-                set use [lindex $words 1]
-            }
-            transform {
-                if {$use ne ""} {
-                    lassign $words - a b c d e f
-                    set child [centra::mag_read $use [expr {$depth + 1}]]
-                    foreach rect [dict get $child rects] {
-                        lassign $rect kind x1 y1 x2 y2
-                        set u1 [expr {$a * $x1 + $b * $y1 + $c * $scale}]
-                        set v1 [expr {$d * $x1 + $e * $y1 + $f * $scale}]
-                        set u2 [expr {$a * $x2 + $b * $y2 + $c * $scale}]
-                        set v2 [expr {$d * $x2 + $e * $y2 + $f * $scale}]
-                        lappend rects [list $kind [expr {min($u1,$u2)}] [expr {min($v1,$v2)}] \
-                            [expr {max($u1,$u2)}] [expr {max($v1,$v2)}]]
-                    }
-                    set use {}
-                }
-            }
-        }
-    }
-
-    set ports {}
-    foreach label $labels {
-        if {[lindex $label end] ne ""} { lappend ports $label }
-    }
-    return [dict create rects $rects labels $ports]
-}
-
 # Classes of a Magic paint type that the ring's spacing rules name.
 proc centra::layer_classes {type} {
     ::switch -- $type {
@@ -312,7 +221,10 @@ proc centra::ring_children {opts} {
         if {[llength [lsearch -all -exact $cells $cell]] > 1} {
             set instance ${cell}_[dict get $seen $cell]
         }
-        set layout [centra::mag_read $cell]
+        if {[catch {centra::mag_flat $cell} layout]} {
+            regsub {^centra: } $layout {} layout
+            centra::fail ring "-around names $cell, whose layout can't be used: $layout"
+        }
         set blocks [centra::spice_read $cell]
         set labels [dict create]
         foreach label [dict get $layout labels] {
@@ -359,16 +271,6 @@ proc centra::ring_filled {type boxes} {
     return 1
 }
 
-proc centra::snap_up {value} {
-    set grid [centra::r grid]
-    return [expr {$value + ($grid - $value % $grid) % $grid}]
-}
-
-proc centra::snap_down {value} {
-    set grid [centra::r grid]
-    return [expr {$value - $value % $grid}]
-}
-
 # Least distance between two classes of different cells.
 proc centra::class_spacing {a b filled} {
     set pair [lsort [list $a $b]]
@@ -397,7 +299,7 @@ proc centra::ring_place {children filled} {
     foreach child $children {
         set extents [dict get $child extents]
         lassign [dict get $extents all] x1 y1 x2 y2
-        set dy [centra::snap_down [expr {-($y1 + $y2) / 2}]]
+        set dy [centra::down [expr {-($y1 + $y2) / 2}]]
         set dx [expr {-$x1}]
         foreach before $placed {
             lassign [dict get $before offset] bx by
@@ -409,7 +311,7 @@ proc centra::ring_place {children filled} {
                 }
             }
         }
-        dict set child offset [list [centra::snap_up $dx] $dy]
+        dict set child offset [list [centra::up $dx] $dy]
         dict set child filled $filled
         lappend placed $child
     }
@@ -605,26 +507,16 @@ proc centra::ring_shapes {opts children} {
                 set value [expr {$value eq "" ? $edge : max($value, $edge)}]
             }
         }
-        lappend edges [expr {$index < 2 ? [centra::snap_down $value] : [centra::snap_up $value]}]
+        lappend edges [expr {$index < 2 ? [centra::down $value] : [centra::up $value]}]
     }
     lassign $edges left bottom right top
 
     # An n-well ring's hole is a notch of one well, so it keeps nwell.2a.
     set well [centra::r difftap.10]
     if {$type eq "ntap" && !$filled} {
-        set space [centra::r nwell.2a]
-        set short [expr {$space - ($right - $left - 2 * $well)}]
-        if {$short > 0} {
-            set grow [centra::snap_up [expr {($short + 1) / 2}]]
-            set left  [expr {$left - $grow}]
-            set right [expr {$right + $grow}]
-        }
-        set short [expr {$space - ($top - $bottom - 2 * $well)}]
-        if {$short > 0} {
-            set grow [centra::snap_up [expr {($short + 1) / 2}]]
-            set bottom [expr {$bottom - $grow}]
-            set top    [expr {$top + $grow}]
-        }
+        set least [expr {[centra::r nwell.2a] + 2 * $well}]
+        lassign [centra::widen $left $right $least both] left right
+        lassign [centra::widen $bottom $top $least both] bottom top
     }
     set x1 [expr {$left - $tap}]
     set y1 [expr {$bottom - $tap}]

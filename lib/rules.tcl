@@ -7,6 +7,14 @@
 # the kit's design rule manual that sets it.  The drawing code reads no
 # other number for spacing, width or enclosure.
 
+# The wide-metal spacings m1.3ab, m2.3ab, m3.3cd and m4.5ab hold for
+# metal wider than huge_met across both directions, as the kit's KLayout
+# deck sizes it and Magic's widespacing rules (3005) test it.  Magic
+# checks capm.11 and cap2m.11 as 1340 from the cap to unrelated metal,
+# which is capm.2b plus capm.3 (cap2m.2b plus cap2m.3), stricter than
+# the deck's 500, so a plate keeps capm.2b from unrelated metal3 (metal4
+# for cap2m).  capm.8 and cap2m.8 are in Magic's tech file only.
+
 namespace eval centra {
     variable rule
     array set rule {
@@ -55,6 +63,7 @@ namespace eval centra {
 
         m1.1           140
         m1.2           140
+        m1.3ab         280
         m1.6           83000
 
         via.1a         150
@@ -64,17 +73,61 @@ namespace eval centra {
 
         m2.1           140
         m2.2           140
+        m2.3ab         280
         m2.4           55
         m2.5           85
         m2.6           67600
 
         m3.1           300
         m3.2           300
+        m3.3cd         400
         m3.4           65
+        m3.6           240000
         via2.1a        200
+        via2.2         200
         via2.4         40
         via2.4a        85
         via2.5         85
+
+        via3.1         200
+        via3.2         200
+        via3.4         60
+        via3.5         90
+
+        m4.1           300
+        m4.2           300
+        m4.3           65
+        m4.4a          240000
+        m4.5ab         400
+
+        via4.1         800
+        via4.2         800
+        via4.4         190
+
+        m5.1           1600
+        m5.2           1600
+        m5.3           310
+        m5.4           4000000
+
+        huge_met       3000
+
+        capm.1         1000
+        capm.2a        840
+        capm.2b        1200
+        capm.3         140
+        capm.4         140
+        capm.5         140
+        capm.8         140
+        capm.11        500
+
+        cap2m.1        1000
+        cap2m.2a       840
+        cap2m.2b       1200
+        cap2m.3        140
+        cap2m.4        200
+        cap2m.5        200
+        cap2m.8        140
+        cap2m.11       500
 
         nwell.1        840
         nwell.2a       1270

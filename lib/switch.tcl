@@ -147,22 +147,20 @@ proc centra::switch_columns {l dummies tgate} {
 proc centra::switch_column {y1 y2} {
     set cut   [centra::r licon.1]
     set edge  [centra::r licon.5c]
-    lassign [centra::fit [expr {$y1 + $edge}] [expr {$y2 - $edge}] $cut [centra::r licon.2]] count start
+    lassign [centra::span [expr {$y1 + $edge}] [expr {$y2 - $edge}] $cut [centra::r licon.2]] count start top
     if {$count < 1} {
         error "centra: a contact column from $y1 to $y2 holds no contact"
     }
-    set top   [centra::switch_stop $start $count $cut [centra::r licon.2]]
     set li1   [expr {$start - [centra::r li.5]}]
     set li2   [expr {$top + [centra::r li.5]}]
 
     set margin [expr {$edge - [centra::r li.5] + [centra::r m1.5]}]
     set m1 [expr {max($li1, $y1 + $margin)}]
     set m2 [expr {min($li2, $y2 - $margin)}]
-    lassign [centra::fit $m1 $m2 [centra::r ct.1] [centra::r ct.2]] mcount mstart
+    lassign [centra::span $m1 $m2 [centra::r ct.1] [centra::r ct.2]] mcount mstart mtop
     if {$mcount < 1} {
         error "centra: a contact column from $y1 to $y2 holds no mcon"
     }
-    set mtop [centra::switch_stop $mstart $mcount [centra::r ct.1] [centra::r ct.2]]
     return [dict create y1 $y1 y2 $y2 cuts [list $start $top] li [list $li1 $li2] \
         mcon [list $mstart $mtop] \
         metal [list [expr {$mstart - [centra::r m1.5]}] [expr {$mtop + [centra::r m1.5]}]]]
@@ -248,72 +246,19 @@ proc centra::switch_reach {row sign} {
 }
 
 # --------------------------------------------------------------------
-# Straps, gate contacts and taps
+# Gate contacts and taps
 # --------------------------------------------------------------------
 
-# Round up to the drawing grid.
-proc centra::switch_up {value} {
-    set grid [centra::r grid]
-    return [expr {($value + $grid - 1) / $grid * $grid}]
-}
-
-# Least length of a metal1 strap or column over a row of mcons.
-proc centra::switch_least {} {
-    set width [expr {[centra::r ct.1] + 2 * [centra::r m1.4]}]
-    return [centra::switch_up [expr {([centra::r m1.6] + $width - 1) / $width}]]
-}
-
-# Extent of count cuts from start.
-proc centra::switch_stop {start count size space} {
-    return [expr {$start + $count * $size + ($count - 1) * $space}]
-}
-
-# A metal1 strap over mcons from x1 to x2 at height y, lengthened to the
-# metal1 area rule towards grow (left, right or both).
-proc centra::switch_strap {x1 x2 y grow} {
-    set half  [expr {[centra::r ct.1] / 2 + [centra::r m1.4]}]
-    set x1    [expr {$x1 - [centra::r m1.5]}]
-    set x2    [expr {$x2 + [centra::r m1.5]}]
-    set short [expr {[centra::switch_least] - ($x2 - $x1)}]
-    if {$short > 0} {
-        ::switch -- $grow {
-            left  { set x1 [expr {$x1 - $short}] }
-            right { set x2 [expr {$x2 + $short}] }
-            default {
-                set part [centra::switch_up [expr {($short + 1) / 2}]]
-                set x1 [expr {$x1 - $part}]
-                set x2 [expr {$x2 + $part}]
-            }
-        }
-    }
-    set rect [list $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]]
-    centra::rect metal1 {*}$rect
-    return $rect
-}
-
-# li over a row of contacts from x1 to x2 at y, with mcons and a strap.
-proc centra::switch_li_strap {x1 x2 y grow} {
-    set half [expr {[centra::r licon.1] / 2}]
-    set lx1 [expr {$x1 - [centra::r li.5]}]
-    set lx2 [expr {$x2 + [centra::r li.5]}]
-    centra::rect locali $lx1 [expr {$y - $half}] $lx2 [expr {$y + $half}]
-    lassign [centra::fit $lx1 $lx2 [centra::r ct.1] [centra::r ct.2]] count start
-    set stop [centra::switch_stop $start $count [centra::r ct.1] [centra::r ct.2]]
-    centra::cuts mcon $start [expr {$y - $half}] $stop [expr {$y + $half}] \
-        [centra::r ct.1] [centra::r ct.2]
-    return [centra::switch_strap $start $stop $y $grow]
-}
-
 # Poly contacts along a gate that is wide enough, else one under a pad
-# wider than the gate.  Returns {count start}.
+# wider than the gate.  Returns {count start stop}.
 proc centra::switch_pad_cuts {x1 x2} {
     set cut [centra::r licon.1]
     set enclose [centra::r licon.8]
     if {$x2 - $x1 >= $cut + 2 * $enclose} {
-        return [centra::fit [expr {$x1 + $enclose}] [expr {$x2 - $enclose}] $cut [centra::r licon.2]]
+        return [centra::span [expr {$x1 + $enclose}] [expr {$x2 - $enclose}] $cut [centra::r licon.2]]
     }
-    set start [expr {($x1 + $x2) / 2 - $cut / 2}]
-    return [list 1 [expr {$start - $start % [centra::r grid]}]]
+    set start [centra::down [expr {($x1 + $x2) / 2 - $cut / 2}]]
+    return [list 1 $start [expr {$start + $cut}]]
 }
 
 # Gate contacts on a band beside a row edge, sign -1 below the row and
@@ -340,12 +285,11 @@ proc centra::switch_pads {edge sign space reach gates} {
     set straps {}
     foreach gate $gates {
         lassign $gate x1 x2 net grow
-        lassign [centra::switch_pad_cuts $x1 $x2] count start
-        set stop [centra::switch_stop $start $count $cut [centra::r licon.2]]
+        lassign [centra::switch_pad_cuts $x1 $x2] count start stop
         centra::cuts pc $start [expr {$y - $half}] $stop [expr {$y + $half}] $cut [centra::r licon.2]
         centra::rect poly [expr {min($x1, $start - $enclose)}] [expr {$y - $half - $long}] \
             [expr {max($x2, $stop + $enclose)}] [expr {$y + $half + $long}]
-        lappend straps $net [centra::switch_li_strap $start $stop $y $grow]
+        lappend straps $net [centra::li_strap $start $stop $y $grow]
     }
     return [dict create y $y straps $straps \
         contact [expr {$depth + $half}] li [expr {$depth + $half}] \
@@ -435,24 +379,6 @@ proc centra::switch_shared {gates right kind} {
     return $result
 }
 
-# Tap band at y from x1 to x2 with its contacts, li and metal1 strap;
-# the li runs on to at least reach.
-proc centra::switch_tap {layers y x1 x2 grow {reach {}}} {
-    lassign $layers tap contact
-    set cut  [centra::r licon.1]
-    set half [expr {$cut / 2}]
-    set tapy [expr {$half + [centra::r licon.5a]}]
-    centra::rect $tap $x1 [expr {$y - $tapy}] $x2 [expr {$y + $tapy}]
-    lassign [centra::fit [expr {$x1 + [centra::r licon.7]}] [expr {$x2 - [centra::r licon.7]}] \
-        $cut [centra::r licon.2]] count start
-    set stop [centra::switch_stop $start $count $cut [centra::r licon.2]]
-    centra::cuts $contact $start [expr {$y - $half}] $stop [expr {$y + $half}] $cut [centra::r licon.2]
-    if {$reach ne ""} {
-        centra::rect locali $start [expr {$y - $half}] $reach [expr {$y + $half}]
-    }
-    return [centra::switch_li_strap $start $stop $y $grow]
-}
-
 # Latch-up: a row whose far end lies beyond its band's reach gets a tap
 # strip along its side.  Magic grows a tap contact's reach in steps and
 # stops short of LU.2 and LU.3, so the strip comes one nwell.1 step
@@ -474,8 +400,7 @@ proc centra::switch_strip {layers x y1 y2 c1 c2 band} {
     centra::rect $tap $x $y1 [expr {$x + [centra::switch_strip_width]}] $y2
     set x1 [expr {$x + [centra::r licon.5a]}]
     set x2 [expr {$x1 + $cut}]
-    lassign [centra::fit $c1 $c2 $cut [centra::r licon.2]] count start
-    set stop [centra::switch_stop $start $count $cut [centra::r licon.2]]
+    lassign [centra::span $c1 $c2 $cut [centra::r licon.2]] count start stop
     centra::cuts $contact $x1 $start $x2 $stop $cut [centra::r licon.2]
     set low  [expr {min($band, $start - [centra::r li.5])}]
     set high [expr {max($band, $stop + [centra::r li.5])}]
@@ -546,7 +471,7 @@ proc centra::switch_band {row sign kind gates right far} {
         set reach [lindex [centra::switch_strip $layers $x [expr {$y + $sign * $tapy}] $end \
             [expr {min($inner, $outer)}] [expr {max($inner, $outer)}] $y] 1]
     }
-    set body [centra::switch_tap $layers $y $x1 $x2 $grow $reach]
+    set body [centra::tap_band $layers $y $x1 $x2 $grow $reach]
     return [dict create line $line straps [dict get $band straps] body $body]
 }
 
@@ -587,13 +512,7 @@ proc centra::switch_shapes {opts} {
         centra::port $net metal1 {*}[dict get $ports $net]
     }
 
-    # n-well over every pfet and n-tap
-    if {[llength [centra::bbox pdiff]]} {
-        set enclose [expr {max([centra::r difftap.8], [centra::r difftap.10])}]
-        lassign [centra::bbox {pdiff nsd}] x1 y1 x2 y2
-        centra::rect nwell [expr {$x1 - $enclose}] [expr {$y1 - $enclose}] \
-            [expr {$x2 + $enclose}] [expr {$y2 + $enclose}]
-    }
+    centra::well
     return $plan
 }
 
@@ -637,7 +556,7 @@ proc centra::switch_single {plan w dummies type gate} {
     set ports [dict create {*}[dict get $band straps] [dict get $kind body] [dict get $band body]]
 
     # A and Z columns, and the Z bar over the row
-    set least [centra::switch_least]
+    set least [centra::least metal1 [expr {[centra::r ct.1] + 2 * [centra::r m1.4]}]]
     set columns [dict get $row columns]
     foreach net {A Z} x [lrange $xs 0 1] column [lrange $columns 0 1] {
         lassign [dict get $column metal] y1 y2
@@ -662,15 +581,7 @@ proc centra::switch_single {plan w dummies type gate} {
         set y [expr {$w + [centra::r difftap.3] + $tapy}]
         set y [expr {max($y, [lindex [centra::bbox locali] 3] + [centra::r li.3] + $half)}]
         set y [expr {max($y, $w + $endcap + [centra::r poly.5] + $tapy)}]
-        lassign [dict get $kind tap] tap contact
-        centra::rect $tap 0 [expr {$y - $tapy}] $right [expr {$y + $tapy}]
-        lassign [centra::fit [centra::r licon.7] [expr {$right - [centra::r licon.7]}] \
-            [centra::r licon.1] [centra::r licon.2]] count start
-        set stop [centra::switch_stop $start $count [centra::r licon.1] [centra::r licon.2]]
-        centra::cuts $contact $start [expr {$y - $half}] $stop [expr {$y + $half}] \
-            [centra::r licon.1] [centra::r licon.2]
-        centra::rect locali [expr {$start - [centra::r li.5]}] [expr {$y - $half}] \
-            [expr {$stop + [centra::r li.5]}] [expr {$y + $half}]
+        centra::tap_band [dict get $kind tap] $y 0 $right none
     }
     return $ports
 }
@@ -772,8 +683,7 @@ proc centra::switch_pass_gate {plan w dummies gate} {
     centra::rect via1 [expr {$c2 - $vhalf}] [expr {$v2 - $via}] [expr {$c2 + $vhalf}] $v2
     centra::rect metal1 [expr {$c0 - $vhalf}] [expr {$v1 - $more}] [expr {$c0 + $vhalf}] $a2
     centra::rect metal1 [expr {$c2 - $vhalf}] $b1 [expr {$c2 + $vhalf}] [expr {$v2 + $more}]
-    set middle [expr {($bar1 + $bar2) / 2}]
-    set middle [expr {$middle - $middle % [centra::r grid]}]
+    set middle [centra::down [expr {($bar1 + $bar2) / 2}]]
     centra::rect metal2 [expr {$c0 - $vhalf}] [expr {$v1 - $more}] [expr {$c0 + $vhalf}] [expr {$middle + $vhalf}]
     centra::rect metal2 [expr {$c0 - $vhalf}] [expr {$middle - $vhalf}] [expr {$c2 + $vhalf}] [expr {$middle + $vhalf}]
     centra::rect metal2 [expr {$c2 - $vhalf}] [expr {$middle - $vhalf}] [expr {$c2 + $vhalf}] [expr {$v2 + $more}]

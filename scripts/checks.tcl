@@ -27,7 +27,7 @@ extract path $scratch
 proc check_extracted {cells scratch name plan} {
     set mag [file join $cells $name.mag]
     if {![file readable $mag]} {
-        return [centra::check_failed $name "no $mag (run make cells first)"]
+        return [list [centra::check_failed $name "no $mag (run make cells first)"]]
     }
 
     # A stale .ext would be read if extraction failed, so it goes first.
@@ -37,10 +37,14 @@ proc check_extracted {cells scratch name plan} {
         load [file join $cells $name]
         extract all
     } message]} {
-        return [centra::check_failed $name "extraction failed: $message"]
+        return [list [centra::check_failed $name "extraction failed: $message"]]
     }
-    lassign $plan groups expect
-    return [centra::check_centroid $ext -groups $groups -expect $expect]
+    set results {}
+    foreach entry $plan {
+        lassign $entry groups expect
+        lappend results [centra::check_centroid $ext -groups $groups -expect $expect]
+    }
+    return $results
 }
 
 # --- Checks ----------------------------------------------------------
@@ -66,11 +70,16 @@ foreach {primitive name options} $centra::sweep {
         set result [centra::check_failed $name "the check could not run: $message"]
     }
     if {$result eq ""} continue
-    lappend rows [centra::check_report $name $check $result]
-    if {[dict get $result ok]} {
-        incr passed
-    } else {
-        incr failed
+    if {$check ne "centroid"} {
+        set result [list $result]
+    }
+    foreach one $result {
+        lappend rows [centra::check_report $name $check $one]
+        if {[dict get $one ok]} {
+            incr passed
+        } else {
+            incr failed
+        }
     }
 }
 

@@ -4,7 +4,7 @@
 # ====================================================================
 
 # Constraints between options, each refused by the primitive itself:
-#   pair    -pattern ABBA needs -nf a multiple of 8, AABB a multiple of 4
+#   pair    -pattern AABB needs -nf a multiple of 4
 #   switch  -dummies 1 needs -w of at least 0.84 and a multiple of 0.02
 #   quad    -nf from 4, so that the cross routes clear the crossing
 #   ring    -around names cells built earlier in this list
@@ -17,6 +17,8 @@
 namespace eval centra {
     variable sweep {
         pair   pair_bench                     {-dev nfet_01v8 -w 5    -l 0.15 -nf 16 -pattern ABBA -dummies 1}
+        pair   pair_bench_nf2                 {-dev nfet_01v8 -w 5    -l 0.15 -nf 2  -pattern ABBA -dummies 1}
+        pair   pair_bench_nf4                 {-dev nfet_01v8 -w 5    -l 0.15 -nf 4  -pattern ABBA -dummies 1}
         pair   pairn_w0p42_l0p15_nf2_abab_d0  {-dev nfet_01v8 -w 0.42 -l 0.15 -nf 2  -pattern ABAB -dummies 0}
         pair   pairp_w0p42_l1_nf8_abba_d2     {-dev pfet_01v8 -w 0.42 -l 1    -nf 8  -pattern ABBA -dummies 2}
         pair   pairp_w5_l0p15_nf32_aabb_d1    {-dev pfet_01v8 -w 5    -l 0.15 -nf 32 -pattern AABB -dummies 1}

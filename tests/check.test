@@ -270,23 +270,26 @@ test check-expect-unknown "an unknown pattern is refused" -body {
 
 test check-plan-pair "a swept pair is planned from its options" -body {
     centra::check_centroid_plan pair {-dev nfet_01v8 -w 5 -l 1 -nf 8 -pattern AABB -dummies 0}
-} -result {{GA GB} {5120 0}}
+} -result {{{GA GB} {5120 0}}}
 
-# Rows of nf + 2 = 6 fingers differ by 6 x (1 - 0.15) um = 5.1 um, but
-# each block is centred in the wider one's place, so the halves still
-# share a centroid.
-test check-plan-quad "a quad of unequal rows expects its halves together" -body {
+# Every matched pair of quad devices is common-centroid: no expected
+# offset, whatever -l2 and -nf2 are.
+test check-plan-quad "a quad matches its upper and its lower devices" -body {
     list [centra::check_centroid_plan quad {-dev nfet_01v8 -w 0.42 -l 1 -l2 0.15 -nf 4 -cross 0}] \
-         [centra::check_centroid_plan quad {-dev nfet_01v8 -w 5 -l 0.15 -nf 16 -cross 1}]
-} -result {{{{GA G2A} {GB G2B}} {0.0 0}} {{{GA DB} {GB DA}} {0.0 0}}}
+         [centra::check_centroid_plan quad {-w 5 -l 0.15 -l2 0.5 -nf 32 -nf2 16 -cross 1}]
+} -result {{{{GA GB} {0 0}} {{G2A G2B} {0 0}}} {{{GA GB} {0 0}} {{DB DA} {0 0}}}}
 
-# -nf 32 -nf2 16 at 0.15 um: rows of 34 and 18 fingers, 14.87 and 7.99 um,
-# so X = 0.135 + 7.435 = 7.57 um and the halves sit 2 X 16 / 48 apart,
-# 5046.67 nm.
-test check-plan-quad-nf2 "a quad of unequal finger counts expects its halves apart" -body {
-    lassign [centra::check_centroid_plan quad {-w 5 -l 0.15 -l2 0.5 -nf 32 -nf2 16 -cross 1}] groups expect
-    format %.2f [lindex $expect 0]
-} -result 5046.67
+# The halves drawing of the first quad (halves.ext: each half's devices
+# on opposite sides, M1 and M3 mirror images) fails the device groups.
+test check-plan-old-quad "the mirrored-halves quad fails both device matches" -body {
+    set failed {}
+    foreach entry [centra::check_centroid_plan quad {-w 0.42 -nf 4 -cross 0}] {
+        lassign $entry groups expect
+        set result [centroid_result halves -groups $groups -expect $expect]
+        lappend failed [dict get $result ok] [dict get $result difference]
+    }
+    set failed
+} -result {0 {1150.0 0.0} 0 {-1150.0 0.0}}
 
 test check-plan-none "a switch has no centroid check" -body {
     centra::check_centroid_plan switch {-dev nfet_01v8}

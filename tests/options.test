@@ -61,9 +61,6 @@ test pair-no-pdk "without PDK_ROOT a device can't be checked and is refused" -se
 
 # --- Pair: refused combinations ---------------------------------------
 foreach {name pattern nf multiple} {
-    pair-abba-nf2  ABBA 2  8
-    pair-abba-nf4  ABBA 4  8
-    pair-abba-nf12 ABBA 12 8
     pair-aabb-nf2  AABB 2  4
     pair-aabb-nf10 AABB 10 4
 } {
@@ -75,6 +72,9 @@ foreach {name pattern nf multiple} {
 
 foreach {name pattern nf} {
     pair-abab-nf6  ABAB 6
+    pair-abba-nf2  ABBA 2
+    pair-abba-nf4  ABBA 4
+    pair-abba-nf6  ABBA 6
     pair-abba-nf8  ABBA 8
     pair-aabb-nf4  AABB 4
 } {

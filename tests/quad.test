@@ -92,21 +92,52 @@ test quad-area-above-bound "every swept quad is at least its bound" -body {
 } -result {}
 
 # --- Mirror symmetry ------------------------------------------------------
-# Every shape but the crossing has a twin mirrored about x = 0.  The
-# crossing is two metal2 channels, four metal3 drops and the four via2
-# cuts on the channels (the landings on the N tracks mirror each other).
-test quad-mirror "only the crossing breaks the mirror symmetry" -body {
-    set opts [centra::quad_check q [centra::options quad {-w 5 -nf 16 -cross 1} $centra::quad_spec] {}]
-    centra::quad_shapes $opts
+# Mirrored about x = 0, with each track's level traded for its twin's
+# (DA for DB, GA for GB and so on), every shape has a twin but the gate
+# stubs: on the left of each band they reach the near track, on the right
+# they cross to the far one, two stubs a band and a side.
+proc quad_lone {options} {
+    set opts [centra::quad_check q [centra::options quad $options $centra::quad_spec] $options]
+    set drawn [centra::quad_shapes $opts]
+    set swap [dict create]
+    set twin [dict create DA DB NA NB SA SB GA GB G2A G2B]
+    dict for {row level} [dict get $drawn levels] {
+        dict for {net y} $level {
+            if {[dict exists $twin $net]} {
+                set other [dict get $level [dict get $twin $net]]
+                dict set swap $y $other
+                dict set swap $other $y
+            }
+        }
+    }
+    set gates [dict get $drawn gates]
+    foreach {one other} {GA GB G2A G2B DA DB} {
+        if {[dict exists $gates $one] && [dict exists $gates $other]} {
+            dict set swap [dict get $gates $one] [dict get $gates $other]
+            dict set swap [dict get $gates $other] [dict get $gates $one]
+        }
+    }
     set seen [dict create]
     foreach shape $centra::shapes { dict incr seen $shape }
     set lone [dict create]
     foreach shape $centra::shapes {
         lassign $shape layer x1 y1 x2 y2
-        set twin [list $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2]
-        if {![dict exists $seen $twin]} { dict incr lone $layer }
+        set centre [expr {($y1 + $y2) / 2}]
+        if {$layer in {via1 via2} && [dict exists $swap $centre]} {
+            set shift [expr {[dict get $swap $centre] - $centre}]
+            set y1 [expr {$y1 + $shift}]
+            set y2 [expr {$y2 + $shift}]
+        }
+        if {![dict exists $seen [list $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2]]} {
+            dict incr lone $layer
+        }
     }
     lsort -stride 2 [dict get $lone]
-} -result {metal2 2 metal3 4 via2 4}
+}
+
+test quad-mirror "only the gate stubs break the mirror symmetry" -body {
+    list [quad_lone {-w 5 -nf 16 -cross 1}] [quad_lone {-w 0.42 -nf 4 -cross 0}] \
+         [quad_lone {-w 5 -l 0.15 -l2 0.5 -nf 32 -nf2 16 -cross 1}]
+} -result {{metal1 8} {metal1 8} {metal1 8}}
 
 cleanupTests

@@ -117,7 +117,7 @@ test cover-full "a full list reports nothing" -body {
 } -result {}
 
 test cover-illegal "a pair that no legal entry can hold is not asked for" -body {
-    uncovered pair {-pattern {ABBA} -nf {2 4}} {{-pattern ABBA -nf 4}}
+    uncovered pair {-pattern {AABB} -nf {2 4}} {{-pattern AABB -nf 4}}
 } -result {}
 
 test cover-garbled "a garbled entry fails" -body {

@@ -1,0 +1,3 @@
+* badarray, a hand-written test input
+.subckt badarray X
+.ends badarray

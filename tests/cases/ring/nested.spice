@@ -1,0 +1,3 @@
+* nested, a hand-written test input
+.subckt nested X
+.ends nested

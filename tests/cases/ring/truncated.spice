@@ -1,0 +1,3 @@
+* truncated, a hand-written test input
+.subckt truncated X
+.ends truncated
