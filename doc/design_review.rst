@@ -43,7 +43,7 @@ adds it.
        signoff runs, with ``.param full=0`` for the short form, checked by
        tests/benches_test.py. The CACE rendering, its test and a ``make
        full`` run whose figures differ across corners are not yet built;
-       added with step 7.
+       added with step 9.
    * - R2
      - With the precharge switch MP1 open, VC1A never returns within 1 mV of
        VDD, so cycle_ns is never printed. With VC2A shorted to VC2B the
@@ -58,7 +58,7 @@ adds it.
      - tests/post_test.py, whose cases include a flat transfer (gain printed,
        INL finite and failing) and a node that never settles (the window's
        end printed). The short_vc2 and open_precharge faults are not yet
-       built; added with step 6.
+       built; added with step 8.
    * - R3
      - At 16 x 5 um / 0.15 um, sigma Vt is 1.50 mV per device (length factor
        1.42 included) and the cutoff multiplies a gate shift by about
@@ -76,11 +76,11 @@ adds it.
      - The sizing study's table in the converter datasheet (section 4),
        whose chosen design lengthens M2/M4 to 0.5 um and gives -3.09 to
        +3.16 ps over 30 samples at tt. The 2 fF layout part is covered for
-       the converter's quad (quad_tvc) by ``make twins`` (worst 0.28 fF, NA
-       against NB, in the primitives datasheet) and by the quad's
-       mirror-symmetry test in tests/quad.test. The 500-sample ``make mc``
-       run is not yet built; added with step 7, and the twin table of the
-       whole converter with step 6.
+       the converter's quad (quad_tvc) by ``make twins`` (primitives
+       datasheet, section 5) and by the quad's mirror-symmetry test in
+       tests/quad.test. The 500-sample ``make mc`` run is not yet built;
+       added with step 9, and the twin table of the whole converter with
+       step 8.
    * - R4
      - At 1 pF, a 4 x 2 array of 0.5 pF units (15.66 um plates at 0.84 um
        spacing) inside a ring of full dummy units has 24 sites, or
@@ -92,8 +92,8 @@ adds it.
        dummy plate strip, and caparr offers stacked MIM (cap_mim_m3_2 above
        cap_mim_m3_1) for twice the density. The C study records the area of
        every candidate (sections 2.2, 3.4 and 3.5).
-     - The area table of the C study and signoff's tvc.area_um2. Not yet
-       built; the table is added with step 4, the figure with step 6.
+     - The area table of the C study (converter datasheet) and signoff's
+       tvc.area_um2. The figure is not yet measured; added with step 8.
    * - R5
      - A half-width switch dummy at -w 0.42 is 0.21 um wide, under diff/tap.2
        and without a model. ABBA or AABB with odd nf, a switch whose device
@@ -102,9 +102,8 @@ adds it.
        cell that breaks DRC.
      - medium
      - Each primitive checks its options together. A switch dummy needs -w of
-       at least 0.84 um in steps of 0.02 um. The pair's -pattern ABBA needs
-       -nf a multiple of 8 (ABBA on the left half and BAAB on the right, in
-       units of two fingers), AABB a multiple of 4 and ABAB any even -nf.
+       at least 0.84 um in steps of 0.02 um. The pair's -pattern AABB needs
+       -nf a multiple of 4, and ABAB and ABBA take any even -nf (R13).
        Caparr groups must divide its units. The switch's device is named once
        by -dev, with -tgate for the complement. The sweep list states its
        constraints and covers pairs of legal values only, and every refused
@@ -114,8 +113,8 @@ adds it.
        (``make test``). tests/sweep.test checks that the sweep list
        signoff/sweep.tcl covers every legal pair of values and that each
        entry passes its own checks, and signoff/prims.toml signs off every
-       swept cell. The switch's dummy width is not tested or swept yet. The
-       caparr groups case follows with the caparr primitive in step 5.
+       swept cell. The switch's dummy width is refused by tests/switch.test.
+       The caparr groups case follows with the caparr primitive in step 7.
    * - R6
      - In hold, only leakage sets the held nodes at DC, so .op puts VC1A at
        0.82 V or 1.45 V where the transient holds 1.19 V with M2 off.
@@ -145,10 +144,11 @@ adds it.
      - The patch edits the quad's drawing and the schematic in the copy so
        that M2 alone is 4 x 0.42 um, which gives 0.175 mV/ps at tt, 2.3 times
        under the limit (section 5.3).
-     - The narrow_m2 fault. Not yet built; added with step 6, when the
-       converter exists. The quad now draws the four devices from one -w and
-       -nf and lets the lower pair have its own length (-l2), so the patch
-       will edit the lower device of half A in lib/quad.tcl.
+     - The narrow_m2 fault. Not yet built; added with step 8, when the
+       converter exists. The quad draws each device as two islands from one
+       -w, with the lower pair's own length and finger count (-l2, -nf2), so
+       the patch will edit the islands of the lower device of half A in
+       lib/quad.tcl.
    * - R8
      - A cp.toml that includes a missing cp.limits.toml stops with SIGNOFF
        ERROR, and one without the include fails the lock check.

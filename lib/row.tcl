@@ -50,52 +50,216 @@ proc centra::row_nets {island} {
 #   gates    {x1 x2 owner island}, owner dummy for a dummy finger
 #   islands  {x1 x2} of each diffusion
 #   right    right edge of the last diffusion
-proc centra::row_plan {islands l dummies {x0 0}} {
-    if {![llength $islands]} {
-        error "centra: a row needs at least one island"
+# apart is the least distance between the left edges of neighbouring
+# gates, for gates that take contacts side by side.
+#
+# A finger may carry its width in nm as a fourth element {OWNER NET NET
+# WIDTH}, and then every finger of the row must.  Where the width
+# changes the diffusion steps: the column there lies in the wider
+# diffusion, and the step keeps licon.5a to its contacts, poly.7 of
+# diffusion past the wider gate and poly.4 to the narrower gate.  Tied
+# off dummies take the width of the finger next to them.  Such a plan
+# has one more key
+#   pieces   {x1 x2 width island} of each stretch of one width
+# and each column and gate carries its width as a fifth element, a
+# column that of the wider finger beside it.
+proc centra::row_plan {islands l dummies {x0 0} {apart 0}} {
+    return [lindex [centra::row_plans [list $islands] $l $dummies $x0 $apart] 0]
+}
+
+# Widths of a row's fingers in island order, or {} when no finger
+# carries one.
+proc centra::row_widths {islands} {
+    set given 0
+    set count 0
+    foreach island $islands {
+        foreach finger $island {
+            incr count
+            if {[llength $finger] > 3} { incr given }
+        }
+    }
+    if {!$given} {
+        return {}
+    }
+    if {$given < $count} {
+        error "centra: $given of the $count fingers of the row {$islands} carry a width: give every finger a width or none"
+    }
+    set grid   [centra::r grid]
+    set device [centra::r difftap.2]
+    set widths {}
+    foreach island $islands {
+        set list {}
+        foreach finger $island {
+            set width [lindex $finger 3]
+            if {![string is entier -strict $width] || $width <= 0} {
+                error "centra: finger {$finger} has width '$width', not a positive whole number of nm"
+            }
+            if {$width % $grid} {
+                error "centra: finger {$finger} has width $width nm, off the $grid nm grid"
+            }
+            if {$width < $device} {
+                error "centra: finger {$finger} of width $width nm is narrower than a device (difftap.2, $device nm)"
+            }
+            lappend list $width
+        }
+        lappend widths $list
+    }
+    return $widths
+}
+
+# Plans of rows that share every column and gate, such as the two rows
+# of a transmission gate crossed by straight gate lines.  The rows hold
+# islands of the same finger counts, and each column and gate takes the
+# greatest x that any of the rows needs.  Returns a plan for each row.
+proc centra::row_plans {rows l dummies {x0 0} {apart 0}} {
+    if {![llength $rows]} {
+        error "centra: a plan needs at least one row"
     }
     set pitch [expr {$l + 2 * [centra::r licon.11] + [centra::r licon.1]}]
     set end   [expr {[centra::r licon.5a] + [centra::r licon.1] / 2}]
     set side  [expr {[centra::r licon.1] / 2 + [centra::r licon.11]}]
+    set clear [centra::r poly.4]
+    set reach [centra::r poly.7]
+    set count_rows [llength $rows]
 
-    set columns {}
-    set gates   {}
-    set boxes   {}
-    set left $x0
-    set index 0
-    foreach island $islands {
-        if {![llength $island]} {
-            error "centra: island $index of the row has no finger"
+    # nets and widths of every row, and the finger counts they share
+    set nets   {}
+    set widths {}
+    set counts ""
+    foreach islands $rows {
+        if {![llength $islands]} {
+            error "centra: a row needs at least one island"
         }
-        set nets [centra::row_nets $island]
-        set x [expr {$left + $end}]
-
-        # left dummies, active fingers, right dummies
-        set fingers {}
-        for {set i 0} {$i < $dummies} {incr i} { lappend fingers [list dummy [lindex $nets 0]] }
-        foreach finger $island net [lrange $nets 0 end-1] {
-            lappend fingers [list [lindex $finger 0] $net]
+        set list {}
+        set index 0
+        foreach island $islands {
+            if {![llength $island]} {
+                error "centra: island $index of the row has no finger"
+            }
+            lappend list [centra::row_nets $island]
+            incr index
         }
-        set tail [lindex $nets end]
-        for {set i 0} {$i < $dummies} {incr i} { lappend fingers [list dummy $tail] }
-
-        set position 0
-        set count [llength $island]
-        foreach finger $fingers {
-            lassign $finger owner net
-            set role [expr {$position >= $dummies && $position <= $dummies + $count ? "active" : "dummy"}]
-            lappend columns [list $x $net $index $role]
-            lappend gates [list [expr {$x + $side}] [expr {$x + $side + $l}] $owner $index]
-            set x [expr {$x + $pitch}]
-            incr position
+        lappend nets $list
+        lappend widths [centra::row_widths $islands]
+        set shape [lmap island $islands {llength $island}]
+        if {$counts eq ""} {
+            set counts $shape
+        } elseif {$shape ne $counts} {
+            error "centra: rows that share their gates need islands of the same finger counts, got {$counts} and {$shape}"
         }
-        lappend columns [list $x $tail $index [expr {$dummies ? "dummy" : "active"}]]
-        set right [expr {$x + $end}]
-        lappend boxes [list $left $right]
-        set left [expr {$right + [centra::r difftap.3]}]
-        incr index
     }
-    return [dict create pitch $pitch columns $columns gates $gates islands $boxes right $right]
+
+    set plans [lrepeat $count_rows [dict create columns {} gates {} islands {} pieces {}]]
+    set left $x0
+    for {set index 0} {$index < [llength $counts]} {incr index} {
+        set count [lindex $counts $index]
+        set total [expr {$count + 2 * $dummies}]
+
+        # finger widths with the dummies, {} for a row without widths
+        set wide {}
+        foreach list $widths {
+            set row {}
+            if {[llength $list]} {
+                set island [lindex $list $index]
+                for {set p 0} {$p < $total} {incr p} {
+                    lappend row [lindex $island [expr {min(max($p - $dummies, 0), $count - 1)}]]
+                }
+            }
+            lappend wide $row
+        }
+
+        # columns and gates from the left, and the steps of each row
+        unset -nocomplain step
+        array set step {}
+        set xs {}
+        set spans {}
+        set x [expr {$left + $end}]
+        for {set p 0} {$p < $total} {incr p} {
+            lappend xs $x
+            set x1 [expr {$x + $side}]
+            if {$p > 0} {
+                lassign [lindex $spans end] last_x1 last_x2
+                set x1 [expr {max($x1, $last_x1 + $apart)}]
+                for {set r 0} {$r < $count_rows} {incr r} {
+                    set row [lindex $wide $r]
+                    if {![llength $row]} continue
+                    set before [lindex $row [expr {$p - 1}]]
+                    set after  [lindex $row $p]
+                    if {$before > $after} {
+                        set step($r,$p) [expr {max($x + $end, $last_x2 + $reach)}]
+                        set x1 [expr {max($x1, $step($r,$p) + $clear)}]
+                    } elseif {$before < $after} {
+                        set x1 [expr {max($x1, $step($r,$p) + $reach)}]
+                    }
+                }
+            }
+            set x2 [expr {$x1 + $l}]
+            lappend spans [list $x1 $x2]
+            set x [expr {$x2 + $side}]
+            if {$p + 1 == $total} continue
+            for {set r 0} {$r < $count_rows} {incr r} {
+                set row [lindex $wide $r]
+                if {[llength $row] && [lindex $row $p] < [lindex $row [expr {$p + 1}]]} {
+                    set step($r,[expr {$p + 1}]) [expr {$x2 + $clear}]
+                    set x [expr {max($x, $x2 + $clear + $end)}]
+                }
+            }
+        }
+        lappend xs $x
+        set right [expr {$x + $end}]
+
+        # each row's columns, gates and pieces
+        for {set r 0} {$r < $count_rows} {incr r} {
+            set plan   [lindex $plans $r]
+            set island [lindex $rows $r $index]
+            set names  [lindex $nets $r $index]
+            set row    [lindex $wide $r]
+            for {set p 0} {$p <= $total} {incr p} {
+                set net  [lindex $names [expr {min(max($p - $dummies, 0), $count)}]]
+                set role [expr {$p >= $dummies && $p <= $dummies + $count ? "active" : "dummy"}]
+                set column [list [lindex $xs $p] $net $index $role]
+                if {[llength $row]} {
+                    lappend column [expr {max([lindex $row [expr {max($p - 1, 0)}]], [lindex $row [expr {min($p, $total - 1)}]])}]
+                }
+                dict lappend plan columns $column
+                if {$p == $total} break
+
+                set owner dummy
+                if {$p >= $dummies && $p < $dummies + $count} {
+                    set owner [lindex $island [expr {$p - $dummies}] 0]
+                }
+                set gate [list {*}[lindex $spans $p] $owner $index]
+                if {[llength $row]} {
+                    lappend gate [lindex $row $p]
+                }
+                dict lappend plan gates $gate
+            }
+            dict lappend plan islands [list $left $right]
+            if {[llength $row]} {
+                set start $left
+                for {set p 1} {$p < $total} {incr p} {
+                    if {![info exists step($r,$p)]} continue
+                    dict lappend plan pieces [list $start $step($r,$p) [lindex $row [expr {$p - 1}]] $index]
+                    set start $step($r,$p)
+                }
+                dict lappend plan pieces [list $start $right [lindex $row end] $index]
+            }
+            lset plans $r $plan
+        }
+        set left [expr {$right + [centra::r difftap.3]}]
+    }
+
+    # A row without widths keeps the keys of a plain plan.
+    set result {}
+    foreach plan $plans list $widths {
+        set out [dict create pitch $pitch columns [dict get $plan columns] gates [dict get $plan gates] \
+            islands [dict get $plan islands] right $right]
+        if {[llength $list]} {
+            dict set out pieces [dict get $plan pieces]
+        }
+        lappend result $out
+    }
+    return $result
 }
 
 # Plan moved by dx.
@@ -109,6 +273,11 @@ proc centra::row_moved {plan dx} {
     dict set plan islands [lmap box [dict get $plan islands] {
         list [expr {[lindex $box 0] + $dx}] [expr {[lindex $box 1] + $dx}]
     }]
+    if {[dict exists $plan pieces]} {
+        dict set plan pieces [lmap piece [dict get $plan pieces] {
+            lreplace $piece 0 1 [expr {[lindex $piece 0] + $dx}] [expr {[lindex $piece 1] + $dx}]
+        }]
+    }
     dict set plan right [expr {[dict get $plan right] + $dx}]
     return $plan
 }
@@ -126,6 +295,11 @@ proc centra::row_mirrored {plan} {
         list [expr {-[lindex $box 1]}] [expr {-[lindex $box 0]}]
     }]]
     dict set plan islands $islands
+    if {[dict exists $plan pieces]} {
+        dict set plan pieces [lreverse [lmap piece [dict get $plan pieces] {
+            lreplace $piece 0 1 [expr {-[lindex $piece 1]}] [expr {-[lindex $piece 0]}]
+        }]]
+    }
     dict set plan right [lindex $islands end 1]
     return $plan
 }
@@ -166,8 +340,11 @@ proc centra::row_columns {plan net} {
 
 # Contact rows of a diffusion from y0 to y0 + w: the licons' extent,
 # the li column over them and the mcons in it.  Returns {li_low li_high
-# mcon_low mcon_high cut_low cut_high}.
-proc centra::row_extents {y0 w} {
+# mcon_low mcon_high cut_low cut_high}.  With inside 1 the mcons are
+# held back so that the metal1 over them stands out past the diffusion
+# no further than the li can, and one spacing past the row's edge then
+# clears both.
+proc centra::row_extents {y0 w {inside 0}} {
     set cut  [centra::r licon.1]
     set edge [centra::r licon.5c]
     lassign [centra::span [expr {$y0 + $edge}] [expr {$y0 + $w - $edge}] $cut [centra::r licon.2]] count start stop
@@ -176,27 +353,119 @@ proc centra::row_extents {y0 w} {
     }
     set li_low  [expr {$start - [centra::r li.5]}]
     set li_high [expr {$stop + [centra::r li.5]}]
-    lassign [centra::span $li_low $li_high [centra::r ct.1] [centra::r ct.2]] mcount mstart mstop
+    set low  $li_low
+    set high $li_high
+    if {$inside} {
+        set margin [expr {$edge - [centra::r li.5] + [centra::r m1.5]}]
+        set low  [expr {max($low, $y0 + $margin)}]
+        set high [expr {min($high, $y0 + $w - $margin)}]
+    }
+    lassign [centra::span $low $high [centra::r ct.1] [centra::r ct.2]] mcount mstart mstop
     return [list $li_low $li_high $mstart $mstop $start $stop]
 }
 
-# Diffusion of every island from y0 to y0 + w, and licons and li on
-# every column.  Returns the extents of centra::row_extents.
-proc centra::row_diffusion {plan y0 w diff contact} {
-    foreach box [dict get $plan islands] {
-        lassign $box x1 x2
-        centra::rect $diff $x1 $y0 $x2 [expr {$y0 + $w}]
+# y extent of a finger or column of width width in a row from y0 to
+# y0 + w whose narrower fingers keep its bottom or top edge.
+proc centra::row_band {y0 w width align} {
+    ::switch -- $align {
+        bottom  { return [list $y0 [expr {$y0 + $width}]] }
+        top     { return [list [expr {$y0 + $w - $width}] [expr {$y0 + $w}]] }
+        default { error "centra: a row's fingers keep its bottom or top edge, got '$align'" }
     }
-    set extents [centra::row_extents $y0 $w]
-    lassign $extents li_low li_high - - start stop
+}
+
+# The widest finger of a plan with widths must be the row's width.
+proc centra::row_fits {plan w} {
+    if {![dict exists $plan pieces]} {
+        return
+    }
+    set widest [tcl::mathfunc::max {*}[lmap piece [dict get $plan pieces] {lindex $piece 2}]]
+    if {$widest != $w} {
+        error "centra: a row of width $w nm can't hold a plan whose widest finger is $widest nm"
+    }
+}
+
+# Extents of centra::row_extents for each column of a plan, in column
+# order, each over the diffusion beside its column.
+proc centra::row_column_extents {plan y0 w {align bottom} {inside 0}} {
+    centra::row_fits $plan $w
+
+    # a bad align is refused even where no finger steps
+    centra::row_band $y0 $w $w $align
+    if {![dict exists $plan pieces]} {
+        return [lrepeat [llength [dict get $plan columns]] [centra::row_extents $y0 $w $inside]]
+    }
+    set list {}
+    foreach column [dict get $plan columns] {
+        set width [lindex $column 4]
+        lassign [centra::row_band $y0 $w $width $align] y1
+        lappend list [centra::row_extents $y1 $width $inside]
+    }
+    return $list
+}
+
+# Diffusion of every island from y0 to y0 + w, each stretch of a plan
+# with widths at its own width against the edge that align names, and
+# licons and li on every column.  Returns the extents of
+# centra::row_extents for the row's full width.
+proc centra::row_diffusion {plan y0 w diff contact {align bottom}} {
+    set columns [centra::row_column_extents $plan $y0 $w $align]
+    if {[dict exists $plan pieces]} {
+        foreach piece [dict get $plan pieces] {
+            lassign $piece x1 x2 width
+            lassign [centra::row_band $y0 $w $width $align] y1 y2
+            centra::rect $diff $x1 $y1 $x2 $y2
+        }
+    } else {
+        foreach box [dict get $plan islands] {
+            lassign $box x1 x2
+            centra::rect $diff $x1 $y0 $x2 [expr {$y0 + $w}]
+        }
+    }
     set cut  [centra::r licon.1]
     set half [expr {$cut / 2}]
-    foreach column [dict get $plan columns] {
+    foreach column [dict get $plan columns] extents $columns {
         set x [lindex $column 0]
+        lassign $extents li_low li_high - - start stop
         centra::cuts $contact [expr {$x - $half}] $start [expr {$x + $half}] $stop $cut [centra::r licon.2]
         centra::rect locali [expr {$x - $half}] $li_low [expr {$x + $half}] $li_high
     }
-    return $extents
+    return [centra::row_extents $y0 $w]
+}
+
+# Mcons on every active column over the extents of each column, as
+# centra::row_column_extents gives them.
+proc centra::row_mcons {plan columns} {
+    set chalf [expr {[centra::r ct.1] / 2}]
+    foreach column [dict get $plan columns] extents $columns {
+        lassign $column x net island role
+        if {$role ne "active"} continue
+        lassign $extents - - low high
+        centra::cuts mcon [expr {$x - $chalf}] $low [expr {$x + $chalf}] $high [centra::r ct.1] [centra::r ct.2]
+    }
+}
+
+# y extent of the metal1 that covers a column's mcons.
+proc centra::row_cover {extents} {
+    lassign $extents - - low high
+    return [list [expr {$low - [centra::r m1.5]}] [expr {$high + [centra::r m1.5]}]]
+}
+
+# How far the li and the mcons' metal1 of the columns stand out past a
+# row edge at y, sign -1 for a bottom edge and 1 for a top edge.
+# Returns {li metal}.
+proc centra::row_reach {columns edge sign} {
+    set li    -1000000
+    set metal -1000000
+    foreach extents $columns {
+        foreach y [lrange $extents 0 1] {
+            set li [expr {max($li, $sign * ($y - $edge))}]
+        }
+        foreach y [centra::row_cover $extents] {
+            set metal [expr {max($metal, $sign * ($y - $edge))}]
+        }
+    }
+    return [list $li $metal]
 }
 
 # Metal1 on every active column from y1 to y2, with mcons over the li.

@@ -98,151 +98,60 @@ proc centra::switch_netlist {name opts} {
 }
 
 # --------------------------------------------------------------------
-# Row geometry
+# Rows
 # --------------------------------------------------------------------
 
-# x of the contact columns and gates, shared by both rows of a
-# transmission gate.  Column 0 is A and column 1 Z; with dummies gate 1
-# is the dummy and column 2 its far Z side, and the diffusion steps to
-# half height between the gates.  A step on the right must clear column
-# 1's contacts and give gate 0 its poly.7 overhang; a step on the left
-# (the mirrored pfet row) must clear gate 0's endcap by poly.4.
-proc centra::switch_columns {l dummies tgate} {
-    set end  [expr {[centra::r licon.5a] + [centra::r licon.1] / 2}]
-    set side [expr {[centra::r licon.1] / 2 + [centra::r licon.11]}]
-    set c0 $end
-    set g0l [expr {$c0 + $side}]
-    set g0r [expr {$g0l + $l}]
-    set c1 [expr {$g0r + $side}]
-    if {!$dummies} {
-        return [dict create columns [list $c0 $c1] gates [list [list $g0l $g0r]] \
-            right [expr {$c1 + $end}]]
-    }
-
-    # steps
-    set left {}
+# Plans of the switch's rows, one for a single device and the nfet and
+# pfet rows of a transmission gate, on shared columns and gates.
+# Column 0 is A and column 1 Z; with dummies gate 1 is the dummy on a
+# half-width step of the Z diffusion and column 2 its far Z side.  The
+# pfet row of a transmission gate with dummies is mirrored, its dummy
+# on gate 0, so that each straight gate line crosses a device of one
+# row and the other row's dummy.  The gates stand apart far enough for
+# two gate contacts side by side.
+proc centra::switch_plans {w l dummies tgate type} {
+    set apart [expr {[centra::r licon.1] + 2 * [centra::r li.5] + [centra::r li.3]}]
+    set half  [expr {$w / 2}]
+    set types [list $type]
     if {$tgate} {
-        set left [expr {$g0r + [centra::r poly.4]}]
-        set c1 [expr {max($c1, $left + $end)}]
+        set types {n p}
     }
-    set right [expr {max($c1 + $end, $g0r + [centra::r poly.7])}]
-    set g1l [expr {max($right + [centra::r poly.4], $c1 + $side)}]
-    if {$tgate} {
-        set g1l [expr {max($g1l, $left + [centra::r poly.7])}]
-    }
-
-    # two gate contacts side by side
-    set pads [expr {[centra::r licon.1] + 2 * [centra::r li.5] + [centra::r li.3]}]
-    set g1l [expr {max($g1l, $g0l + $pads)}]
-    set g1r [expr {$g1l + $l}]
-    set c2 [expr {$g1r + $side}]
-    return [dict create columns [list $c0 $c1 $c2] \
-        gates [list [list $g0l $g0r] [list $g1l $g1r]] \
-        right [expr {$c2 + $end}] step_right $right step_left $left]
-}
-
-# Contacts, li and mcons of a column over diffusion from y1 to y2.  The
-# mcons keep the metal1 within the li's reach past the diffusion, so
-# that one spacing to the gate contact band covers both.
-proc centra::switch_column {y1 y2} {
-    set cut   [centra::r licon.1]
-    set edge  [centra::r licon.5c]
-    lassign [centra::span [expr {$y1 + $edge}] [expr {$y2 - $edge}] $cut [centra::r licon.2]] count start top
-    if {$count < 1} {
-        error "centra: a contact column from $y1 to $y2 holds no contact"
-    }
-    set li1   [expr {$start - [centra::r li.5]}]
-    set li2   [expr {$top + [centra::r li.5]}]
-
-    set margin [expr {$edge - [centra::r li.5] + [centra::r m1.5]}]
-    set m1 [expr {max($li1, $y1 + $margin)}]
-    set m2 [expr {min($li2, $y2 - $margin)}]
-    lassign [centra::span $m1 $m2 [centra::r ct.1] [centra::r ct.2]] mcount mstart mtop
-    if {$mcount < 1} {
-        error "centra: a contact column from $y1 to $y2 holds no mcon"
-    }
-    return [dict create y1 $y1 y2 $y2 cuts [list $start $top] li [list $li1 $li2] \
-        mcon [list $mstart $mtop] \
-        metal [list [expr {$mstart - [centra::r m1.5]}] [expr {$mtop + [centra::r m1.5]}]]]
-}
-
-proc centra::switch_column_draw {contact x column} {
-    set half [expr {[centra::r licon.1] / 2}]
-    lassign [dict get $column cuts] y1 y2
-    centra::cuts $contact [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 \
-        [centra::r licon.1] [centra::r licon.2]
-    lassign [dict get $column li] y1 y2
-    centra::rect locali [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    lassign [dict get $column mcon] y1 y2
-    centra::cuts mcon [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 \
-        [centra::r ct.1] [centra::r ct.2]
-}
-
-# Columns and diffusion of a row from y0.  side is where a dummy's half
-# height step lies, align the edge that the step keeps.
-proc centra::switch_row_plan {plan y0 w dummies side align} {
-    set half [expr {$w / 2}]
-    set full [list $y0 [expr {$y0 + $w}]]
-    if {$align eq "top"} {
-        set part [list [expr {$y0 + $w - $half}] [expr {$y0 + $w}]]
-    } else {
-        set part [list $y0 [expr {$y0 + $half}]]
-    }
-    set spans [list $full $full]
-    if {$dummies} {
-        if {$side eq "right"} {
-            lappend spans $part
+    set rows {}
+    foreach each $types {
+        set device [string toupper $each]
+        if {!$dummies} {
+            lappend rows [list [list [list $device A Z]]]
+        } elseif {$tgate && $each eq "p"} {
+            lappend rows [list [list [list ${device}D Z Z $half] [list $device Z A $w]]]
         } else {
-            set spans [list $part $full $full]
+            lappend rows [list [list [list $device A Z $w] [list ${device}D Z Z $half]]]
         }
     }
-
-    set columns {}
-    foreach span $spans {
-        lappend columns [centra::switch_column {*}$span]
-    }
-
-    # diffusion pieces
-    set right [dict get $plan right]
-    if {!$dummies} {
-        set pieces [list [list 0 $y0 $right [expr {$y0 + $w}]]]
-    } elseif {$side eq "right"} {
-        set step [dict get $plan step_right]
-        set pieces [list [list 0 $y0 $step [expr {$y0 + $w}]] \
-            [list $step [lindex $part 0] $right [lindex $part 1]]]
-    } else {
-        set step [dict get $plan step_left]
-        set pieces [list [list 0 [lindex $part 0] $step [lindex $part 1]] \
-            [list $step $y0 $right [expr {$y0 + $w}]]]
-    }
-    return [dict create columns $columns pieces $pieces y0 $y0 w $w]
+    return [centra::row_plans $rows $l 0 0 $apart]
 }
 
-proc centra::switch_row_draw {plan row diff contact} {
-    foreach piece [dict get $row pieces] {
-        centra::rect $diff {*}$piece
-    }
-    foreach x [dict get $plan columns] column [dict get $row columns] {
-        centra::switch_column_draw $contact $x $column
-    }
+# Diffusion, contacts, li and mcons of a row of a plan from y0, its
+# dummy's step keeping the edge that align names.  The mcons keep their
+# metal1 within the li's reach past the diffusion.  Returns the row's
+# y0, w and the extents of each column.
+proc centra::switch_row {plan y0 w align kind} {
+    centra::row_diffusion $plan $y0 $w [dict get $kind diff] [dict get $kind contact] $align
+    set columns [centra::row_column_extents $plan $y0 $w $align 1]
+    centra::row_mcons $plan $columns
+    return [dict create y0 $y0 w $w columns $columns]
 }
 
-# How far the li and metal1 of a row stand out past its edge: sign -1
-# for the bottom edge, 1 for the top.
+# How far the li and metal1 of a row stand out past its edge, sign -1
+# for the bottom edge and 1 for the top.  Returns {edge li metal}.
 proc centra::switch_reach {row sign} {
     set y0 [dict get $row y0]
     set edge [expr {$sign < 0 ? $y0 : $y0 + [dict get $row w]}]
-    set li -1000000
-    set metal -1000000
-    foreach column [dict get $row columns] {
-        foreach y [dict get $column li] {
-            set li [expr {max($li, $sign * ($y - $edge))}]
-        }
-        foreach y [dict get $column metal] {
-            set metal [expr {max($metal, $sign * ($y - $edge))}]
-        }
-    }
-    return [list $edge $li $metal]
+    return [list $edge {*}[centra::row_reach [dict get $row columns] $edge $sign]]
+}
+
+# Metal1 over the mcons of column index of a row.
+proc centra::switch_cover {row index} {
+    return [centra::row_cover [lindex [dict get $row columns] $index]]
 }
 
 # --------------------------------------------------------------------
@@ -501,11 +410,11 @@ proc centra::switch_shapes {opts} {
     set main    [string index [dict get $opts -dev] 0]
 
     set gate [dict create $main G [expr {$main eq "n" ? "p" : "n"}] GB]
-    set plan [centra::switch_columns $l $dummies $tgate]
+    set plans [centra::switch_plans $w $l $dummies $tgate $main]
     if {$tgate} {
-        set ports [centra::switch_pass_gate $plan $w $dummies $gate]
+        set ports [centra::switch_pass_gate $plans $w $dummies $gate]
     } else {
-        set ports [centra::switch_single $plan $w $dummies $main $gate]
+        set ports [centra::switch_single [lindex $plans 0] $w $dummies $main $gate]
     }
 
     foreach net [centra::switch_ports $opts] {
@@ -513,7 +422,7 @@ proc centra::switch_shapes {opts} {
     }
 
     centra::well
-    return $plan
+    return $plans
 }
 
 proc centra::switch_column_metal {x y1 y2} {
@@ -528,13 +437,11 @@ proc centra::switch_column_metal {x y1 y2} {
 # rectangles.
 proc centra::switch_single {plan w dummies type gate} {
     set kind   [centra::switch_kind $type]
-    set xs     [dict get $plan columns]
-    set gates  [dict get $plan gates]
+    set xs     [lmap column [dict get $plan columns] {lindex $column 0}]
+    set gates  [lmap span [dict get $plan gates] {lrange $span 0 1}]
     set right  [dict get $plan right]
     set endcap [centra::r poly.8]
-
-    set row [centra::switch_row_plan $plan 0 $w $dummies right bottom]
-    centra::switch_row_draw $plan $row [dict get $kind diff] [dict get $kind contact]
+    set row    [centra::switch_row $plan 0 $w bottom $kind]
 
     # gate contacts, body tie and gate lines
     set net [dict get $gate $type]
@@ -557,9 +464,8 @@ proc centra::switch_single {plan w dummies type gate} {
 
     # A and Z columns, and the Z bar over the row
     set least [centra::least metal1 [expr {[centra::r ct.1] + 2 * [centra::r m1.4]}]]
-    set columns [dict get $row columns]
-    foreach net {A Z} x [lrange $xs 0 1] column [lrange $columns 0 1] {
-        lassign [dict get $column metal] y1 y2
+    foreach net {A Z} x [lrange $xs 0 1] index {0 1} {
+        lassign [centra::switch_cover $row $index] y1 y2
         dict set ports $net [centra::switch_column_metal $x $y1 [expr {max($y2, $y1 + $least)}]]
     }
     if {$dummies} {
@@ -567,7 +473,7 @@ proc centra::switch_single {plan w dummies type gate} {
         set bar [expr {[centra::r ct.1] + 2 * [centra::r m1.4]}]
         set x [lindex $xs 2]
         centra::rect metal1 $x1 [expr {$top - $bar}] [expr {$x + ($x2 - $x1) / 2}] $top
-        centra::switch_column_metal $x [lindex [dict get [lindex $columns 2] metal] 0] $top
+        centra::switch_column_metal $x [lindex [centra::switch_cover $row 2] 0] $top
     }
 
     # A second tap above the row when its top is out of the first tap's
@@ -594,28 +500,31 @@ proc centra::switch_single {plan w dummies type gate} {
 # rows and crosses between them on metal2, while Z joins its three
 # columns with a metal1 bar between the rows.  Returns the port
 # rectangles.
-proc centra::switch_pass_gate {plan w dummies gate} {
+proc centra::switch_pass_gate {plans w dummies gate} {
+    lassign $plans nplan pplan
     set n      [centra::switch_kind n]
     set p      [centra::switch_kind p]
-    set xs     [dict get $plan columns]
-    set gates  [dict get $plan gates]
-    set right  [dict get $plan right]
+    set xs     [lmap column [dict get $nplan columns] {lindex $column 0}]
+    set gates  [lmap span [dict get $nplan gates] {lrange $span 0 1}]
+    set right  [dict get $nplan right]
     set endcap [centra::r poly.8]
     set half   [expr {$w / 2}]
 
-    # rows and the gap between them
-    set nrow [centra::switch_row_plan $plan 0 $w $dummies right top]
+    # Gap between the rows.  With dummies it holds the Z bar between the
+    # nfet row's A column and the pfet row's dummy column above it.
     set gap [expr {max([centra::r difftap.9] + [centra::r difftap.8], 2 * $endcap + [centra::r poly.2])}]
     if {$dummies} {
-        set mirror [lindex [dict get [centra::switch_row_plan $plan 0 $w 1 left bottom] columns] 2]
-        set ntop [lindex [dict get [lindex [dict get $nrow columns] 0] metal] 1]
-        set need [expr {$ntop - [lindex [dict get $mirror metal] 0] + 2 * [centra::r m1.2] + [centra::r m1.1]}]
+        set ncolumns [centra::row_column_extents $nplan 0 $w top 1]
+        set pcolumns [centra::row_column_extents $pplan 0 $w bottom 1]
+        set ntop [lindex [centra::row_cover [lindex $ncolumns 0]] 1]
+        set need [expr {$ntop - [lindex [centra::row_cover [lindex $pcolumns 2]] 0] + 2 * [centra::r m1.2] + [centra::r m1.1]}]
         set gap [expr {max($gap, $need - $w)}]
     }
     set base [expr {$w + $gap}]
-    set prow [centra::switch_row_plan $plan $base $w $dummies left bottom]
-    centra::switch_row_draw $plan $nrow [dict get $n diff] [dict get $n contact]
-    centra::switch_row_draw $plan $prow [dict get $p diff] [dict get $p contact]
+
+    # rows
+    set nrow [centra::switch_row $nplan 0 $w top $n]
+    set prow [centra::switch_row $pplan $base $w bottom $p]
 
     # Gate contacts and body ties, the nfet's below and the pfet's above.
     # A strip stops short of the gap, so that its implant keeps its
@@ -646,21 +555,19 @@ proc centra::switch_pass_gate {plan w dummies gate} {
         VSS [dict get $low body] VDD [dict get $high body]]
 
     # A and Z
-    set ncolumns [dict get $nrow columns]
-    set pcolumns [dict get $prow columns]
     if {!$dummies} {
-        foreach net {A Z} x $xs ncolumn $ncolumns pcolumn $pcolumns {
+        foreach net {A Z} x $xs index {0 1} {
             dict set ports $net [centra::switch_column_metal $x \
-                [lindex [dict get $ncolumn metal] 0] [lindex [dict get $pcolumn metal] 1]]
+                [lindex [centra::switch_cover $nrow $index] 0] [lindex [centra::switch_cover $prow $index] 1]]
         }
         return $ports
     }
     lassign $xs c0 c1 c2
     dict set ports Z [centra::switch_column_metal $c1 \
-        [lindex [dict get [lindex $ncolumns 1] metal] 0] [lindex [dict get [lindex $pcolumns 1] metal] 1]]
-    lassign [dict get [lindex $ncolumns 0] metal] a1 a2
+        [lindex [centra::switch_cover $nrow 1] 0] [lindex [centra::switch_cover $prow 1] 1]]
+    lassign [centra::switch_cover $nrow 0] a1 a2
     dict set ports A [centra::switch_column_metal $c0 $a1 $a2]
-    lassign [dict get [lindex $pcolumns 2] metal] b1 b2
+    lassign [centra::switch_cover $prow 2] b1 b2
     centra::switch_column_metal $c2 $b1 $b2
 
     # Z bar between the rows, met by the dummies' columns
@@ -668,8 +575,8 @@ proc centra::switch_pass_gate {plan w dummies gate} {
     set bar2 [expr {$b1 - [centra::r m1.2]}]
     set m1half [expr {[centra::r ct.1] / 2 + [centra::r m1.4]}]
     centra::rect metal1 [expr {$c0 - $m1half}] $bar1 [expr {$c2 + $m1half}] $bar2
-    centra::switch_column_metal $c2 [lindex [dict get [lindex $ncolumns 2] metal] 0] $bar2
-    centra::switch_column_metal $c0 $bar1 [lindex [dict get [lindex $pcolumns 0] metal] 1]
+    centra::switch_column_metal $c2 [lindex [centra::switch_cover $nrow 2] 0] $bar2
+    centra::switch_column_metal $c0 $bar1 [lindex [centra::switch_cover $prow 0] 1]
 
     # A crosses on metal2.  Magic's via1 holds its own metal1 and metal2
     # enclosure, so each metal goes via.5a - via.4a past it, over the
