@@ -7,9 +7,11 @@
 Design review results
 =====================
 
-*Centra architecture* was reviewed once, before any design work. The findings
-are recorded in *Design review of the architecture plan*, and the plan was
-fixed as each of them states, with no requirement or limit eased.
+*Centra architecture* was reviewed once before any design work (R1 to R9),
+and once more after the first landing, together with the changed plan (R10
+to R17). The findings are recorded in *Design review of the architecture
+plan*, and the plan was fixed as each of them states, with no requirement or
+limit eased.
 
 1 Findings
 ----------
@@ -176,3 +178,98 @@ adds it.
        (section 6: 272 transients for a schematic run of the converter).
        The CI time on a two-core machine has not been measured; this
        machine has eight cores.
+   * - R10
+     - The noise bench gave 246.7 uV at tt against kT/C of 52.7 uV. With
+       C1 = C2 only body effect and output conductance pull VC2A - VC2B
+       back, so the sampled variance is about n/(n - 1) kT/C, and the frozen
+       bias of .noise adds flicker below 1 kHz. A fixed-amplitude source
+       keeps injecting after cutoff, and trnoise does not repeat under a
+       fixed seed.
+     - high
+     - Behavioural noise sources of a trrandom sequence times the device's
+       own shot or thermal noise density, sized first on an RC of known
+       kT/C, and the converter's variance compared with the linearised noise
+       equation; n/(n - 1) kT/C printed beside (section 3.6).
+     - Not yet built; added with step 6. Until then the noise_ktc row stays
+       in signoff/pending.
+   * - R11
+     - quad_tvc placed M1 and M3 15.14 um apart and M2 and M4 likewise; only
+       the halves shared a centroid, and the centroid check was given the
+       halves. One-row ABBA leaves the B segments as one island unlike A's
+       two and needs a strap across the row on A's nets only.
+     - high
+     - Each device is two equal islands with their own dummy end fingers,
+       M1 and M3 on opposite diagonals and M2 and M4 likewise, every twin
+       net with full-width tracks and verticals at mirror places (sections
+       2.2 and 3.5).
+     - ``make checks``: the centroid check takes M1 against M3 and M2
+       against M4 on every swept quad (0 nm on all nine), and the stress
+       check compares the same devices. tests/check.test keeps the
+       mirrored-halves drawing as a case that must fail. ``make twins``
+       counts junction and wiring capacitance (primitives datasheet,
+       section 5), and quad_offset is met at the three corners.
+   * - R12
+     - ``ring xg -around {xp xq} -type ptap`` gives m1.3ab and met1.3a/b
+       errors where a body bar wider than 3 um meets other metal1 at
+       0.14 um, and no swept ring encloses cells of unequal size.
+     - high
+     - Wide-metal rules in lib/rules.tcl and the ring's straps held to them;
+       the sweep gains the user's ring as typed, its reverse and three cells
+       of unequal height.
+     - The wide-metal rule values are in lib/rules.tcl and checked against
+       the kit's deck (tests/draw.test). The ring repair and its swept rings
+       are not yet built; added with step 5 (ring issue).
+   * - R13
+     - The bound leaves out implant enclosures and gate contacts, so its
+       ratios say nothing of waste; the smallest pair is larger than the
+       kit's guard-ringed device. ABBA was refused below nf 8.
+     - medium
+     - A bound that counts every layer a drawable device carries, the kit's
+       generator's bounding box as a yardstick in the same run, and ABBA at
+       every even nf.
+     - ABBA at every even nf: tests/options.test, tests/geometry.test and
+       the swept pair_bench_nf2 and pair_bench_nf4, whose offsets the pair
+       bench prints. The bound and the yardstick are not yet built; added
+       with step 5 (ring issue).
+   * - R14
+     - At 2.0 mV/ps the output at 316 ps is 451 mV and the SNDR 20 dB. A
+       throttle of 80 um x 2 um puts about 1.3 pF on the other half's C1,
+       slows the reset about 2.3 times, grows the quad and brings the ff_hot
+       gain near 0.8 mV/ps.
+     - medium
+     - Width and length of the throttle swept together, switches resized
+       with it, and a stretch point accepted only with worst-corner gain of
+       at least 0.8 mV/ps and a cycle within 10 ns.
+     - Not yet built; added with step 6.
+   * - R15
+     - Magic's extraction writes no sa or sb, so the kit's stress model is
+       off in every extracted bench. An ABBA pair at nf 2 in one diffusion
+       gives 11.8 mV of stress offset without dummies and 2.9 mV with one.
+     - high
+     - An own stress check evaluates the kit's stress terms from the drawn
+       diffusion-edge distances of every finger and compares matched
+       devices, held to 100 uV for pairs and quads and to 1 ps of converter
+       offset for quad_tvc.
+     - The stress check in ``make checks`` on every swept pair and quad
+       (primitives datasheet, section 6), with one finger compared against
+       an ngspice run of the kit's device with sa and sb set
+       (tests/stress.test).
+   * - R16
+     - C = 1.5 pF was chosen before the throttle, the caparr and the
+       extraction, and quad_offset was met on a quad that the redraw
+       replaces.
+     - medium
+     - The throttle is settled before C is fixed, C stays provisional until
+       confirmed on the extracted caparr and converter, and the redraw keeps
+       quad_offset met.
+     - quad_offset on the redrawn quad (primitives datasheet, section 4).
+       The throttle study and the extracted converter follow with steps 6
+       and 8.
+   * - R17
+     - At ss, -40 C and 1.62 V the short transfer form gives 1.23 % INL and
+       the full form 1.33 %; sat_mv of the short form is the largest output
+       within +-100 ps (202 mV at tt), not the saturation (531 mV).
+     - low
+     - The datasheet's INL margin is taken from the full form at every
+       corner, and the short form's figure is named for what it measures.
+     - Not yet built; added with step 9.

@@ -575,10 +575,8 @@ proc centra::check_device {words} {
 # Centroid check
 # ====================================================================
 
-# Devices are grouped by gate node and terminals; a dummy, whose gate and
-# terminals are all one node, is left out.  A group is named by its gate
-# port (its gate node's name when no port is on it), with the terminals
-# added when two groups share a gate.  Each finger's rectangle is rebuilt
+# Devices are grouped by centra::check_groups, which leaves dummies out
+# and names each group by its gate port.  Each finger's rectangle is rebuilt
 # from its lower-left corner, l across and w up (every primitive draws
 # its gates upright), and fingers are weighted by width, so a group of
 # equal fingers takes the plain mean of their centres.
@@ -627,35 +625,20 @@ proc centra::check_centroid {path args} {
     if {[catch {centra::check_ext_read $path} extraction]} {
         return [centra::check_failed $cell $extraction]
     }
-    set unit  [dict get $extraction unit]
-    set ports [dict get $extraction ports]
+    set unit [dict get $extraction unit]
 
     # groups by gate and terminals
-    set groups [dict create]
-    set dummies 0
-    foreach device [dict get $extraction devices] {
-        lassign $device model x y l w gate terms
-        set terms [lsort -unique $terms]
-        if {$terms eq [list $gate]} {
-            incr dummies
-            continue
-        }
-        dict lappend groups [list $gate $terms] [list $x $y $l $w]
-    }
+    set grouping [centra::check_groups $extraction]
+    set groups   [dict get $grouping groups]
+    set dummies  [dict get $grouping dummies]
     if {![dict size $groups]} {
         set what [expr {$dummies ? "no device besides $dummies dummies" : "no device"}]
         return [centra::check_failed $cell "$what, so there is no group to match"]
     }
 
     # width-weighted sums of every group, in units
-    set gates [lmap key [dict keys $groups] {lindex $key 0}]
     set sums [dict create]
-    dict for {key fingers} $groups {
-        lassign $key gate terms
-        set name [centra::check_port $ports $gate]
-        if {[llength [lsearch -all -exact $gates $gate]] > 1} {
-            append name :[join [lmap term $terms {centra::check_port $ports $term}] ,]
-        }
+    dict for {name fingers} $groups {
         set weight 0
         set sx 0
         set sy 0
@@ -779,4 +762,562 @@ proc centra::check_centroid_plan {primitive options} {
         }
     }
     return ""
+}
+
+# ====================================================================
+# Stress check
+# ====================================================================
+
+# Magic layers of each kit device: gate, diffusion and diffusion contact.
+# The default Id/gm of each device is the kit's one-finger W 5 um, L 0.15
+# um device (the pair bench's finger) at |Vgs| 0.7 V, |Vds| 0.9 V, tt and
+# 27 C, from one ngspice .op.
+namespace eval centra {
+    variable stress_layers {
+        sky130_fd_pr__nfet_01v8  {nmos ndiff ndiffc}
+        sky130_fd_pr__pfet_01v8  {pmos pdiff pdiffc}
+    }
+    variable stress_idgm {
+        sky130_fd_pr__nfet_01v8  0.0590
+        sky130_fd_pr__pfet_01v8  0.0683
+    }
+    variable stress_cache [dict create]
+}
+
+# Matched devices of a flat extraction.  Devices are grouped by gate node
+# and terminals; a dummy, whose gate and terminals are all one node, is
+# left out.  A group is named by its gate port (its gate node's name when
+# no port is on it), with the terminals added when two groups share a
+# gate.  Returns a dict with groups (name -> fingers, each {x y l w model}
+# in extraction units) and dummies (their count).
+proc centra::check_groups {extraction} {
+    set ports [dict get $extraction ports]
+    set keyed [dict create]
+    set dummies 0
+    foreach device [dict get $extraction devices] {
+        lassign $device model x y l w gate terms
+        set terms [lsort -unique $terms]
+        if {$terms eq [list $gate]} {
+            incr dummies
+            continue
+        }
+        dict lappend keyed [list $gate $terms] [list $x $y $l $w $model]
+    }
+
+    set gates [lmap key [dict keys $keyed] {lindex $key 0}]
+    set groups [dict create]
+    dict for {key fingers} $keyed {
+        lassign $key gate terms
+        set name [centra::check_port $ports $gate]
+        if {[llength [lsearch -all -exact $gates $gate]] > 1} {
+            append name :[join [lmap term $terms {centra::check_port $ports $term}] ,]
+        }
+        dict set groups $name $fingers
+    }
+    return [dict create groups $groups dummies $dummies]
+}
+
+# Diffusion-edge stress of matched devices.  Magic's extraction writes no
+# sa, sb or sd, so the kit's length-of-diffusion model is off in every
+# extracted bench.  For every finger of the flat extraction EXT, the
+# island of diffusion that holds its gate is found in the layout MAG, and
+# sa and sb are the distances from the gate's left and right edges to the
+# island's ends.  The kit's BSIM4 stress terms of the finger's bin give
+# the shift of VTH0 and the ratio of U0 against the same finger at saref
+# and sbref, and the equivalent threshold shift is
+#
+#   shift = type x dVTH0 - Id/gm x ln(U0 ratio)
+#
+# with type +1 for nmos and -1 for pmos, so that a positive shift means
+# that the finger needs more gate drive for the same current.  A device's
+# shift is the width-weighted mean over its fingers, and the figure of a
+# pair is SECOND minus FIRST in uV.  The check passes when every pair lies
+# within the limit.
+#
+#   centra::check_stress MAG EXT ?option value ...?
+#
+#   -pairs     {{FIRST SECOND} ...}  matched devices, named as the centroid
+#                                    check names its groups; without it the
+#                                    file must hold exactly two, in name order
+#   -limit     UV                    largest difference that passes (100)
+#   -corner    tt, ss or ff          model file of the kit (tt)
+#   -idgm      V                     Id/gm that turns the U0 ratio into a
+#                                    threshold, for every device (default
+#                                    from the table above, by model)
+#   -mobility  1 or 0                count the U0 term (1)
+#   -temp      C                     temperature of the tku0 term (27)
+#   -models    DIR                   folder of the kit's .pm3.spice files
+#                                    ($PDK_ROOT/$PDK/libs.ref/sky130_fd_pr/spice)
+#   -params    FILE                  .param values that braced model values
+#                                    name ($PDK_ROOT/$PDK/libs.tech/ngspice/
+#                                    parameters/lod.spice)
+#
+# The VSAT ratio of the kvsat term is reported but not counted, because
+# the current hardly depends on VSAT at the stated bias.  A bin with a
+# nonzero stk2 or steta0 fails, because those terms are not evaluated.
+#
+# ngspice 45 drops the U0 term of version 4.5 models, because BSIM4v5's
+# temperature update sets u0temp from the mulu0 multiplier after the
+# stress block.  A bench with sa and sb set therefore shows the VTH0 term
+# alone, which -mobility 0 reproduces.
+proc centra::check_stress {mag ext args} {
+    variable stress_layers
+    variable stress_idgm
+
+    # options
+    set opts [dict create -pairs {} -limit 100 -corner tt -idgm {} -mobility 1 \
+        -temp 27 -models {} -params {}]
+    if {[llength $args] % 2} {
+        error "centra::check_stress: options come in pairs, got '$args'"
+    }
+    foreach {option value} $args {
+        if {![dict exists $opts $option]} {
+            error "centra::check_stress: unknown option '$option' (known: [join [dict keys $opts] {, }])"
+        }
+        dict set opts $option $value
+    }
+    set limit [dict get $opts -limit]
+    if {![string is double -strict $limit] || $limit < 0} {
+        error "centra::check_stress: -limit must be a voltage in uV of 0 or more, got '$limit'"
+    }
+    set corner [dict get $opts -corner]
+    if {$corner ni {tt ss ff}} {
+        error "centra::check_stress: -corner must be tt, ss or ff, got '$corner'"
+    }
+    set idgm [dict get $opts -idgm]
+    if {$idgm ne "" && (![string is double -strict $idgm] || $idgm <= 0)} {
+        error "centra::check_stress: -idgm must be a voltage above 0, got '$idgm'"
+    }
+    set mobility [dict get $opts -mobility]
+    if {$mobility ni {0 1}} {
+        error "centra::check_stress: -mobility must be 1 or 0, got '$mobility'"
+    }
+    set temp [dict get $opts -temp]
+    if {![string is double -strict $temp] || $temp <= -273.15} {
+        error "centra::check_stress: -temp must be a temperature in C, got '$temp'"
+    }
+    set pairs [dict get $opts -pairs]
+    foreach pair $pairs {
+        lassign $pair first second
+        if {[llength $pair] != 2 || [llength $first] != 1 || [llength $second] != 1 || $first eq $second} {
+            error "centra::check_stress: -pairs must hold pairs of two different groups, got '$pair'"
+        }
+    }
+
+    # inputs
+    set cell [file rootname [file tail $mag]]
+    if {[catch {centra::check_mag_read $mag} layout]} {
+        return [centra::check_failed $cell $layout]
+    }
+    if {[llength [dict get $layout uses]]} {
+        set use [lindex [dict get $layout uses] 0]
+        return [centra::check_failed $cell "$mag holds subcells ([lindex $use 0]), whose paint this check does not read: flatten the cell"]
+    }
+    if {[catch {centra::check_ext_read $ext} extraction]} {
+        return [centra::check_failed $cell $extraction]
+    }
+    set unit [dict get $extraction unit]
+    set grouping [centra::check_groups $extraction]
+    set groups [dict get $grouping groups]
+    set names [lsort [dict keys $groups]]
+    if {![llength $names]} {
+        set dummies [dict get $grouping dummies]
+        set what [expr {$dummies ? "no device besides $dummies dummies" : "no device"}]
+        return [centra::check_failed $cell "$what, so there is no pair to compare"]
+    }
+    if {![llength $pairs]} {
+        if {[llength $names] != 2} {
+            return [centra::check_failed $cell "[llength $names] groups ([join $names {, }]); name the pairs to compare with -pairs"]
+        }
+        set pairs [list $names]
+    }
+    foreach name [concat {*}$pairs] {
+        if {![dict exists $groups $name]} {
+            return [centra::check_failed $cell "no group $name (groups: [join $names {, }])"]
+        }
+    }
+
+    # kit files
+    set models [dict get $opts -models]
+    set params [dict get $opts -params]
+    if {$models eq "" || $params eq ""} {
+        if {![info exists ::env(PDK_ROOT)]} {
+            return [centra::check_failed $cell "PDK_ROOT is not set, so the kit's model files can't be found (or give -models and -params)"]
+        }
+        set kit [file join $::env(PDK_ROOT) [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]]
+        if {$models eq ""} {
+            set models [file join $kit libs.ref sky130_fd_pr spice]
+        }
+        if {$params eq ""} {
+            set params [file join $kit libs.tech ngspice parameters lod.spice]
+        }
+    }
+
+    # every finger of the compared devices
+    set rects [dict get $layout rects]
+    set devices [dict create]
+    set bins [dict create]
+    foreach name [lsort -unique [concat {*}$pairs]] {
+        set fingers {}
+        set weight 0.0
+        set sum 0.0
+        foreach finger [dict get $groups $name] {
+            lassign $finger x y l w model
+            set box [lmap value [list $x $y [expr {$x + $l}] [expr {$y + $w}]] {
+                expr {int(round($value * $unit))}
+            }]
+            lassign $box x1 y1 x2 y2
+            set place [format "(%s, %s) um" [expr {$x1 / 1000.0}] [expr {$y1 / 1000.0}]]
+            if {![dict exists $stress_layers $model]} {
+                return [centra::check_failed $cell "the finger of $name at $place is a $model, whose layers this check does not know (known: [join [dict keys $stress_layers] {, }])"]
+            }
+            if {[catch {centra::stress_island $rects [dict get $stress_layers $model] $box} island]} {
+                return [centra::check_failed $cell "the gate of the finger of $name at $place $island"]
+            }
+
+            # bin and its stress terms
+            set length [expr {$x2 - $x1}]
+            set width  [expr {$y2 - $y1}]
+            set key [list $model $length $width]
+            if {![dict exists $bins $key]} {
+                set path [file join $models ${model}__$corner.pm3.spice]
+                if {[catch {centra::stress_bin $path $model $length $width $params} bin]} {
+                    return [centra::check_failed $cell $bin]
+                }
+                dict set bins $key $bin
+            }
+            set bin [dict get $bins $key]
+            set conversion $idgm
+            if {$conversion eq "" && [dict exists $stress_idgm $model]} {
+                set conversion [dict get $stress_idgm $model]
+            }
+            if {$conversion eq ""} {
+                return [centra::check_failed $cell "no Id/gm is known for $model, so give -idgm"]
+            }
+            set terms [centra::stress_terms $bin $length $width {*}$island $temp]
+            set shift [expr {[dict get $bin sign] * [dict get $terms dvth0]}]
+            if {$mobility} {
+                set shift [expr {$shift - $conversion * log([dict get $terms u0])}]
+            }
+            lassign $island inverse_sa inverse_sb
+            lappend fingers [dict create x [expr {$x1 / 1000.0}] y [expr {$y1 / 1000.0}] \
+                sa [centra::stress_distance $inverse_sa $length] sb [centra::stress_distance $inverse_sb $length] \
+                bin [dict get $bin name] dvth0_uv [expr {[dict get $terms dvth0] * 1e6}] \
+                u0 [dict get $terms u0] vsat [dict get $terms vsat] shift_uv [expr {$shift * 1e6}]]
+            set weight [expr {$weight + $width}]
+            set sum [expr {$sum + $width * $shift * 1e6}]
+        }
+        dict set devices $name [dict create shift_uv [expr {$sum / $weight}] idgm $conversion fingers $fingers]
+    }
+
+    # pairs and the worst
+    set results {}
+    set parts {}
+    set worst {}
+    foreach pair $pairs {
+        lassign $pair first second
+        set difference [expr {round(1000.0 * ([dict get $devices $second shift_uv]
+            - [dict get $devices $first shift_uv])) / 1000.0}]
+        lappend results [list $first $second $difference]
+        lappend parts [format "%s-%s %+.1f uV" $second $first $difference]
+        if {$worst eq "" || abs($difference) > abs([lindex $worst 2])} {
+            set worst [list $first $second $difference]
+        }
+    }
+    lassign $worst first second difference
+    set ok [expr {abs($difference) <= $limit}]
+    set figure [format "%s; worst %s-%s %.1f uV, limit %s uV" [join $parts ", "] \
+        $second $first [expr {abs($difference)}] $limit]
+    if {$ok} {
+        set message "$cell: matched devices see the same diffusion-edge stress within $limit uV: $figure"
+    } else {
+        set message "$cell: $second and $first differ by [format %.1f [expr {abs($difference)}]] uV of equivalent threshold from diffusion-edge stress: $figure"
+    }
+    return [dict create ok $ok devices $devices pairs $results worst $worst limit $limit \
+        corner $corner mobility $mobility message $message figure $figure]
+}
+
+proc centra::check_stress_report {mag ext args} {
+    set cell [file rootname [file tail $mag]]
+    return [centra::check_report $cell stress [centra::check_stress $mag $ext {*}$args]]
+}
+
+# BSIM4's width-weighted inverses 1/(sa + l/2) and 1/(sb + l/2) of one
+# gate, in 1/m, from the layout's own rects (nm).  The gate's height is
+# cut into slices at every edge of the shapes that cross it, and in each
+# slice the island is the run of touching gate, diffusion and contact
+# shapes that holds the gate.  Raises with the reason when the gate lies
+# on no such run or has no diffusion on one side.
+proc centra::stress_island {rects layers box} {
+    lassign $layers gate diffusion
+    lassign $box gx1 gy1 gx2 gy2
+    set crossing {}
+    set ys [list $gy1 $gy2]
+    foreach rect $rects {
+        lassign $rect layer x1 y1 x2 y2
+        if {$layer ni $layers || $y2 <= $gy1 || $y1 >= $gy2} continue
+        lappend crossing $rect
+        if {$y1 > $gy1} { lappend ys $y1 }
+        if {$y2 < $gy2} { lappend ys $y2 }
+    }
+    set ys [lsort -integer -unique $ys]
+
+    set height [expr {double($gy2 - $gy1)}]
+    set half [expr {($gx2 - $gx1) / 2.0}]
+    set inverse_sa 0.0
+    set inverse_sb 0.0
+    foreach ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
+        set runs {}
+        set gates {}
+        foreach rect $crossing {
+            lassign $rect layer x1 y1 x2 y2
+            if {$y1 > $ya || $y2 < $yb} continue
+            lappend runs [list $x1 $x2]
+            if {$layer eq $gate} {
+                lappend gates [list $x1 $x2]
+            }
+        }
+        set island [centra::stress_run $runs $gx1 $gx2]
+        if {$island eq ""} {
+            error "lies on no [join [lrange $layers 0 end-1] {, }] or [lindex $layers end]"
+        }
+        if {[centra::stress_run $gates $gx1 $gx2] eq ""} {
+            error "is not covered by $gate in the layout"
+        }
+        lassign $island left right
+        if {$left >= $gx1} {
+            error "has no $diffusion on its left"
+        }
+        if {$right <= $gx2} {
+            error "has no $diffusion on its right"
+        }
+        set share [expr {($yb - $ya) / $height}]
+        set inverse_sa [expr {$inverse_sa + $share / (($gx1 - $left + $half) * 1e-9)}]
+        set inverse_sb [expr {$inverse_sb + $share / (($right - $gx2 + $half) * 1e-9)}]
+    }
+    return [list $inverse_sa $inverse_sb]
+}
+
+# The run of touching or overlapping intervals that holds x1 .. x2, as
+# {left right}, or "" when none does.
+proc centra::stress_run {intervals x1 x2} {
+    set left ""
+    foreach interval [lsort -integer -index 0 $intervals] {
+        lassign $interval a b
+        if {$left ne "" && $a <= $right} {
+            set right [expr {max($right, $b)}]
+            continue
+        }
+        if {$left ne "" && $left <= $x1 && $right >= $x2} {
+            return [list $left $right]
+        }
+        set left $a
+        set right $b
+    }
+    if {$left ne "" && $left <= $x1 && $right >= $x2} {
+        return [list $left $right]
+    }
+    return ""
+}
+
+# Effective distance in um from a width-weighted inverse (1/m) and l (nm).
+proc centra::stress_distance {inverse length} {
+    return [expr {round((1.0 / $inverse - $length * 0.5e-9) * 1e9) / 1000.0}]
+}
+
+# The bin of MODEL in a kit model file whose lmin <= L < lmax and wmin <=
+# W < wmax (L and W in nm, W of one finger), as a dict with name, sign
+# (+1 nmos, -1 pmos) and the numeric values of its stress terms.  Braced
+# values are worked out from the .param values of PARAMS.
+proc centra::stress_bin {path model length width params} {
+    set found ""
+    foreach bin [centra::stress_cards $path $model] {
+        lassign $bin name type values
+        set bounds {}
+        foreach key {lmin lmax wmin wmax} {
+            if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
+                error "$path is garbled: bin $name has no plain $key"
+            }
+            lappend bounds [expr {round([dict get $values $key] * 1e12) / 1000.0}]
+        }
+        lassign $bounds lmin lmax wmin wmax
+        if {$lmin <= $length && $length < $lmax && $wmin <= $width && $width < $wmax} {
+            set found $bin
+            break
+        }
+    }
+    if {$found eq ""} {
+        error [format "%s has no bin of %s for L = %s um, W = %s um" $path $model \
+            [expr {$length / 1000.0}] [expr {$width / 1000.0}]]
+    }
+
+    # stress terms, with BSIM4's defaults for those the bin leaves out
+    lassign $found name type values
+    set defaults {
+        saref 1e-6 sbref 1e-6 kvth0 0 lkvth0 0 wkvth0 0 pkvth0 0 llodvth 0 wlodvth 0
+        ku0 0 lku0 0 wku0 0 pku0 0 llodku0 0 wlodku0 0 tku0 0 kvsat 0 wlod 0
+        stk2 0 lodk2 1 steta0 0 lodeta0 1 xl 0 xw 0 tnom 27
+    }
+    foreach key {saref sbref kvth0 ku0} {
+        if {![dict exists $values $key]} {
+            error "$path bin $name holds no $key, so it has no stress model"
+        }
+    }
+    set bin [dict create name $name sign [expr {$type eq "pmos" ? -1 : 1}]]
+    dict for {key default} $defaults {
+        set value $default
+        if {[dict exists $values $key]} {
+            set value [centra::stress_number [dict get $values $key] $params "$path bin $name, $key"]
+        }
+        dict set bin $key $value
+    }
+    foreach key {stk2 steta0} {
+        if {[dict get $bin $key] != 0} {
+            error "$path bin $name sets $key = [dict get $bin $key], a stress term this check does not evaluate"
+        }
+    }
+    return $bin
+}
+
+# BSIM4 stress terms of one finger (ngspice's BSIM4v5 temperature update)
+# against the same finger at saref and sbref: dvth0 in V and the ratios of
+# U0 and VSAT.  L and W in nm, the inverses in 1/m.
+proc centra::stress_terms {bin length width inverse_sa inverse_sb temp} {
+    dict with bin {}
+    set l [expr {$length * 1e-9}]
+    set lnew [expr {$l + $xl}]
+    set wlong [expr {$width * 1e-9 + $xw + max($wlod, 0.0)}]
+
+    set t0 [expr {pow($lnew, $llodku0)}]
+    set t1 [expr {pow($wlong, $wlodku0)}]
+    set kstress_u0 [expr {1.0 + $lku0 / $t0 + $wku0 / $t1 + $pku0 / ($t0 * $t1)}]
+    set t0 [expr {pow($lnew, $llodvth)}]
+    set t1 [expr {pow($wlong, $wlodvth)}]
+    set kstress_vth0 [expr {1.0 + $lkvth0 / $t0 + $wkvth0 / $t1 + $pkvth0 / ($t0 * $t1)}]
+    set kstress_vth0 [expr {sqrt($kstress_vth0 * $kstress_vth0 + 1e-9)}]
+    set ratio [expr {($temp + 273.15) / ($tnom + 273.15)}]
+    set ku0temp [expr {$kstress_u0 * (1.0 + $tku0 * ($ratio - 1.0)) + 1e-9}]
+
+    set inverse_ref [expr {1.0 / ($saref + 0.5 * $l) + 1.0 / ($sbref + 0.5 * $l)}]
+    set inverse [expr {$inverse_sa + $inverse_sb}]
+    set rho [expr {$ku0 / $ku0temp * $inverse}]
+    set rho_ref [expr {$ku0 / $ku0temp * $inverse_ref}]
+    set clamp [expr {min(max($kvsat, -1.0), 1.0)}]
+    return [dict create \
+        dvth0 [expr {$kvth0 / $kstress_vth0 * ($inverse - $inverse_ref)}] \
+        u0 [expr {(1.0 + $rho) / (1.0 + $rho_ref)}] \
+        vsat [expr {(1.0 + $clamp * $rho) / (1.0 + $clamp * $rho_ref)}]]
+}
+
+# Model cards of MODEL in a kit file, each {name type values} with the
+# values as written, by lower-case name.  Cached by path and time.
+proc centra::stress_cards {path model} {
+    variable stress_cache
+    if {![file isfile $path] || [catch {file mtime $path} time] || [catch {open $path r} channel]} {
+        error "can't read $path"
+    }
+    set key [list cards $path $model]
+    if {[dict exists $stress_cache $key] && [lindex [dict get $stress_cache $key] 0] == $time} {
+        close $channel
+        return [lindex [dict get $stress_cache $key] 1]
+    }
+    set text [read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        error "$path is empty"
+    }
+
+    set cards {}
+    set name ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            if {$name eq ""} continue
+            set body [string range $line 1 end]
+            foreach {- key value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\{[^\}]*\}|[^\s=\{\}]+)} $body] {
+                dict set values [string tolower $key] $value
+            }
+            continue
+        }
+        if {$name ne ""} {
+            lappend cards [list $name $type $values]
+            set name ""
+        }
+        if {[regexp -nocase {^\.model\s+(\S+)\s+(nmos|pmos)\M} $line -> card kind]
+                && [string match -nocase ${model}__model.* $card]} {
+            set name $card
+            set type [string tolower $kind]
+            set values [dict create]
+        }
+    }
+    if {$name ne ""} {
+        lappend cards [list $name $type $values]
+    }
+    if {![llength $cards]} {
+        error "$path is garbled: it holds no .model card of $model"
+    }
+    dict set stress_cache $key [list $time $cards]
+    return $cards
+}
+
+# A model value as a number.  A braced value may add, subtract, multiply
+# and divide numbers and the names that PARAMS defines.
+proc centra::stress_number {text params what} {
+    if {[string is double -strict $text]} {
+        return [expr {double($text)}]
+    }
+    if {![regexp {^\{(.*)\}$} $text -> body]} {
+        error "$what is '$text', which is not a number"
+    }
+    set tokens [regexp -all -inline {(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[A-Za-z_][A-Za-z0-9_]*|\S} $body]
+    set expression ""
+    set values ""
+    foreach token $tokens {
+        if {[string is double -strict $token] || $token in {+ - * / ( )}} {
+            append expression $token
+        } elseif {[regexp {^[A-Za-z_]} $token]} {
+            if {$values eq ""} {
+                set values [centra::stress_params $params]
+            }
+            set name [string tolower $token]
+            if {![dict exists $values $name]} {
+                error "$what is $text, which names $token, a value that $params does not define"
+            }
+            append expression ([dict get $values $name])
+        } else {
+            error "$what is $text, which this check can't evaluate"
+        }
+    }
+    if {[catch {expr "double($expression)"} value]} {
+        error "$what is $text, which this check can't evaluate"
+    }
+    return $value
+}
+
+# Numeric .param values of a kit file, by lower-case name.  Cached.
+proc centra::stress_params {path} {
+    variable stress_cache
+    if {![file isfile $path] || [catch {file mtime $path} time] || [catch {open $path r} channel]} {
+        error "can't read $path, which the kit's braced model values need"
+    }
+    set key [list params $path]
+    if {[dict exists $stress_cache $key] && [lindex [dict get $stress_cache $key] 0] == $time} {
+        close $channel
+        return [lindex [dict get $stress_cache $key] 1]
+    }
+    set text [read $channel]
+    close $channel
+    set values [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {![regexp -nocase {^(\+|\.param\M)(.*)$} $line -> - body]} continue
+        foreach {- name value} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([^\s=]+)} $body] {
+            if {[string is double -strict $value]} {
+                dict set values [string tolower $name] [expr {double($value)}]
+            }
+        }
+    }
+    dict set stress_cache $key [list $time $values]
+    return $values
 }

@@ -5,8 +5,10 @@
 # ====================================================================
 
 import argparse
+import os
 import re
 import sys
+from typing import NamedTuple
 
 SCALES = {
     "t":   1e12,
@@ -31,9 +33,54 @@ VALUE = re.compile(
 # Rounding in the sum must not fail a difference that equals the limit.
 ROUNDING_FF = 1e-9
 
+# Magic writes sizes in micrometres for this kit, whose decks set
+# .option scale=1.0u.
+MICRON = 1e-6
+
+CORNER = "tt"
+KIT_FET = re.compile(r"sky130_fd_pr__\w*[np]fet_\w+", re.IGNORECASE)
+SIZES = ("w", "l", "ad", "as", "pd", "ps")
+
+# ngspice bins with an absolute tolerance in metres.
+BIN_TOLERANCE = 1e-9
+
+PARAMETER = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s=]+)")
+
 
 class NetlistError(Exception):
     pass
+
+
+class Transistor(NamedTuple):
+    where: str
+    name: str
+    drain: str
+    source: str
+    body: str
+    model: str
+    sizes: dict
+
+
+class Card(NamedTuple):
+    where: str
+    name: str
+    kind: str
+    parameters: dict
+
+
+class Parts(NamedTuple):
+    wire: float
+    junction: float
+    total: float
+
+
+class Row(NamedTuple):
+    node_a: str
+    node_b: str
+    a: Parts
+    b: Parts
+    difference: float
+    passed: bool
 
 
 # --------------------------------------------------------------------
@@ -51,11 +98,15 @@ def parse_value(text):
 
 
 def logical_lines(lines):
+    """Cards with their continuations joined and comments dropped."""
     current = None
     for number, raw in enumerate(lines, 1):
-        line = raw.strip()
-        if line.startswith("+") and current is not None:
-            current[1] += " " + line[1:]
+        line = strip_comment(raw.strip())
+        if not line:
+            continue
+        if line.startswith("+"):
+            if current is not None:
+                current[1] += " " + line[1:]
             continue
         if current is not None:
             yield current
@@ -73,8 +124,8 @@ def strip_comment(line):
     return line.strip()
 
 
-def read_netlist(path):
-    """Net totals in fF, and the nets in order of first appearance."""
+def scan(path):
+    """Wiring totals in fF by net, the transistors and the capacitor count."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -83,6 +134,7 @@ def read_netlist(path):
 
     totals = {}
     names = {}
+    transistors = []
     subcircuits = 0
     capacitors = 0
 
@@ -94,9 +146,6 @@ def read_netlist(path):
         return key
 
     for number, line in logical_lines(lines):
-        line = strip_comment(line)
-        if not line:
-            continue
         fields = line.split()
         head = fields[0].lower()
 
@@ -110,6 +159,11 @@ def read_netlist(path):
             for port in fields[2:]:
                 if "=" not in port:
                     net(port)
+            continue
+
+        # devices
+        if head[0] in "xm":
+            transistors.append(read_transistor(f"{path}:{number}", line))
             continue
 
         if not head.startswith("c"):
@@ -136,8 +190,274 @@ def read_netlist(path):
             totals[first] += farads * 1e15
             totals[second] += farads * 1e15
 
+    wiring = {names[key]: totals[key] for key in totals}
+    return wiring, transistors, capacitors
+
+
+def read_netlist(path):
+    """Wiring totals in fF by net, in order of first appearance."""
+    wiring, _, capacitors = scan(path)
     if capacitors == 0:
         raise NetlistError(f"{path}: no capacitor found")
+    return wiring
+
+
+def read_transistors(path):
+    return scan(path)[1]
+
+
+def read_transistor(where, line):
+    fields = re.sub(r"\s*=\s*", "=", line).split()
+    name = fields[0]
+    positional = []
+    keywords = {}
+    for field in fields[1:]:
+        if "=" in field:
+            key, _, value = field.partition("=")
+            if not key or not value:
+                raise NetlistError(
+                    f"{where}: device {name}: '{field}' is not key=value")
+            keywords[key.lower()] = value
+        elif keywords:
+            raise NetlistError(
+                f"{where}: device {name}: '{field}' follows its parameters")
+        else:
+            positional.append(field)
+
+    if len(positional) < 2:
+        raise NetlistError(f"{where}: device {name} has no nets or no model")
+    model = positional[-1]
+    nodes = positional[:-1]
+    if not KIT_FET.fullmatch(model):
+        raise NetlistError(
+            f"{where}: device {name} has the unknown model {model}, "
+            "which is not a transistor of the kit")
+    if len(nodes) != 4:
+        raise NetlistError(
+            f"{where}: transistor {name} needs four terminals, "
+            f"got {len(nodes)}")
+
+    sizes = {"nf": 1.0, "m": 1.0}
+    for key in SIZES:
+        if key not in keywords:
+            raise NetlistError(f"{where}: transistor {name} has no {key}")
+    for key in SIZES + ("nf", "m"):
+        if key in keywords:
+            try:
+                sizes[key] = parse_value(keywords[key])
+            except ValueError as error:
+                raise NetlistError(f"{where}: transistor {name}: {key}: {error}")
+
+    # ranges
+    for key in ("w", "l", "m"):
+        if not sizes[key] > 0:
+            raise NetlistError(f"{where}: transistor {name}: {key} must be above 0")
+    for key in ("ad", "as", "pd", "ps"):
+        if sizes[key] < 0:
+            raise NetlistError(f"{where}: transistor {name}: {key} is negative")
+    if sizes["nf"] < 1:
+        raise NetlistError(f"{where}: transistor {name}: nf must be 1 or more")
+
+    drain, _, source, body = nodes
+    return Transistor(where, name, drain, source, body, model, sizes)
+
+
+# --------------------------------------------------------------------
+# Kit models
+# --------------------------------------------------------------------
+
+# signoff simulates with libs.tech/combined, whose tt junction values lie
+# within 0.8 % of these model files.
+def default_models():
+    root = os.environ.get("PDK_ROOT")
+    pdk = os.environ.get("PDK")
+    if not root or not pdk:
+        return None
+    return os.path.join(root, pdk, "libs.ref", "sky130_fd_pr", "spice")
+
+
+def read_model_file(folder, device):
+    """The binned model cards of one kit transistor, in file order."""
+    path = os.path.join(folder, f"{device}__{CORNER}.pm3.spice")
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise NetlistError(
+            f"no model file for {device}: cannot read {path}: {error.strerror}")
+
+    inside = False
+    card = None
+    cards = {}
+    for number, line in logical_lines(lines):
+        fields = line.split()
+        head = fields[0].lower()
+        if head == ".subckt" and len(fields) > 1:
+            inside = fields[1].lower() == device.lower()
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("m") and card is None:
+            positional = re.sub(r"\s*=\s*", "=", line).split()
+            positional = [field for field in positional if "=" not in field]
+            if len(positional) == 6:
+                card = positional[5].lower()
+        elif head == ".model" and len(fields) >= 3:
+            cards[fields[1].lower()] = (fields[2].lower(), line, number)
+
+    if card is None:
+        raise NetlistError(f"{path}: no subcircuit {device} holding a transistor")
+    bin_name = re.compile(re.escape(card) + r"\.\d+")
+    bins = []
+    for name, (kind, line, number) in cards.items():
+        if bin_name.fullmatch(name):
+            rest = " ".join(line.split()[3:])
+            parameters = {key.lower(): value
+                          for key, value in PARAMETER.findall(rest)}
+            bins.append(Card(f"{path}:{number}", name, kind, parameters))
+    if not bins:
+        raise NetlistError(f"{path}: no model card {card}.N")
+    return bins
+
+
+def parameter(card, key, default=None):
+    if key not in card.parameters:
+        if default is None:
+            raise NetlistError(f"{card.where}: model {card.name} gives no {key}")
+        return default
+    text = card.parameters[key]
+    try:
+        return parse_value(text[1:-1].strip() if text.startswith("{") else text)
+    except ValueError:
+        raise NetlistError(
+            f"{card.where}: model {card.name}: {key} = {text} is not a number")
+
+
+def in_range(value, least, most):
+    return (abs(value - least) < BIN_TOLERANCE
+            or abs(value - most) < BIN_TOLERANCE
+            or least < value < most)
+
+
+class Models:
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.files = {}
+
+    def card(self, transistor):
+        """The model card that ngspice takes for the transistor's size."""
+        if self.folder is None:
+            raise NetlistError(
+                "no model folder: set PDK_ROOT and PDK, or give --models")
+        model = transistor.model.lower()
+        if model not in self.files:
+            self.files[model] = read_model_file(self.folder, transistor.model)
+
+        # Binning is on the width of one finger, as under the kit's
+        # ngbehavior=hsa.  Where bins overlap, ngspice 45 took the last
+        # card in the file, so the last match is kept.
+        sizes = transistor.sizes
+        length = sizes["l"] * MICRON
+        width = sizes["w"] * MICRON / sizes["nf"]
+        found = None
+        for card in self.files[model]:
+            if not all(key in card.parameters
+                       for key in ("lmin", "lmax", "wmin", "wmax")):
+                continue
+            if (in_range(length, parameter(card, "lmin"), parameter(card, "lmax"))
+                    and in_range(width, parameter(card, "wmin"), parameter(card, "wmax"))):
+                found = card
+        if found is None:
+            raise NetlistError(
+                f"{transistor.where}: transistor {transistor.name}: no bin of "
+                f"{transistor.model} holds l = {sizes['l']:g} um and "
+                f"w/nf = {sizes['w'] / sizes['nf']:g} um")
+        level = parameter(found, "level", 0.0)
+        if found.kind not in ("nmos", "pmos") or level != 54:
+            raise NetlistError(
+                f"{found.where}: model {found.name} is not a BSIM4 (level 54) "
+                "transistor")
+        return found
+
+
+# --------------------------------------------------------------------
+# Junctions
+# --------------------------------------------------------------------
+
+# Values are at the model's tnom (30 C in the kit).  Its tcj moves the
+# area term by under 0.4 % at 27 C.
+def junction_ff(card, transistor, drain):
+    """Zero-bias junction capacitance of one terminal in fF, times m."""
+    sizes = transistor.sizes
+
+    # area, isolation sidewall, gate-edge sidewall
+    if drain:
+        area_cap = parameter(card, "cjd", parameter(card, "cjs"))
+        side_cap = parameter(card, "cjswd", parameter(card, "cjsws"))
+        edge_cap = parameter(card, "cjswgd", parameter(card, "cjswgs"))
+        area = sizes["ad"] * MICRON ** 2
+        perimeter = sizes["pd"] * MICRON
+    else:
+        area_cap = parameter(card, "cjs")
+        side_cap = parameter(card, "cjsws")
+        edge_cap = parameter(card, "cjswgs")
+        area = sizes["as"] * MICRON ** 2
+        perimeter = sizes["ps"] * MICRON
+
+    # gate edge, BSIM4 weffCJ times nf
+    wint = parameter(card, "wint", 0.0)
+    dwj = parameter(card, "dwj", parameter(card, "dwc", wint))
+    wl = parameter(card, "wl", 0.0)
+    ww = parameter(card, "ww", 0.0)
+    wwl = parameter(card, "wwl", 0.0)
+    length = sizes["l"] * MICRON + parameter(card, "xl", 0.0)
+    width = sizes["w"] * MICRON / sizes["nf"] + parameter(card, "xw", 0.0)
+    t2 = length ** parameter(card, "wln", 1.0)
+    t3 = width ** parameter(card, "wwn", 1.0)
+    dwj += (parameter(card, "wlc", wl) / t2 + parameter(card, "wwc", ww) / t3
+            + parameter(card, "wwlc", wwl) / (t2 * t3))
+    weff = width - 2 * dwj
+    if weff <= 0:
+        raise NetlistError(
+            f"{transistor.where}: transistor {transistor.name}: the junction "
+            f"width of {card.name} is not above 0")
+    edge = weff * sizes["nf"]
+
+    # With permod 1 the perimeter includes the gate edge.  What is left is
+    # negative where Magic lumps a shared diffusion onto one finger and
+    # gives the others ps=0, and it is held at zero as BSIM4 does from
+    # 4.6.2.  The kit's cards are 4.5, whose ngspice code drops a negative
+    # sidewall term under reverse bias but subtracts it at exactly 0 V.
+    if parameter(card, "permod", 1.0) != 0:
+        perimeter -= edge
+    perimeter = max(perimeter, 0.0)
+
+    farads = area_cap * area + side_cap * perimeter + edge_cap * edge
+    return farads * sizes["m"] * 1e15
+
+
+def junctions(transistors, models):
+    """Junction capacitance in fF by net, on each terminal and the body."""
+    totals = {}
+    names = {}
+
+    def add(net, value):
+        key = net.upper()
+        if key not in names:
+            names[key] = net
+            totals[key] = 0.0
+        totals[key] += value
+
+    # Each junction counts like a capacitor from the terminal to the body,
+    # so a terminal tied to its body adds nothing.  mult is left out,
+    # because the kit's subcircuit uses it for mismatch only.
+    for transistor in transistors:
+        card = models.card(transistor)
+        for net, drain in ((transistor.drain, True), (transistor.source, False)):
+            value = junction_ff(card, transistor, drain)
+            if net.upper() != transistor.body.upper():
+                add(net, value)
+                add(transistor.body, value)
     return {names[key]: totals[key] for key in totals}
 
 
@@ -166,23 +486,34 @@ def named_pairs(text):
     return pairs
 
 
-def compare(totals, pairs, limit):
-    upper = {name.upper(): value for name, value in totals.items()}
+def merged_nets(wiring, junction):
+    nets = list(wiring)
+    known = {name.upper() for name in nets}
+    nets += [name for name in junction if name.upper() not in known]
+    return nets
+
+
+def compare(wiring, junction, pairs, limit):
+    wires = {name.upper(): value for name, value in wiring.items()}
+    junctions_by_net = {name.upper(): value for name, value in junction.items()}
     rows = []
     for node_a, node_b in pairs:
+        parts = []
         for node in (node_a, node_b):
-            if node.upper() not in upper:
+            key = node.upper()
+            if key not in wires and key not in junctions_by_net:
                 raise NetlistError(f"net {node} is not in the netlist")
-        c_a = upper[node_a.upper()]
-        c_b = upper[node_b.upper()]
-        difference = c_a - c_b
+            wire = wires.get(key, 0.0)
+            part = junctions_by_net.get(key, 0.0)
+            parts.append(Parts(wire, part, wire + part))
+        difference = parts[0].total - parts[1].total
         passed = abs(difference) <= limit + ROUNDING_FF
-        rows.append((node_a, node_b, c_a, c_b, difference, passed))
+        rows.append(Row(node_a, node_b, parts[0], parts[1], difference, passed))
     return rows
 
 
 def worst(rows):
-    return max(rows, key=lambda row: abs(row[4]))
+    return max(rows, key=lambda row: abs(row.difference))
 
 
 # --------------------------------------------------------------------
@@ -191,48 +522,60 @@ def worst(rows):
 
 def report(rows, limit):
     lines = [
-        f"{'node A':<8} {'node B':<8} {'C_A (fF)':>10} {'C_B (fF)':>10} "
-        f"{'diff (fF)':>10}  result (limit {limit:g} fF)"]
-    for node_a, node_b, c_a, c_b, difference, passed in rows:
+        f"{'node A':<8} {'node B':<8} "
+        f"{'wire A':>9} {'junc A':>9} {'total A':>9} "
+        f"{'wire B':>9} {'junc B':>9} {'total B':>9} "
+        f"{'diff':>9}  result (fF, limit {limit:g} fF)"]
+    for row in rows:
         lines.append(
-            f"{node_a:<8} {node_b:<8} {c_a:>10.4f} {c_b:>10.4f} "
-            f"{difference:>+10.4f}  {'pass' if passed else 'FAIL'}")
-    node_a, node_b, _, _, difference, _ = worst(rows)
-    lines.append(f"twins: worst = {abs(difference):.4f} fF "
-                 f"({node_a}/{node_b})")
+            f"{row.node_a:<8} {row.node_b:<8} "
+            f"{row.a.wire:>9.4f} {row.a.junction:>9.4f} {row.a.total:>9.4f} "
+            f"{row.b.wire:>9.4f} {row.b.junction:>9.4f} {row.b.total:>9.4f} "
+            f"{row.difference:>+9.4f}  {'pass' if row.passed else 'FAIL'}")
+    row = worst(rows)
+    lines.append(f"twins: worst = {abs(row.difference):.4f} fF "
+                 f"({row.node_a}/{row.node_b})")
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Compare the total capacitance of twin nets.")
+        description="Compare the total capacitance of twin nets, wiring "
+                    "and transistor junctions together.")
     parser.add_argument("netlist")
     parser.add_argument("--pairs",
                         help="comma-separated A:B pairs (default: every "
                              "net ending in A that has a twin ending in B)")
     parser.add_argument("--limit-ff", type=float, default=2.0,
                         help="largest allowed difference in fF (default 2)")
+    parser.add_argument("--models", default=default_models(),
+                        help="folder of the kit's NAME__tt.pm3.spice model "
+                             "files (default: $PDK_ROOT/$PDK/libs.ref/"
+                             "sky130_fd_pr/spice)")
     args = parser.parse_args(argv)
     if not args.limit_ff >= 0:
         parser.error("--limit-ff must be a number of fF, zero or more")
 
     try:
-        totals = read_netlist(args.netlist)
+        wiring, transistors, capacitors = scan(args.netlist)
+        if capacitors == 0:
+            raise NetlistError(f"{args.netlist}: no capacitor found")
+        junction = junctions(transistors, Models(args.models))
         if args.pairs:
             pairs = named_pairs(args.pairs)
         else:
-            pairs = default_pairs(list(totals))
+            pairs = default_pairs(merged_nets(wiring, junction))
             if not pairs:
                 raise NetlistError(
                     f"{args.netlist}: no net ending in A has a twin "
                     "ending in B")
-        rows = compare(totals, pairs, args.limit_ff)
+        rows = compare(wiring, junction, pairs, args.limit_ff)
     except NetlistError as error:
         print(f"twins: error: {error}", file=sys.stderr)
         return 2
 
     print(report(rows, args.limit_ff))
-    return 0 if all(row[5] for row in rows) else 1
+    return 0 if all(row.passed for row in rows) else 1
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 # ====================================================================
 # twins_test.py
-# Twin-node capacitance totals, limits and errors
+# Twin-node capacitance, junctions, limits and errors
 # ====================================================================
 
 import importlib.util
@@ -16,6 +16,7 @@ import unittest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "twins.py")
 CASES = os.path.join(ROOT, "tests", "cases", "twins")
+MODELS = os.path.join(CASES, "models")
 
 spec = importlib.util.spec_from_file_location("twins", SCRIPT)
 twins = importlib.util.module_from_spec(spec)
@@ -26,9 +27,11 @@ def case(name):
     return os.path.join(CASES, name)
 
 
-def run(*args):
+def run(*args, env=None, models=MODELS):
+    if models is not None and "--models" not in args:
+        args += ("--models", models)
     return subprocess.run([sys.executable, SCRIPT, *args],
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, env=env)
 
 
 # --------------------------------------------------------------------
@@ -68,12 +71,19 @@ class Values(unittest.TestCase):
             with self.subTest(net=net):
                 self.assertLess(abs(totals[net] - value), 1e-6)
 
+    # The drains now carry 0.898 fF of junction each (hand.spice), which
+    # adds to both totals and leaves the difference at 0.15 fF.
     def test_hand_report(self):
         result = run(case("hand.spice"))
         self.assertEqual(result.returncode, 0, result.stderr)
         rows = [line.split() for line in result.stdout.splitlines()[1:-1]]
         self.assertEqual([row[:2] for row in rows], [["DA", "DB"], ["GA", "GB"]])
-        self.assertEqual(rows[0][2:], ["103.7500", "103.6000", "+0.1500", "pass"])
+        self.assertEqual(rows[0][2:], ["103.7500", "0.8980", "104.6480",
+                                       "103.6000", "0.8980", "104.4980",
+                                       "+0.1500", "pass"])
+        self.assertEqual(rows[1][2:], ["101.5000", "0.0000", "101.5000",
+                                       "101.5000", "0.0000", "101.5000",
+                                       "+0.0000", "pass"])
         self.assertEqual(result.stdout.splitlines()[-1],
                          "twins: worst = 0.1500 fF (DA/DB)")
 
@@ -82,6 +92,55 @@ class Values(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(result.stdout.splitlines()[-1],
                          "twins: worst = 0.0000 fF (GA/GB)")
+
+
+# --------------------------------------------------------------------
+# Junctions
+# --------------------------------------------------------------------
+
+# junction.spice worked by hand from the cut-down models, in fF, with
+# areas in um2, lengths in um and the model's values in fF/um2 and fF/um.
+# The junction width is w/nf - 2 dwj and the gate edge is that width
+# times nf.  With permod 1 the sidewall is the perimeter less the gate
+# edge, held at zero or more.
+#
+#   X1  bin 1, width 5 - 2 * 0.005 = 4.99, edge 4.99
+#       DA  1.1 * 0.7 + 0.05 * (5.28 - 4.99) + 0.25 * 4.99        = 2.032
+#       SA  1.2 * 0 + 0.05 * 0 (0 - 4.99 held at 0) + 0.25 * 4.99 = 1.2475
+#   X2  bin 0, width 10 / 2 - 2 * 0.01 = 4.98, edge 9.96, times m = 3
+#       (mult = 4 is not counted, as in the kit's subcircuit)
+#       DB  3 * (1.0 * 1.2 + 0.04 * (12 - 9.96) + 0.2 * 9.96)     = 9.8208
+#       SB  3 * (1.0 * 2.5 + 0.04 * (13 - 9.96) + 0.2 * 9.96)     = 13.8408
+#   X3  bin 2, permod 0, dwj from wint, width 2 - 2 * 0.01 = 1.98
+#       DC  0.9 * 1 + 0.03 * 6 + 0.15 * 1.98                      = 1.377
+#       SC  0.9 * 0.5 + 0.03 * 3 + 0.15 * 1.98                    = 0.837
+#   X4  l = 1 lies in bins 0 and 1, the later bin 1 is taken, width 1.99
+#       DD  1.1 * 1 + 0.05 * (6 - 1.99) + 0.25 * 1.99             = 1.798
+#       SD  1.2 * 1 + 0.05 * (6 - 1.99) + 0.25 * 1.99             = 1.898
+#   X5  as X4, with its drain on the body, which adds nothing
+#       SE                                                         = 1.898
+#   B   every junction above                                       = 34.7491
+
+class Junctions(unittest.TestCase):
+
+    EXPECTED = {"DA": 2.032, "SA": 1.2475, "DB": 9.8208, "SB": 13.8408,
+                "DC": 1.377, "SC": 0.837, "DD": 1.798, "SD": 1.898,
+                "SE": 1.898, "B": 34.7491}
+
+    def test_hand_junctions(self):
+        transistors = twins.read_transistors(case("junction.spice"))
+        junction = twins.junctions(transistors, twins.Models(MODELS))
+        self.assertEqual(set(junction), set(self.EXPECTED))
+        for net, value in self.EXPECTED.items():
+            with self.subTest(net=net):
+                self.assertLess(abs(junction[net] - value) / value, 1e-6)
+
+    def test_report_columns(self):
+        result = run(case("junction.spice"), "--pairs", "DA:DB")
+        self.assertEqual(result.returncode, 1, result.stderr)
+        row = result.stdout.splitlines()[1].split()
+        self.assertEqual(row, ["DA", "DB", "1.0000", "2.0320", "3.0320",
+                               "0.0000", "9.8208", "9.8208", "-6.7888", "FAIL"])
 
 
 # --------------------------------------------------------------------
@@ -115,6 +174,32 @@ class Limit(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(result.stdout.splitlines()[-1],
                          "twins: worst = 1.5000 fF (NA/NB)")
+
+    # equal wiring, junctions apart by 2.001 or 1.999 fF
+    def junction_row(self, name, returncode):
+        result = run(case(name))
+        self.assertEqual(result.returncode, returncode, result.stderr)
+        row = result.stdout.splitlines()[1].split()
+        self.assertEqual(row[:2], ["NA", "NB"])
+        self.assertEqual(row[2], row[5])
+        self.assertNotEqual(row[3], row[6])
+        return row[8:], result.stdout.splitlines()[-1]
+
+    def test_junction_just_past_limit_fails(self):
+        for name, difference in (("jover_a.spice", "+2.0010"),
+                                 ("jover_b.spice", "-2.0010")):
+            with self.subTest(name=name):
+                row, last = self.junction_row(name, 1)
+                self.assertEqual(row, [difference, "FAIL"])
+                self.assertEqual(last, "twins: worst = 2.0010 fF (NA/NB)")
+
+    def test_junction_just_inside_limit_passes(self):
+        for name, difference in (("junder_a.spice", "+1.9990"),
+                                 ("junder_b.spice", "-1.9990")):
+            with self.subTest(name=name):
+                row, last = self.junction_row(name, 0)
+                self.assertEqual(row, [difference, "pass"])
+                self.assertEqual(last, "twins: worst = 1.9990 fF (NA/NB)")
 
 
 # --------------------------------------------------------------------
@@ -153,6 +238,49 @@ class Errors(unittest.TestCase):
     def test_bad_pair(self):
         self.refused([case("hand.spice"), "--pairs", "DA-DB"],
                      "pair 'DA-DB' is not of the form NA:NB")
+
+    def test_garbled_transistor(self):
+        for name, message in [
+            ("dev_garbled.spice",
+             "dev_garbled.spice:3: transistor X1: ad: value '0.7x' is not a number"),
+            ("dev_terminals.spice",
+             "dev_terminals.spice:3: transistor X1 needs four terminals, got 3"),
+            ("dev_noad.spice", "dev_noad.spice:3: transistor X1 has no ad"),
+            ("dev_trailing.spice",
+             "dev_trailing.spice:3: device X1: 'pd' follows its parameters"),
+        ]:
+            with self.subTest(name=name):
+                self.refused([case(name)], message)
+
+    def test_unknown_model(self):
+        self.refused([case("dev_unknown.spice")],
+                     "device X1 has the unknown model nokit_nfet")
+
+    def test_missing_model_file(self):
+        self.refused([case("dev_pfet.spice")],
+                     "no model file for sky130_fd_pr__pfet_01v8")
+        self.refused([case("hand.spice"), "--models", case("absent")],
+                     "no model file for sky130_fd_pr__nfet_01v8")
+
+    def test_no_model_folder(self):
+        env = {key: value for key, value in os.environ.items()
+               if key not in ("PDK_ROOT", "PDK")}
+        result = run(case("hand.spice"), env=env, models=None)
+        self.assertEqual(result.returncode, 2, result.stdout)
+        self.assertIn("no model folder", result.stderr)
+
+    def test_no_bin(self):
+        self.refused([case("dev_nobin.spice")],
+                     "no bin of sky130_fd_pr__nfet_01v8 holds l = 0.15 um "
+                     "and w/nf = 0.3 um")
+
+    def test_missing_parameter(self):
+        self.refused([case("dev_lvt.spice")],
+                     "model sky130_fd_pr__nfet_01v8_lvt__model.0 gives no cjswgs")
+
+    def test_expression_parameter(self):
+        self.refused([case("dev_expression.spice")],
+                     "cjsws = {4.0e-11*lvt_cj_scale} is not a number")
 
 
 # --------------------------------------------------------------------
@@ -219,6 +347,122 @@ class Simulated(unittest.TestCase):
         self.assertLess(abs(total - simulated) / simulated, 0.01,
                         f"{self.NODE}: script {total:.4f} fF, "
                         f"ngspice {simulated:.4f} fF")
+
+
+# --------------------------------------------------------------------
+# Junction against ngspice
+# --------------------------------------------------------------------
+
+# Each finger of finger.spice gets 1 V of AC at 100 MHz on its drain with
+# every terminal at 0 V DC, and the imaginary current in each source over
+# omega is a capacitance.  Besides the junction, the drain total of X1
+# (about 3.55 fF) holds the gate overlap and fringe capacitance and the
+# intrinsic gate-drain charge (about 1.36 fF, returned through the gate),
+# a channel term (about -0.09 fF, through the source) and BSIM4's
+# intrinsic drain-bulk charge (about 0.14 fF, through the body).  Three
+# figures are compared with the script:
+#   - the current returned through the body, which leaves the gate and
+#     source paths out but keeps the intrinsic drain-bulk term, some 6 %
+#     of the junction.
+#   - the drain total of X1 less that of X2, whose drain holds only the
+#     gate-edge sidewall.  The difference removes the overlap, the
+#     intrinsic terms and the gate edge alike, and leaves the area and
+#     sidewall terms.
+#   - the model's own zero-bias junction capacitance (capbd) at the
+#     operating point, which holds nothing else and must agree closely.
+# The run is at 30 C, the model's tnom, where tcj leaves the junction
+# values as the model file gives them.
+JUNCTION_DECK = """\
+* drain junction of one nfet finger
+.option scale=1.0u
+.param mc_mm_switch=0
+.include {mismatch}
+.include {model}
+.include {netlist}
+.temp 30
+
+vd1  d1  0  dc 0 ac 1
+vg1  g1  0  0
+vs1  s1  0  0
+vb1  b1  0  0
+vd2  d2  0  dc 0 ac 1
+vg2  g2  0  0
+vs2  s2  0  0
+vb2  b2  0  0
+xdut d1 g1 s1 b1 d2 g2 s2 b2  finger
+
+.control
+set num_threads=1
+ac lin 1 {frequency} {frequency}
+let omega = 2 * pi * {frequency}
+let drain1_ff = 1e15 * abs(imag(i(vd1))) / omega
+let body1_ff = 1e15 * abs(imag(i(vb1))) / omega
+let drain2_ff = 1e15 * abs(imag(i(vd2))) / omega
+print drain1_ff body1_ff drain2_ff
+op
+let capbd1_ff = 1e15 * @m.xdut.x1.msky130_fd_pr__nfet_01v8[capbd]
+print capbd1_ff
+.endc
+.end
+"""
+
+
+class SimulatedJunction(unittest.TestCase):
+
+    FREQUENCY = 1e8
+    AGREEMENT = 0.10
+    CAPBD_AGREEMENT = 1e-4
+
+    def test_junction_matches_ngspice(self):
+        ngspice = shutil.which("ngspice")
+        if ngspice is None:
+            self.fail("ngspice is not on PATH, so the junction cannot be "
+                      "simulated")
+        folder = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                              os.environ.get("PDK", "sky130A"),
+                              "libs.ref", "sky130_fd_pr", "spice")
+        model = os.path.join(folder, "sky130_fd_pr__nfet_01v8__tt.pm3.spice")
+        mismatch = os.path.join(folder,
+                                "sky130_fd_pr__nfet_01v8__mismatch.corner.spice")
+        for path in (model, mismatch):
+            self.assertTrue(os.path.isfile(path), f"no kit model file {path}")
+
+        netlist = case("finger.spice")
+        with tempfile.TemporaryDirectory() as work:
+            deck = os.path.join(work, "junction.cir")
+            with open(deck, "w") as handle:
+                handle.write(JUNCTION_DECK.format(
+                    mismatch=mismatch, model=model, netlist=netlist,
+                    frequency=f"{self.FREQUENCY:g}"))
+            result = subprocess.run(
+                [ngspice, "-b", deck], cwd=work, capture_output=True,
+                text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
+        output = result.stdout + result.stderr
+        self.assertEqual(result.returncode, 0, output)
+
+        figures = {}
+        for name in ("drain1_ff", "body1_ff", "drain2_ff", "capbd1_ff"):
+            match = re.search(rf"^{name}\s*=\s*(\S+)", output, re.MULTILINE)
+            self.assertIsNotNone(match, f"ngspice printed no {name}\n{output}")
+            figures[name] = float(match.group(1))
+            self.assertTrue(math.isfinite(figures[name]) and figures[name] > 0,
+                            output)
+
+        junction = twins.junctions(twins.read_transistors(netlist),
+                                   twins.Models(folder))
+        pairs = [
+            ("body of X1", junction["D1"], figures["body1_ff"],
+             self.AGREEMENT),
+            ("X1 less X2", junction["D1"] - junction["D2"],
+             figures["drain1_ff"] - figures["drain2_ff"], self.AGREEMENT),
+            ("capbd of X1", junction["D1"], figures["capbd1_ff"],
+             self.CAPBD_AGREEMENT),
+        ]
+        for label, script, simulated, agreement in pairs:
+            with self.subTest(label=label):
+                self.assertLess(abs(script - simulated) / simulated, agreement,
+                                f"{label}: script {script:.4f} fF, "
+                                f"ngspice {simulated:.4f} fF")
 
 
 if __name__ == "__main__":

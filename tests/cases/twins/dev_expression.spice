@@ -1,0 +1,5 @@
+* a bin whose sidewall capacitance is an expression
+.subckt dev_expression NA NB G S B
+X1 NA G S B sky130_fd_pr__nfet_01v8_lvt ad=0.7 pd=5.28 as=0.7 ps=5.28 w=5 l=2
+C1 NA NB 1f
+.ends dev_expression
