@@ -1,6 +1,6 @@
 # ====================================================================
 # checks.tcl
-# Ring and centroid checks on the swept cells
+# Ring, centroid and stress checks on the swept cells
 # ====================================================================
 
 # Run in Magic from the project's root, after scripts/cells.tcl:
@@ -22,12 +22,12 @@ if {[catch {source $list} message]} {
 file mkdir $scratch
 extract path $scratch
 
-# Extracts one cell into the scratch folder and checks its centroids with
-# the groups and expected offset of its plan.
+# Extracts one cell into the scratch folder and checks the centroids of
+# its plan's groups, then their diffusion-edge stress.
 proc check_extracted {cells scratch name plan} {
     set mag [file join $cells $name.mag]
     if {![file readable $mag]} {
-        return [list [centra::check_failed $name "no $mag (run make cells first)"]]
+        return [list [list centroid [centra::check_failed $name "no $mag (run make cells first)"]]]
     }
 
     # A stale .ext would be read if extraction failed, so it goes first.
@@ -37,15 +37,24 @@ proc check_extracted {cells scratch name plan} {
         load [file join $cells $name]
         extract all
     } message]} {
-        return [list [centra::check_failed $name "extraction failed: $message"]]
+        return [list [list centroid [centra::check_failed $name "extraction failed: $message"]]]
     }
     set results {}
+    set pairs {}
     foreach entry $plan {
         lassign $entry groups expect
-        lappend results [centra::check_centroid $ext -groups $groups -expect $expect]
+        lappend results [list centroid [centra::check_centroid $ext -groups $groups -expect $expect]]
+        lappend pairs $groups
     }
+    set limit [expr {[dict exists $::stress_limits $name] ? [dict get $::stress_limits $name] : 100}]
+    lappend results [list stress [centra::check_stress $mag $ext -pairs $pairs -limit $limit]]
     return $results
 }
+
+# Stress limits in uV: 100 for the pair and quad benches and every other
+# swept cell, and for the converter's quad the threshold worth 1 ps of
+# converter offset (1 ps x 2.0 mV/ps over a cutoff gain of 2.3).
+set stress_limits {quad_tvc 870}
 
 # --- Checks ----------------------------------------------------------
 # Magic prints while it loads and extracts, so the table comes after.
@@ -71,9 +80,10 @@ foreach {primitive name options} $centra::sweep {
     }
     if {$result eq ""} continue
     if {$check ne "centroid"} {
-        set result [list $result]
+        set result [list [list $check $result]]
     }
-    foreach one $result {
+    foreach entry $result {
+        lassign $entry check one
         lappend rows [centra::check_report $name $check $one]
         if {[dict get $one ok]} {
             incr passed

@@ -100,6 +100,15 @@ test stress-pair-order "either device first gives the same difference, sign swap
          [format %.1f [lindex [dict get [stress_result edge edge_a -pairs {{GB GA}}] worst] 2]]
 } -result {-13143.8 13143.8}
 
+# stepped: single with GA's left diffusion cut back to 0.2 um from 0.3 um
+# over the upper half of its width, so BSIM4's width-weighted inverse is
+# 0.5/0.375 + 0.5/0.175 = 4.190476 /um and the effective sa is 1/4.190476
+# - 0.075 = 0.164 um.
+test stress-stepped "an island narrower over part of the gate takes the weighted sa" -body {
+    set finger [lindex [dict get [stress_result stepped single] devices GA fingers] 0]
+    list [dict get $finger sa] [dict get $finger sb]
+} -result {0.164 1.0}
+
 # two: the edge row with GA and GB over a mirrored row with G2A and G2B.
 test stress-worst-first "the worst pair is found when it is given first" -body {
     set result [stress_result two two -pairs {{GA GB} {G2A G2B}}]
@@ -202,30 +211,39 @@ test stress-report "the report is one line with cell, check, result and figure" 
 } -match regexp -result {^matched +stress +PASS +GB-GA \+0\.0 uV; worst GB-GA 0\.0 uV, limit 100 uV$}
 
 # --- Against ngspice ----------------------------------------------------------
-# lod.spice runs the kit's nfet and pfet, W 5 um, L 0.15 um, at sa 0.3 um,
-# sb 1 um against the same device at saref and sbref, and prints the Vgs
-# shift at equal drain current at |Vgs| 0.7 V, |Vds| 0.9 V, together with
+# lod.spice runs the kit's nfet and pfet, W 5 um, L 0.15 um, at sa 0.3 um
+# and sb 1 um against the same device at saref and sbref, and prints the
+# Vgs shift at equal drain current at |Vgs| 0.7 V and |Vds| 0.9 V, with
 # Id/gm of the reference.  ngspice 45 drops the U0 term of these version
-# 4.5 models, so sa and sb alone give the VTH0 term, which the check
-# gives with -mobility 0; the deck then puts the U0 ratio back through
-# mulu0 for the check's full figure.  The VTH0 term moves Vgs at equal
-# current by 0.97 of its size for the nfet and 0.92 for the pfet in the
-# kit's models, which the check leaves out, so the pfet agrees to 8 to 9
-# %.  10 % on the signed figure fails a factor of 2 and a swapped sense.
+# 4.5 models, so sa and sb alone give the VTH0 term, which the check gives
+# with -mobility 0.  The deck then puts the U0 ratio back through mulu0
+# for the check's full figure.  In the kit's models the VTH0 term moves
+# Vgs at equal current by 0.97 of its size for the nfet and 0.92 for the
+# pfet, which the check leaves out, so the pfet lands 8 to 9 % off.  A
+# 10 % band on the signed figure fails a factor of 2 and a swapped sense.
 proc stress_ngspice {} {
     if {[info exists ::stress_ngspice]} {
         return $::stress_ngspice
     }
+    # The deck names the kit under /opt/pdk, so another PDK_ROOT runs a copy.
     set deck [stress_case lod.spice]
+    set copy ""
     if {$::env(PDK_ROOT) ne "/opt/pdk"} {
         set channel [open $deck]
         set text [string map [list /opt/pdk/ $::env(PDK_ROOT)/] [read $channel]]
         close $channel
-        set channel [file tempfile deck lod.spice]
+        set channel [file tempfile copy lod.spice]
         puts $channel $text
         close $channel
+        set deck $copy
     }
-    set output [exec ngspice -b $deck 2>@1]
+    set code [catch {exec ngspice -b $deck 2>@1} output]
+    if {$copy ne ""} {
+        file delete $copy
+    }
+    if {$code} {
+        error "ngspice failed on $deck: $output"
+    }
     set figures [dict create]
     foreach name {idgm_n idgm_p shift_n_uv shift_p_uv shift_n_u0_uv shift_p_u0_uv} {
         if {![regexp -line "^$name = (\\S+)\$" $output -> value] || ![string is double -strict $value]} {

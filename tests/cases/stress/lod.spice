@@ -4,7 +4,7 @@
 * Kit devices with sa and sb set, for the stress check
 * ====================================================================
 
-* Run from the project's root: ngspice -b tests/cases/stress/lod.spice
+* Run: ngspice -b tests/cases/stress/lod.spice
 * Each finger is W 5 um, L 0.15 um (bin 17 of both models, saref = sbref
 * = 1.04 um).  The Vgs shift at equal drain current is found by sweeping
 * the gate of the stressed finger against the reference at the bias.
