@@ -18,6 +18,20 @@ NAME.mag and NAME.spice into ``centra::outdir``. Both files land or
 neither does. Every spacing, width and enclosure is read from
 lib/rules.tcl, where each value is named by the kit's rule.
 
+Every transistor primitive draws its fingers with one row engine
+(lib/row.tcl). A row is a list of islands, each its own diffusion, and an
+island is a list of fingers with their owner and their two terminals.
+Neighbouring fingers of an island share the contacted column between
+them, which must carry a net of both, and each island gets the same
+number of tied-off dummy fingers at its ends. The engine places the
+columns and gates, draws diffusion, contacts, li, metal1 columns and
+vias, the poly of every finger, the gate bar of each owner and the dummy
+ties. Fingers of unequal width step the diffusion between them, which
+the switch uses for its half-width dummy. Grid rounding, contact spans,
+straps at the metal area rule, tap bands and the n-well are drawn by one
+toolkit in lib/draw.tcl, and every layout is read back by one reader in
+lib/check.tcl.
+
 Widths and lengths are given in micrometres on the 0.01 um grid, and
 ``-w`` is the width of one finger. The subcircuit states each device as
 ``w=FINGER l=L mult=N m=N``, because the kit's mismatch model scales with
@@ -68,8 +82,7 @@ options and the allowed values.
    * - primitive
      - refused combination
    * - pair
-     - ``-pattern ABBA`` with ``-nf`` not a multiple of 8, and ``-pattern
-       AABB`` with ``-nf`` not a multiple of 4
+     - ``-pattern AABB`` with ``-nf`` not a multiple of 4
    * - quad
      - ``-nf`` under 4, so that the cross routes clear the crossing at the
        centre
@@ -83,65 +96,104 @@ options and the allowed values.
 2.1 Pair
 ~~~~~~~~
 
-Devices A and B lie in one diffusion row. The row is built from units of
-two fingers around one drain, so that every diffusion at a unit's edge is
-the common source S. The pattern sets the order of the units, and each
-order is the complement of its own mirror image. A ends the row on one
-side and B on the other, and a source drop that is symmetric about the
-centre reaches both devices alike. ABBA places ABBA in the left half and
-BAAB in the right half, which keeps the centroids of A and B together.
+With ABAB and AABB the devices A and B lie in one diffusion, built from
+units of two fingers around one drain, so that every diffusion at a
+unit's edge is the common source S. The pattern sets the order of the
+units, and each order is the complement of its own mirror image: the
+unit at i and the unit at 2n-1-i belong to different devices. Every
+finger of A then meets the diffusion ends at the same distances as a
+finger of B, and a source drop that is symmetric about the centre
+reaches both alike.
+
+ABBA is drawn for every even ``-nf``. The first diffusion holds ``-nf``
+fingers in the order A B B A A B B A ..., and a second diffusion beside
+it holds the complement, B A A B B A A B .... Each finger of A has a
+finger of B at the same place of the other diffusion, so the two devices
+share a centroid and see the same diffusion ends finger by finger. At
+``-nf 2`` the order is A B | B A. Neighbouring fingers share the drain or
+the source between them, and each diffusion ends on a drain.
 
 Drains and source are joined on three metal2 tracks over the row (DA
 above S above DB), reached by a metal1 column on every contacted
 diffusion. All tracks have the same length, and their port labels sit at
-the centre column, where the extracted port node then lies. The gates of
+the row's centre, where the extracted port node then lies. The gates of
 A rise to a poly bar above the row and the gates of B fall to its mirror
-image below, each bar with a metal1 strap. Dummy fingers at both ends
-have gate, drain and source on S, so that LVS drops them. Body taps run
-above and below the cell and are joined by metal1 at both ends. A pfet
-pair lies in one n-well.
+image below. In each diffusion a bar covers its owner's fingers and is
+contacted at the inner columns beside them, and one metal1 strap joins
+the bar's contacts. Dummy fingers at the ends of every diffusion have
+gate, drain and source on the end column's net, so that LVS drops them.
+Body taps run above and below the cell and are joined by metal1 at both
+ends. A pfet pair lies in one n-well.
 
 2.2 Quad
 ~~~~~~~~
 
 The quad holds two halves of two series devices. In half A the upper
-device UA (drain DA, gate GA, length ``-l``) feeds the inner node NA, and
-the lower device LA (drain NA, source SA, length ``-l2``, ``-nf2``
-fingers) is gated by
-G2A, or with ``-cross 1`` by DB, the upper drain of the other half. Half
-B is the same with the letters swapped. The devices sit in two rows, UA
-at the upper left and LA at the lower right, and half B is the mirror
-image of half A about the vertical axis, so that the halves share a
-centroid. Each block is centred in the wider block's place, which keeps
-the centroids together when ``-l`` and ``-l2`` differ. With ``-nf2``
-unlike ``-nf`` the two devices of a half carry unequal weight, and the
-finger centroids of the halves sit apart by 2 X (nf - nf2) / (nf + nf2),
-X being the distance of a block's centre from the axis. Each device is
-then still the mirror image of its twin in the other half.
+device UA (M1: drain DA, gate GA, length ``-l``, ``-nf`` fingers) feeds
+the inner node NA, and the lower device LA (M2: drain NA, source SA,
+length ``-l2``, ``-nf2`` fingers) is gated by G2A, or with ``-cross 1``
+by DB, the upper drain of the other half. Half B (M3 = UB, M4 = LB) is
+the same with the letters swapped.
 
-Every device is a row of ``-nf`` fingers in units of two around one
-drain, with a tied-off dummy finger at each end. The upper row carries
-the D and N tracks of its devices and the channel of NA on metal2, the
-lower row the channel of NB and the N and S tracks. NA drops on metal3
-from UA's N track to its channel, crosses the centre and drops again to
-LA's N track. NB does the same through the lower row's channel, so the
-two routes cross once, at the centre, and have the same length on each
-layer. With ``-cross 1`` each lower gate strap is reached on metal3 from
-the other half's D track near the outer end of the row. The upper gates
-have their bars above the upper row and the lower gates below the lower
-row. Body taps run above and below the cell and are joined by metal1 at
-both ends.
+Each device is drawn as two equal islands of half its fingers, each with
+a tied-off dummy finger at both ends, in four rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - row
+     - left
+     - right
+   * - U1
+     - UA
+     - UB
+   * - U2
+     - UB
+     - UA
+   * - L1
+     - LA
+     - LB
+   * - L2
+     - LB
+     - LA
+
+The two islands of M1 lie on one diagonal of the upper rows and those of
+M3 on the other, and likewise M2 and M4 in the lower rows, so that M1
+and M3 share a centroid and M2 and M4 share another. Every island of a
+pair is the same drawing (the right one is the mirror image of the left
+one), so each finger of a device meets the same diffusion ends as a
+finger of its twin. The upper islands end on the drain and the lower
+ones on the source, so that the dummies load the converter's capacitor
+nodes rather than the inner node.
+
+U1 and U2 face each other across a band that holds their gate bars and
+the GA and GB tracks, and L1 and L2 likewise hold the lower gates. Each
+row carries four metal2 tracks over its diffusion for the full width of
+the cell (DA NA NB DB in the upper rows, SA NA NB SB in the lower rows),
+and NA and NB stand at the same places in both, so that the metal3
+verticals that join the rows have one length for both halves. Half A's
+verticals (DA, NA, SA) stand at the mirror places of half B's, each pair
+spanning the landings of both, and each port label sits at the mean of
+its net's landings, so that both halves' currents run the same path. In
+each gate band the gate stubs of the left islands reach the near track
+and those of the right islands cross to the far one, so that each gate
+net has one short and one long stub. With ``-cross 1`` the DA vertical
+reaches LB's gate track and the DB vertical LA's. Tap rails run above
+U1, between U2 and L1, and below L2, joined by metal1 at both ends.
 
 2.3 Switch
 ~~~~~~~~~~
 
-The switch is a single-finger pass device between A and Z. With
+The switch is a single-finger pass device between A and Z, drawn by the
+row engine. With
 ``-tgate 1`` the complementary device is added beside it, the nfet row at
 the bottom and the pfet row above it in its n-well. With ``-dummies 1``
 each pass device gets a half-width dummy on the Z side, with drain and
 source on Z and the gate on the complement of its own device's gate, to
 cancel the injected charge. The Z diffusion steps down to half height
-under the dummy. Body taps are drawn inside the cell, and a second tap is
+under the dummy, with the spacing around the step that the contacts and
+the poly overhang need. Body taps are drawn inside the cell, and a second tap is
 added on a single device once its width passes the latch-up reach.
 
 2.4 Ring
@@ -173,7 +225,7 @@ enclosed cells and the least ring around them. The bound of one case of
 each primitive is worked by hand in tests/bound.test, tests/switch.test
 and tests/ring.test.
 
-The table gives each swept cell, from ``make cells`` at commit 23ebf99.
+The table gives each swept cell, from ``make cells`` at commit b0215a0.
 
 .. list-table::
    :header-rows: 1
@@ -186,9 +238,19 @@ The table gives each swept cell, from ``make cells`` at commit 23ebf99.
      - ratio
    * - pair_bench
      - pair
-     - 110.981
+     - 121.110
      - 78.319
-     - 1.42
+     - 1.55
+   * - pair_bench_nf2
+     - pair
+     - 32.736
+     - 14.988
+     - 2.18
+   * - pair_bench_nf4
+     - pair
+     - 45.361
+     - 24.035
+     - 1.89
    * - pairn_w0p42_l0p15_nf2_abab_d0
      - pair
      - 9.151
@@ -196,9 +258,9 @@ The table gives each swept cell, from ``make cells`` at commit 23ebf99.
      - 6.35
    * - pairp_w0p42_l1_nf8_abba_d2
      - pair
-     - 82.037
+     - 99.691
      - 17.680
-     - 4.64
+     - 5.64
    * - pairp_w5_l0p15_nf32_aabb_d1
      - pair
      - 215.976
@@ -211,9 +273,9 @@ The table gives each swept cell, from ``make cells`` at commit 23ebf99.
      - 1.47
    * - pairn_w5_l0p15_nf32_abba_d2
      - pair
-     - 218.292
+     - 234.733
      - 155.220
-     - 1.41
+     - 1.51
    * - pairp_w5_l1_nf2_abab_d1
      - pair
      - 61.761
@@ -241,59 +303,59 @@ The table gives each swept cell, from ``make cells`` at commit 23ebf99.
      - 4.49
    * - pairn_w0p42_l0p15_nf8_abba_d0
      - pair
-     - 24.734
+     - 26.304
      - 4.951
-     - 5.00
+     - 5.31
    * - pairn_w0p42_l0p15_nf8_abba_d1
      - pair
-     - 24.885
+     - 29.052
      - 5.536
-     - 4.50
+     - 5.25
    * - quad_bench
      - quad
-     - 211.365
+     - 247.042
      - 168.212
-     - 1.26
+     - 1.47
    * - quad_tvc
      - quad
-     - 387.631
+     - 426.802
      - 306.866
-     - 1.26
+     - 1.39
    * - quadn_w0p42_l0p15_0p15_nf4_4_x0
      - quad
-     - 27.192
+     - 50.666
      - 7.800
-     - 3.49
+     - 6.50
    * - quadp_w0p42_l1_1_nf16_16_x1
      - quad
-     - 212.917
+     - 306.593
      - 63.451
-     - 3.36
+     - 4.83
    * - quadp_w5_l0p15_0p15_nf16_16_x0
      - quad
-     - 214.601
+     - 252.688
      - 168.212
-     - 1.28
+     - 1.50
    * - quadn_w5_l1_1_nf4_4_x1
      - quad
-     - 209.828
+     - 289.157
      - 166.950
-     - 1.26
+     - 1.73
    * - quadn_w0p42_l0p15_0p15_nf4_16_x1
      - quad
-     - 72.600
+     - 109.283
      - 14.818
-     - 4.90
+     - 7.38
    * - quadn_w0p42_l0p15_1_nf16_4_x0
      - quad
-     - 72.600
+     - 127.914
      - 21.754
-     - 3.34
+     - 5.88
    * - quadp_w0p42_l1_0p15_nf4_4_x0
      - quad
-     - 74.370
+     - 130.414
      - 14.736
-     - 5.05
+     - 8.85
    * - switchn_w0p42_l0p15_t0_d0
      - switch
      - 1.414
@@ -326,8 +388,8 @@ The table gives each swept cell, from ``make cells`` at commit 23ebf99.
      - 1.90
    * - quad_bench_ring
      - ring
-     - 237.932
-     - 230.056
+     - 278.880
+     - 269.575
      - 1.03
    * - ring_ptap_pn
      - ring
@@ -351,9 +413,9 @@ The table gives each swept cell, from ``make cells`` at commit 23ebf99.
      - 1.00
    * - ring_ptap_pair2
      - ring
-     - 141.409
-     - 122.669
-     - 1.15
+     - 163.857
+     - 143.616
+     - 1.14
    * - ring_ptap_switch
      - ring
      - 32.200
@@ -370,74 +432,109 @@ The table gives each swept cell, from ``make cells`` at commit 23ebf99.
      - 58.174
      - 1.76
 
-The worst ratio is 6.35, for the smallest pair. The quads of 0.42 um
-width come to between 3.3 and 5.1 of their bound, for the same reason
-and for the crossing routes, which the bound does not count either. At 0.42 um width the
-three metal2 tracks, the two gate straps and the two taps set the height,
-and the bound counts none of them. Wide devices come within 1.5 of the
-bound. The ring's bound contains the enclosed cells, so its ratio
-measures the ring alone.
+The worst ratio is 8.85, for the smallest pfet quad with unequal
+lengths. At 0.42 um width the metal2 tracks, the gate straps and the taps
+set the height, and the bound counts none of them. A bound that counts
+every layer of a drawable device, and a comparison with the kit's own
+device generator, follow with the ring repair. Wide devices come within 1.6 of the bound. The ring's
+bound contains the enclosed cells, so its ratio measures the ring alone.
+
+The quad grew with the redraw, because each device now has two islands
+with dummy ends of their own, four rows instead of two, and full-width
+tracks. The table compares the two drawings, each built by ``make
+cells`` (the earlier one at commit 91eece3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - cell
+     - mirrored halves (um2)
+     - 2-D cross (um2)
+     - M1 to M3 centroids before (um)
+   * - quad_tvc (``-w 5 -l 0.15 -l2 0.5 -nf 32 -nf2 16 -cross 1``)
+     - 387.631
+     - 426.802
+     - 15.14
+   * - quad_bench (``-w 5 -l 0.15 -nf 16 -cross 1``)
+     - 211.365
+     - 247.042
+     - 8.26
+   * - quad with every option at its default (``-w 1 -nf 4``)
+     - 29.726
+     - 50.666
+     - 3.10
+
+In the 2-D cross M1 and M3 share a centroid, and so do M2 and M4, at
+0 nm in every swept quad (section 6). The pair's ABBA drawing grew from
+110.981 to 121.110 um2 at ``-nf 16`` for its second diffusion and its
+dummies.
 
 The area figure was checked against a second calculation at one point.
-signoff reported ``pair_bench.area_um2 = 110.98`` from the GDS that Magic
-writes, and the extent of the shape list gives 110.981 um2
+signoff reported ``pair_bench.area_um2 = 121.11`` from the GDS that
+Magic writes, and the extent of the shape list gives 121.110 um2
 (tests/geometry.test).
 
 4 Sign-off
 ----------
 
-The sweep list signoff/sweep.tcl names 37 cells and covers every legal
+The sweep list signoff/sweep.tcl names 39 cells and covers every legal
 pair of option values of pair, quad and switch, and both ring types
 around nfet, pfet and mixed cells, which tests/sweep.test checks. The
-run ``signoff run signoff/prims.toml`` at commit 23ebf99 passed drc (the
-KLayout deck and Magic's full rules), lvs and pex on all 37 cells, and
-the planted faults poly_spacing and no_quad_ring were both caught.
+run ``signoff run signoff/prims.toml`` in CI at commit b0215a0 passed drc
+(the KLayout deck and Magic's full rules), lvs and pex on all 39 cells,
+and the planted faults poly_spacing and no_quad_ring were both caught.
 ``make sweep`` built the full cross product of 210 pair and switch cells
 at commit 7f1baeb, before the quad existed, and all 210 passed drc, lvs
-and pex. The cross product now holds the quad as well, and has not been
-run again since.
+and pex. The cross product now holds the quad and ABBA at every even
+``-nf``, and has not been run again since.
 
 The table gives the locked row pair_offset, measured by
-bench/prims/pair.spice on the extracted pair_bench cell with wire
-resistance, from ``signoff sim signoff/prims.toml pair`` at each corner.
-The drains are held at VDD/2 and GA at 0.7 V, and the figure is the GB
-voltage less the GA voltage at which the drain currents are equal.
+bench/prims/pair.spice on the extracted pair_bench cell (``-nf 16``) with
+wire resistance, and the same figure for pair_bench_nf2 and
+pair_bench_nf4, the shortest ABBA orders at the same width and length,
+from the same CI run. The drains are held at VDD/2 and GA at 0.7 V, and
+the figure is the GB voltage less the GA voltage at which the drain
+currents are equal.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 20 20 20 20 20
 
    * - corner
-     - offset (uV)
-     - drain current (uA)
-     - limit (uV)
+     - nf 16 (uV)
+     - nf 2 (uV)
+     - nf 4 (uV)
+     - nf 16 drain current (uA)
    * - tt
-     - -2.54
-     - 333.1
-     - -100 to 100
+     - 0.0016
+     - -0.382
+     - 0.0002
+     - 332.2
    * - ss_cold
-     - -0.46
-     - 59.4
-     - -100 to 100
+     - 0.0001
+     - -0.051
+     - 0.0000
+     - 59.3
    * - ff_hot
-     - -8.52
-     - 1094.9
-     - -100 to 100
+     - 0.0202
+     - -2.298
+     - 0.0031
+     - 1088.7
 
-An earlier drawing ended the ABBA row with A on both sides and labelled
-the source port at one end of its track. The same bench read +84.8 uV at
-tt and +284.1 uV at ff_hot, failing the row. The offset scaled with the
-drain current, about 0.25 ohm in every corner, and shorting the extracted
-source resistors in a debug copy removed it. The complement-mirror orders
-and the centred port labels of section 2.1 brought it to the figures
-above.
+The limit is -100 to 100 uV. At ``-nf 2`` each diffusion holds A B or
+B A, whose own centroids lie one finger apart, so a source drop along the
+row reaches A and B unequally; at even multiples of the ABBA period the
+order within each diffusion is itself common-centroid and the offset
+vanishes. The earlier one-diffusion drawing of ``-nf 16`` read -2.54 uV
+at tt and -8.52 uV at ff_hot.
 
 The locked row quad_offset is measured the same way by
 bench/prims/quad.spice on quad_bench_ring, the converter's quad
 (``-w 5 -l 0.15 -nf 16 -cross 1``) inside a ptap ring, extracted with
 wire resistance. The upper gates carry the input, and the lower gates sit
-on the other half's drain at VDD/2. The table gives the figures from
-``signoff sim signoff/prims.toml quad`` at commit c09a601.
+on the other half's drain at VDD/2. The table gives the figures from the
+same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -448,21 +545,26 @@ on the other half's drain at VDD/2. The table gives the figures from
      - drain current (uA)
      - limit (uV)
    * - tt
-     - -0.062
-     - 241.8
+     - -0.104
+     - 250.8
      - -100 to 100
    * - ss_cold
-     - -0.014
-     - 52.6
+     - -0.021
+     - 53.4
      - -100 to 100
    * - ff_hot
-     - -0.080
-     - 609.7
+     - -0.273
+     - 640.6
      - -100 to 100
 
-The halves are mirror images, so their wires match to the extent that
-the crossing allows, and the offset is three orders of magnitude below
-the pair's.
+A first drawing of the 2-D cross placed NA and NB at different track
+places in the upper and lower rows, so that NA's vertical between the
+rows was 0.84 um shorter than NB's, and put every port label at the
+middle of its vertical. The bench read 34.0 uV at tt and 84.4 uV at
+ff_hot, in proportion to the drain current. Placing NA and NB alike in
+both row kinds and labelling each port at the mean of its own landings
+brought it to the figures above. The mirrored-halves drawing had read
+-0.062, -0.014 and -0.080 uV.
 
 The bench's figure was compared with a hand calculation on the
 schematic at tt, where the offset must be zero and was. A 0.2 ohm
@@ -475,70 +577,130 @@ against -82.741 uV by hand.
 5 Twin nodes of the converter's quad
 ------------------------------------
 
-The converter allows at most 2 fF between the extracted capacitance of a
-node of half A and its twin in half B. ``make twins`` extracts the
-converter's quad (quad_tvc, ``-w 5 -l 0.15 -l2 0.5 -nf 32 -nf2 16
--cross 1``) with ``signoff extract`` and adds up, for each node, every
-capacitor that touches it. The table gives the result at commit 23ebf99.
+The converter allows at most 2 fF between the capacitance of a node of
+half A and its twin in half B, wiring and junctions counted together.
+``make twins`` extracts the converter's quad (quad_tvc, ``-w 5 -l 0.15
+-l2 0.5 -nf 32 -nf2 16 -cross 1``) with ``signoff extract``, adds up for
+each node every capacitor that touches it, and adds the zero-bias
+junction capacitance of every drain and source on it from the extracted
+AD, AS, PD and PS and the kit's tt model (area, sidewall and gate-edge
+terms). The table gives the result at commit b0215a0.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 12 12 19 19 19 19
 
    * - node A
      - node B
-     - C A (fF)
-     - C B (fF)
-     - A less B (fF)
+     - wiring A (fF)
+     - junction A (fF)
+     - total A less B (fF)
+     - limit (fF)
    * - DA
      - DB
-     - 44.669
-     - 44.809
-     - -0.140
+     - 60.441
+     - 133.048
+     - +0.035
+     - 2
    * - GA
      - GB
-     - 10.912
-     - 10.962
-     - -0.050
+     - 13.574
+     - 0
+     - +0.003
+     - 2
    * - NA
      - NB
-     - 48.756
-     - 49.040
-     - -0.285
+     - 64.996
+     - 102.685
+     - -0.001
+     - 2
    * - SA
      - SB
-     - 15.118
-     - 15.040
-     - +0.079
+     - 24.216
+     - 80.711
+     - -0.014
+     - 2
 
-The inner nodes differ most, by 0.28 fF, because NA's channel runs over
-the upper row and NB's over the lower row. The same table for quad_bench
-(16 fingers in both rows) gave 0.26 fF for NA against NB at commit
-c09a601. The total of each node was checked against a second
-calculation, an ngspice AC run of the extracted capacitors of quad_bench
-with a 1 A source on the node (tests/twins_test.py), which agreed within
-1 % on NA and, in a run outside the tests, to six digits on all eight
-nodes.
+The junctions of twin nodes are equal, since every island of a pair is
+the same drawing. The mirrored-halves drawing had differed by up to
+0.28 fF in wiring alone (NA against NB). The wiring total was checked
+against an ngspice AC run of the extracted capacitors of quad_bench with
+a 1 A source on the node (tests/twins_test.py), which agreed within 1 %
+on NA. The junction term of one drain was checked against the kit's
+device in ngspice, the drain capacitance of a finger with AD and PD set
+less that of a finger without junction, and agreed to the fourth digit
+(tests/twins_test.py).
 
 6 Library checks
 ----------------
 
-Two checks of the library's own run on every swept cell in ``make
+Three checks of the library's own run on every swept cell in ``make
 checks``. The centroid check extracts each pair and quad with Magic and
-finds the width-weighted centroid of each matched group of fingers
-(dummies, whose gate and terminals are one net, are left out). ABBA
-pairs and both halves of every quad must share a centroid within one
-5 nm grid step. ABAB and AABB pairs are interdigitated rather than
-common-centroid, and must sit apart by exactly one and two units of two
-fingers. The ring check reads each ring cell's own tap paint and passes
-when it closes around the enclosed cells, reporting the place of any gap.
+finds the width-weighted centroid of each matched device (dummies, whose
+gate and terminals are one net, are left out). A against B in every
+pair, M1 against M3 and M2 against M4 in every quad, must share a
+centroid within one 5 nm grid step. ABAB and AABB pairs are
+interdigitated rather than common-centroid, and must sit apart by
+exactly one and two units of two fingers. The earlier drawing with
+mirrored halves, where M1 and M3 stood 15.14 um apart in quad_tvc, is
+kept as a case that must fail (tests/check.test).
 
-At commit 23ebf99 all 13 pairs and 9 quads passed the centroid check,
-the ABBA pairs and every quad with equal finger counts at 0 nm, and
-quad_tvc at 5046.66 nm against the 5046.67 nm that its finger counts
-give. All 9 ring cells passed the ring check. The planted fault no_quad_ring removes the tap of every ring
-and is caught by the ring check, which reports that the ringed quad has
-no ptap paint of its own.
+The stress check compares the diffusion-edge stress of the same matched
+devices, which no extracted bench can see because Magic writes no sa or
+sb. For every finger it measures sa and sb to the ends of its diffusion
+from the drawn layout, evaluates the BSIM4 stress terms of the kit's
+model bin (the shift of VTH0 and the change of U0, the latter turned
+into a threshold by Id/gm = 0.059 V for the nfet and 0.068 V for the
+pfet at 0.7 V gate and 0.9 V drain), and reports the difference of the
+width-weighted means of matched devices. The limit is 100 uV for every
+pair and quad, and 870 uV for quad_tvc, the threshold difference worth
+1 ps of converter offset at 2.0 mV/ps and a cutoff gain of 2.3. One
+finger at sa = 0.3 um and sb = 1 um was worked by hand (20.09 mV) and
+compared with an ngspice run of the kit's nfet with sa and sb set, which
+moved the gate voltage by 16.52 mV against the check's 16.99 mV VTH0
+term (tests/stress.test). ngspice 45 applies the VTH0 term but not the
+kit's U0 term, and with the U0 ratio put back as mulu0 the two agree
+within 3.2 % (7.9 % for the pfet).
+
+The ring check reads each ring cell's own tap paint and passes when it
+closes around the enclosed cells, reporting the place of any gap.
+
+The table gives the stress check on the ABBA pair benches and the
+lower devices of the converter's quad, run with ``centra::check_stress``
+on the cells and extractions of the same CI run. Each device is shifted
+by several millivolts, but every twin by the same amount.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 25 20
+
+   * - cell
+     - matched devices
+     - mean shift of each (mV)
+     - difference (uV)
+   * - pair_bench (``-nf 16``)
+     - A, B
+     - -11.58
+     - 0.0
+   * - pair_bench_nf4
+     - A, B
+     - -1.98
+     - 0.0
+   * - pair_bench_nf2
+     - A, B
+     - +3.76
+     - 0.0
+   * - quad_tvc
+     - M2, M4
+     - -3.86
+     - 0.0
+
+At commit b0215a0 every one of the 24 swept pairs and quads passed the
+centroid check at 0 nm (ABAB and AABB at their expected offsets) and the
+stress check at 0.0 uV, and all 9 ring cells passed the ring check. The
+planted fault no_quad_ring removes the tap of every ring and is caught by
+the ring check, which reports that the ringed quad has no ptap paint of
+its own.
 
 The ring check judges only whether the tap diffusion closes. Contacts,
 strap, well and spacing are left to signoff's drc and lvs.
