@@ -14,8 +14,8 @@ The make targets are listed below.
 |---|---|
 | `make cells` | builds every entry of the sweep list into build/cells and prints area, lower bound and their ratio, which is the main job for now |
 | `make tvc` | builds the cells and netlists the converter's schematic and benches into build/tvc, since the converter has no layout yet |
-| `make test` | the test command, which runs the unit tests, builds the cells and the converter's netlists, runs the library's ring and centroid checks, runs `signoff run` on signoff/prims.toml, signoff/tvc.toml and signoff/cp.toml, and prints the open rows of signoff/pending |
-| `make twins` | extracts the converter's quad and prints the capacitance of each node against its twin |
+| `make test` | the test command, which runs the unit tests, builds the cells and the converter's netlists, runs the library's ring, centroid and stress checks, runs `signoff run` on signoff/prims.toml, signoff/tvc.toml and signoff/cp.toml, and prints the open rows of signoff/pending |
+| `make twins` | extracts the converter's quad and prints the wiring and junction capacitance of each node against its twin |
 | `make thesis` | repeats the thesis's capacitor sweep on the schematic and redraws the plots under doc/img, outside CI (needs matplotlib) |
 | `python3 blocks/tvc/sizing/model.py` | the converter's sizing model, with the sizes as options |
 | `python3 blocks/tvc/sizing/study.py` | the sizing study, every candidate through `signoff sim` at every corner, outside CI |
@@ -42,7 +42,7 @@ The repository is laid out as below.
 | folder | contents |
 |---|---|
 | centra.tcl | entry point, which sources lib/ and defines namespace centra |
-| lib/ | rule values, option checks, drawing, netlist writer, area bounds and one file for each primitive |
+| lib/ | rule values, option checks, drawing toolkit, row engine, netlist writer, area bounds, the library's checks and one file for each primitive |
 | scripts/ | the cell build and the cross product of the sweep |
 | bench/ | testbenches of the primitives |
 | blocks/ | the converter's schematic, benches, post scripts and sizing model; the charge pump is not built yet |
