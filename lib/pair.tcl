@@ -154,14 +154,13 @@ proc centra::pair_shapes {opts} {
     set tapy  [expr {max($tapy, $top + $chalf + [centra::r licon.9] + [centra::r psdm.5a] + $tapc)}]
     set tapyb [expr {$w - $tapy}]
 
+    # Metal1 joins the rails over the outer dummy columns.  Without
+    # dummies the outer columns carry metal1 of their own, and the rails
+    # are left to the substrate or the well, which joins them anyway.
     set columns [dict get $plan columns]
+    set sides {}
     if {$dummies} {
         set sides [list [lindex $columns 0 0] [lindex $columns end 0]]
-    } else {
-        set offset [expr {$vhalf + [centra::r m1.2] + $vhalf}]
-        set sides [list [expr {[lindex $columns 0 0] - $offset}] [expr {[lindex $columns end 0] + $offset}]]
-        set left  [expr {[lindex $sides 0] - $vhalf}]
-        set right [expr {[lindex $sides 1] + $vhalf}]
     }
     centra::body_rails $tap $tapcontact $left $right [list $tapy $tapyb] $sides $vhalf $strap
     centra::port B metal1 $left [expr {$tapy - $strap}] $right [expr {$tapy + $strap}]
