@@ -53,6 +53,13 @@ sweep:
 	SWEEP=build/sweep/list.tcl CELLS=build/sweep/cells $(MAGIC) scripts/cells.tcl
 	signoff run build/sweep/prims.toml --only drc,lvs,pex
 
+# Every swept pair, quad and switch against the same devices drawn by the
+# kit's own generator, whose drawings are measured in a scratch folder and
+# deleted.
+.PHONY: yardstick
+yardstick:
+	$(MAGIC) scripts/kit.tcl
+
 # Total extracted capacitance of each quad node against its twin
 twins:
 	signoff extract signoff/prims.toml quad_tvc

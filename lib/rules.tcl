@@ -50,6 +50,8 @@ namespace eval centra {
         psdm.1         380
         nsdm.1         380
         psd.5a         125
+        psd.10b        70110
+        npc.5          100
 
         li.1           170
         li.3           170

@@ -56,25 +56,39 @@ test quad-netlist-open "without -cross the lower gates are ports" -body {
 } -result {{.subckt q DA GA NA SA DB GB NB SB G2A G2B B} {XUA DA GA NA B sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4} {XLA NA G2A SA B sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4}}
 
 # --- Bound, worked by hand ----------------------------------------------
-# -w 1 -l 0.15 -nf 4: six fingers a device with its dummies,
-#   row     2 x 0.125 + 6 x 0.43           = 2.83 um
-#   height  1 + 2 x 0.13                   = 1.26 um
-#   bound   4 x 2.83 x 1.26 + 0.1025 (tap) = 14.3657 um2
+# -w 1 -l 0.15 -nf 4, nfet: each device is two islands of two fingers
+# with a dummy at both ends,
+#   island   2 x 0.125 + 4 x 0.43                          = 1.97 um
+#   row      two islands 0.27 apart, 2 x 1.97 + 0.27       = 4.21 um
+# The pairs stand side by side in two rows that share one band of gate
+# contacts,
+#   width    4.21 + 0.27 + 4.21 + 2 x 0.125 (nsdm)         = 8.94 um
+#   height   2 x 0.13 (endcaps) + 2 x 1 + 2 x 0.19 + 0.17  = 2.81 um
+#   tap      beyond an end, 0.27 + 0.17 + 0.125 (psdm)
+#            less the nsdm's 0.125                         = 0.44 um
+#   bound    (8.94 + 0.44) x 2.81                          = 26.3578 um2
+# The tap in the contact band gives 8.94 x 2.97 = 26.5518, and four
+# rows stacked 4.46 x 5.82 = 25.9572 before their tap adds 0.16 of
+# height (26.6708).
 test quad-bound-hand "quad bound against the hand calculation" -body {
-    format %.4f [centra::bound quad -w 1 -l 0.15 -nf 4]
-} -result 14.3657
+    format %.6f [centra::bound quad -w 1 -l 0.15 -nf 4]
+} -result 26.357800
 
-# -nf 8 -nf2 4: rows of 10 and 6 fingers, 4.55 and 2.83 um, so
-# 2 x (4.55 + 2.83) x 1.26 + 0.1025 = 18.7001 um2.
-test quad-bound-nf2 "the lower pair's finger count sets only the lower row" -body {
-    format %.4f [centra::bound quad -w 1 -l 0.15 -nf 8 -nf2 4]
-} -result 18.7001
+test quad-bound-nf2 "two more upper fingers a device widen the rows by four pitches" -body {
+    set short [centra::bound quad -w 1 -l 0.15 -nf 4]
+    set long  [centra::bound quad -w 1 -l 0.15 -nf 8 -nf2 4]
+    format %.6f [expr {$long - $short}]
+} -result [format %.6f [expr {4 * 0.43 * 2.81}]]
 
-test quad-bound-l2 "the lower pair's length widens only the lower row" -body {
+test quad-bound-l2 "the lower pair's length widens only the lower islands" -body {
     set short [centra::bound quad -w 1 -l 0.15 -nf 4]
     set long  [centra::bound quad -w 1 -l 0.15 -l2 1 -nf 4]
-    format %.4f [expr {$long - $short}]
-} -result [format %.4f [expr {2 * 6 * 0.85 * 1.26}]]
+    format %.6f [expr {$long - $short}]
+} -result [format %.6f [expr {2 * 4 * 0.85 * 2.81}]]
+
+test quad-bound-plain "rows of one length may offset their gates across a plain gap" -body {
+    list [centra::bound_plain 150 150] [centra::bound_plain 150 1000] [centra::bound_plain 1000 1000]
+} -result {460 470 470}
 
 test quad-area-above-bound "every swept quad is at least its bound" -body {
     source [file join $root signoff sweep.tcl]

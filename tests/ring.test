@@ -129,22 +129,23 @@ test ring-truncated-bound "the bound of a ring around a truncated child fails" -
 
 # --- Bound, worked by hand ----------------------------------------------
 # The child diffbox is one ndiff box of 1 x 2 um.  A ptap ring keeps
-# difftap.3 (0.27) from it and is one licon (0.17) wide: (1 + 0.88) x
-# (2 + 0.88) = 5.4144 um2.
+# difftap.3 (0.27) from it, is one licon (0.17) wide and carries 0.125
+# of psdm outside: 0.565 a side, (1 + 1.13) x (2 + 1.13) = 6.6669 um2.
 test ring-bound-ptap "ptap ring bound against the hand calculation" -body {
     with_cases { format %.4f [centra::bound ring -around diffbox -type ptap] }
-} -result 5.4144
+} -result 6.6669
 
 # An n-well guard ring keeps its well 0.34 from the ndiff, and the well
-# stands 0.18 past the tap: clearance 0.52, outside max(0.84 - 0.18,
-# 0.17 + 0.18) = 0.66, so (1 + 2.36) x (2 + 2.36) = 14.6496 um2.
+# stands 0.18 past the tap, beyond its nsdm: clearance 0.52, outside
+# max(0.84 - 0.18, 0.17 + 0.18) = 0.66, so (1 + 2.36) x (2 + 2.36) =
+# 14.6496 um2.
 test ring-bound-ntap "ntap ring bound against the hand calculation" -body {
     with_cases { format %.4f [centra::bound ring -around diffbox -type ntap] }
 } -result 14.6496
 
-# Two 1 x 2 boxes pack into 2 x 2 at the least: 2.88 x 2.88 = 8.2944 um2.
+# Two 1 x 2 boxes pack into 2 x 2 at the least: 3.13 x 3.13 = 9.7969 um2.
 test ring-bound-two "two children pack before the ring is added" -body {
     with_cases { format %.4f [centra::bound ring -around {diffbox diffbox} -type ptap] }
-} -result 8.2944
+} -result 9.7969
 
 cleanupTests

@@ -67,22 +67,45 @@ test switch-netlist-tgate-dummies "a pfet transmission gate with dummies" -body 
 } -result {{.subckt sw A Z G GB VDD VSS} {XP A G Z VDD sky130_fd_pr__pfet_01v8 w=6.4 l=0.15 mult=1 m=1} {XN A GB Z VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 mult=1 m=1} {XPD Z GB Z VDD sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 mult=1 m=1} {XND Z G Z VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 mult=1 m=1}}
 
 # --- Bound, worked by hand ----------------------------------------------
-# nfet -w 1 -l 0.15: channel with ends (0.15 + 2 x 0.25) x 1 = 0.65,
-# endcaps 2 x 0.13 x 0.15 = 0.039, tap 0.1025, total 0.7915 um2.
+# nfet -w 1 -l 0.15, one finger:
+#   row      2 x 0.125 + 0.43                                = 0.68 um
+#   width    0.68 + 2 x 0.125 (nsdm)                         = 0.93 um
+#   height   0.13 (endcap) + 1 + 0.19 + 0.17 + 0.10 (contact
+#            at licon.14 with its npc)                       = 1.59 um
+#   tap      0.17 x 0.415 beside the contact, reaching 0.27 +
+#            0.17 + 0.125 = 0.565 past the row (0.105 more),
+#            in a band of 0.1 + 0.17 + 0.235 + 0.415 + 0.125
+#            = 1.045 um, wider than the row
+#   bound    1.045 x (1.59 + 0.105)                          = 1.771275 um2
+# The tap turned on end beside the contact gives 0.93 x 1.94 = 1.8042.
+# With the contact beyond the end on a poly bar, (0.68 + 0.125 + 0.46)
+# x (1 + 0.13 + 0.225) = 1.265 x 1.355, whose best tap gives 1.37 x
+# 1.355 = 1.85635.
 test switch-bound-hand "nfet switch bound against the hand calculation" -body {
-    format %.4f [centra::bound switch -dev nfet_01v8 -w 1 -l 0.15]
-} -result 0.7915
+    format %.6f [centra::bound switch -dev nfet_01v8 -w 1 -l 0.15]
+} -result 1.771275
 
-# The dummy adds its channel 0.15 x 0.5 and endcaps 0.039: 0.114 um2.
-test switch-bound-dummy "the dummy adds its channel and endcaps" -body {
-    format %.4f [centra::bound switch -dev nfet_01v8 -w 1 -l 0.15 -dummies 1]
-} -result 0.9055
+# The dummy adds a pitch: 1.36 x 1.695.
+test switch-bound-dummy "the dummy adds its finger" -body {
+    format %.6f [centra::bound switch -dev nfet_01v8 -w 1 -l 0.15 -dummies 1]
+} -result 2.305200
 
-# pfet in n-well: (0.65 + 0.36) x (1 + 0.36) = 1.3736 beats 0.689; with
-# its tap 1.4761, plus the nfet's 0.7915, is 2.2676 um2.
+# At -w 0.42 -l 4 the row is 4.53 um.  The contact goes beyond one end
+# on a poly bar (0.225 past the row), and the tap beyond the contact,
+# 0.19 + 0.17 + 0.235 + 0.17 + 0.125 = 0.89 past the end: (4.53 + 0.125
+# + 0.89) x (0.42 + 0.13 + 0.225) = 5.545 x 0.775, below 5.22 x 1.01 of
+# the band.
+test switch-bound-bar "a long narrow pass device takes its contact beyond its end" -body {
+    format %.6f [centra::bound switch -dev nfet_01v8 -w 0.42 -l 4]
+} -result 4.297375
+
+# Rows stacked with both gates' contacts and both taps between them.
+# Each item there is costed alone, the ntap's 0.34 + 0.18 + 0.17 + 0.27
+# = 0.96 being the greatest, with the nfet's endcap (0.13) below and the
+# n-well (0.18) above: 1.04 x (0.13 + 1 + 0.96 + 1 + 0.18) = 1.04 x 3.27.
 test switch-bound-tgate "transmission gate bound against the hand calculation" -body {
-    format %.4f [centra::bound switch -dev pfet_01v8 -w 1 -l 0.15 -tgate 1]
-} -result 2.2676
+    format %.6f [centra::bound switch -dev pfet_01v8 -w 1 -l 0.15 -tgate 1]
+} -result 3.400800
 
 test switch-area-above-bound "every swept switch is at least its bound" -body {
     source [file join $root signoff sweep.tcl]

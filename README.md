@@ -13,6 +13,7 @@ The make targets are listed below.
 | command | what it does |
 |---|---|
 | `make cells` | builds every entry of the sweep list into build/cells and prints area, lower bound and their ratio, which is the main job for now |
+| `make yardstick` | draws the devices of every swept pair, quad and switch with the kit's own Magic generator, with and without its guard ring, and prints their areas beside each cell's area, bound and ratio, also written to build/kit/yardstick.txt |
 | `make tvc` | builds the cells and netlists the converter's schematic and benches into build/tvc, since the converter has no layout yet |
 | `make test` | the test command, which runs the unit tests, builds the cells and the converter's netlists, runs the library's ring, centroid and stress checks, runs `signoff run` on signoff/prims.toml, signoff/tvc.toml and signoff/cp.toml, and prints the open rows of signoff/pending |
 | `make twins` | extracts the converter's quad and prints the wiring and junction capacitance of each node against its twin |
