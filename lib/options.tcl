@@ -17,6 +17,17 @@ proc centra::fail {primitive message} {
 }
 
 proc centra::options {primitive given spec} {
+    # The primitives read their options first, so the cell name that
+    # comes before them is checked here, from the primitive's own call.
+    # A call without a name would otherwise take its first option as the
+    # name and fail later with a misleading message.
+    if {[info level] > 1} {
+        set call [info level -1]
+        if {[namespace tail [lindex $call 0]] eq $primitive && [llength $call] > 1} {
+            centra::check_name $primitive [lindex $call 1]
+        }
+    }
+
     set values [dict create]
     set known  [dict create]
     foreach entry $spec {
@@ -125,6 +136,9 @@ proc centra::kit_device {primitive option device} {
 }
 
 proc centra::check_name {primitive name} {
+    if {[string index $name 0] eq "-"} {
+        centra::fail $primitive "the cell name is missing, the call starts with $name where the name belongs (centra::$primitive NAME ?-option value ...?)"
+    }
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
         centra::fail $primitive "the cell name must be letters, digits and underscores, got '$name'"
     }

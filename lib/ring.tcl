@@ -81,6 +81,8 @@ proc centra::layer_classes {type} {
         metal2                 { return {m2} }
         via2                   { return {m2 m3} }
         metal3                 { return {m3} }
+        via3                   { return {m3 m4} }
+        metal4                 { return {m4} }
         nwell                  { return {nwell} }
     }
     # Other diffusion types are kept as diffusion, so that they are never
@@ -98,6 +100,7 @@ proc centra::layer_classes {type} {
 }
 
 # Bounding box of every class present, and of everything as "all".
+# Metal wider than huge_met adds a class of its own (m1wide for m1).
 proc centra::mag_extents {rects} {
     set extents [dict create]
     foreach rect $rects {
@@ -115,7 +118,239 @@ proc centra::mag_extents {rects} {
     if {![dict exists $extents all]} {
         error "centra: a cell to be enclosed holds no shapes"
     }
+    dict for {class box} [centra::wide_extents $rects] {
+        dict set extents $class $box
+    }
     return $extents
+}
+
+# --------------------------------------------------------------------
+# Wide metal
+# --------------------------------------------------------------------
+
+# Spacing of each metal class to metal of the same class, and the larger
+# spacing that holds next to metal wider than huge_met.
+namespace eval centra {
+    variable wide_rules {
+        m1  {m1.2  m1.3ab}
+        m2  {m2.2  m2.3ab}
+        m3  {m3.2  m3.3cd}
+        m4  {m4.2  m4.5ab}
+    }
+}
+
+# Boxes that overlap or touch, corners included, gathered into groups.
+# Boxes are hashed into buckets so that only near ones are compared.
+proc centra::metal_groups {boxes} {
+    set size  2000
+    set count [llength $boxes]
+    set parent {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend parent $index
+    }
+
+    set buckets [dict create]
+    set index 0
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        for {set bx [expr {$x1 / $size}]} {$bx <= $x2 / $size} {incr bx} {
+            for {set by [expr {$y1 / $size}]} {$by <= $y2 / $size} {incr by} {
+                if {[dict exists $buckets $bx,$by]} {
+                    foreach other [dict get $buckets $bx,$by] {
+                        lassign [lindex $boxes $other] u1 v1 u2 v2
+                        if {$x1 > $u2 || $u1 > $x2 || $y1 > $v2 || $v1 > $y2} continue
+                        set a [centra::group_root $parent $index]
+                        set b [centra::group_root $parent $other]
+                        if {$a != $b} { lset parent $a $b }
+                    }
+                }
+                dict lappend buckets $bx,$by $index
+            }
+        }
+        incr index
+    }
+
+    set groups [dict create]
+    for {set index 0} {$index < $count} {incr index} {
+        dict lappend groups [centra::group_root $parent $index] [lindex $boxes $index]
+    }
+    return [dict values $groups]
+}
+
+proc centra::group_root {parent index} {
+    while {[lindex $parent $index] != $index} {
+        set index [lindex $parent $index]
+    }
+    return $index
+}
+
+# Bounding box of every square wider than huge_met that fits inside the
+# union of a group's boxes, or {} for none.  The union is held on the
+# grid of the boxes' own edges.  A square that fits can slide left and
+# down until it meets edges of the union, and right and up likewise, so
+# squares with a corner on that grid give the bounding box exactly.
+proc centra::wide_box {boxes} {
+    set side [expr {[centra::r huge_met] + [centra::r grid]}]
+    set xs {}
+    set ys {}
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set low  [list [lindex $xs 0] [lindex $ys 0]]
+    set high [list [lindex $xs end] [lindex $ys end]]
+    if {[lindex $high 0] - [lindex $low 0] < $side || [lindex $high 1] - [lindex $low 1] < $side} {
+        return {}
+    }
+
+    # covered grid cells
+    set nx [expr {[llength $xs] - 1}]
+    set ny [expr {[llength $ys] - 1}]
+    set full [lrepeat [expr {$nx * $ny}] 0]
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        set i1 [lsearch -sorted -integer -exact $xs $x1]
+        set i2 [lsearch -sorted -integer -exact $xs $x2]
+        set j1 [lsearch -sorted -integer -exact $ys $y1]
+        set j2 [lsearch -sorted -integer -exact $ys $y2]
+        for {set j $j1} {$j < $j2} {incr j} {
+            for {set i $i1} {$i < $i2} {incr i} {
+                lset full [expr {$j * $nx + $i}] 1
+            }
+        }
+    }
+
+    # running counts of uncovered cells
+    set row [expr {$nx + 1}]
+    set holes [lrepeat [expr {$row * ($ny + 1)}] 0]
+    for {set j 0} {$j < $ny} {incr j} {
+        for {set i 0} {$i < $nx} {incr i} {
+            lset holes [expr {($j + 1) * $row + $i + 1}] [expr {1 - [lindex $full [expr {$j * $nx + $i}]]
+                + [lindex $holes [expr {$j * $row + $i + 1}]]
+                + [lindex $holes [expr {($j + 1) * $row + $i}]]
+                - [lindex $holes [expr {$j * $row + $i}]]}]
+        }
+    }
+
+    set found {}
+    foreach corner {low high} {
+        foreach x $xs {
+            foreach y $ys {
+                if {$corner eq "low"} {
+                    set square [list $x $y [expr {$x + $side}] [expr {$y + $side}]]
+                } else {
+                    set square [list [expr {$x - $side}] [expr {$y - $side}] $x $y]
+                }
+                lassign $square x1 y1 x2 y2
+                if {$x1 < [lindex $low 0] || $y1 < [lindex $low 1] || $x2 > [lindex $high 0] || $y2 > [lindex $high 1]} continue
+                set i1 [lsearch -sorted -integer -bisect $xs $x1]
+                set i2 [expr {[lsearch -sorted -integer -bisect $xs [expr {$x2 - 1}]] + 1}]
+                set j1 [lsearch -sorted -integer -bisect $ys $y1]
+                set j2 [expr {[lsearch -sorted -integer -bisect $ys [expr {$y2 - 1}]] + 1}]
+                set empty [expr {[lindex $holes [expr {$j2 * $row + $i2}]] - [lindex $holes [expr {$j1 * $row + $i2}]]
+                    - [lindex $holes [expr {$j2 * $row + $i1}]] + [lindex $holes [expr {$j1 * $row + $i1}]]}]
+                if {$empty} continue
+                set found [centra::box_union $found $square]
+            }
+        }
+    }
+    return $found
+}
+
+proc centra::box_union {a b} {
+    if {![llength $a]} { return $b }
+    if {![llength $b]} { return $a }
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [list [expr {min($ax1,$bx1)}] [expr {min($ay1,$by1)}] [expr {max($ax2,$bx2)}] [expr {max($ay2,$by2)}]]
+}
+
+# Boxes of the rects {layer x1 y1 x2 y2} whose layer is of a class.
+proc centra::class_boxes {rects class} {
+    set boxes {}
+    foreach rect $rects {
+        lassign $rect layer x1 y1 x2 y2
+        set numbers [lrange $rect 1 end]
+        if {[llength $numbers] != 4 || ![centra::check_integers $numbers] || $x1 >= $x2 || $y1 >= $y2} {
+            error "centra: garbled rect '$rect', not a layer and four nm edges"
+        }
+        if {$class in [centra::layer_classes $layer]} {
+            lappend boxes $numbers
+        }
+    }
+    return $boxes
+}
+
+# Groups of a class's boxes that hold wide metal, each as {wide boxes}:
+# the bounding box of its wide part and the group's boxes.
+proc centra::wide_metal {rects class} {
+    set boxes [centra::class_boxes $rects $class]
+    set wide {}
+    foreach group [centra::metal_groups $boxes] {
+        set box [centra::wide_box $group]
+        if {[llength $box]} {
+            lappend wide [list $box $group]
+        }
+    }
+    return $wide
+}
+
+# Bounding box of the wide part of each metal class, as class m1wide
+# and so on.
+proc centra::wide_extents {rects} {
+    variable wide_rules
+    set extents [dict create]
+    foreach class [dict keys $wide_rules] {
+        set box {}
+        foreach entry [centra::wide_metal $rects $class] {
+            set box [centra::box_union $box [lindex $entry 0]]
+        }
+        if {[llength $box]} {
+            dict set extents ${class}wide $box
+        }
+    }
+    return $extents
+}
+
+# Metal of a class that lies closer to a group's wide part than the
+# wide-metal spacing, from other groups.  Returns {wide box distance}
+# for each, distance in nm (Euclidean, 0 inside the wide box).  The
+# wide part is taken as its bounding box, so this can report too much.
+# Notches inside one group are not measured.
+proc centra::wide_spacing {rects class} {
+    variable wide_rules
+    if {![dict exists $wide_rules $class]} {
+        error "centra: metal class $class has no wide-metal rule"
+    }
+    set space [centra::r [lindex [dict get $wide_rules $class] 1]]
+    set found {}
+    set wide [centra::wide_metal $rects $class]
+    if {![llength $wide]} {
+        return {}
+    }
+    set boxes [centra::class_boxes $rects $class]
+    foreach entry $wide {
+        lassign $entry box group
+        lassign $box wx1 wy1 wx2 wy2
+        set own [dict create]
+        foreach member $group {
+            dict set own $member 1
+        }
+        foreach other $boxes {
+            if {[dict exists $own $other]} continue
+            lassign $other x1 y1 x2 y2
+            set dx [expr {max(0, $x1 - $wx2, $wx1 - $x2)}]
+            set dy [expr {max(0, $y1 - $wy2, $wy1 - $y2)}]
+            set distance [expr {sqrt($dx * $dx + $dy * $dy)}]
+            if {$distance < $space} {
+                lappend found [list $box $other [expr {round($distance)}]]
+            }
+        }
+    }
+    return $found
 }
 
 # Subcircuit blocks of a .spice file, continuation lines joined.
@@ -273,6 +508,16 @@ proc centra::ring_filled {type boxes} {
 
 # Least distance between two classes of different cells.
 proc centra::class_spacing {a b filled} {
+    variable wide_rules
+    dict for {class rules} $wide_rules {
+        if {$a in [list $class ${class}wide] && $b in [list $class ${class}wide]} {
+            if {$a eq $class && $b eq $class} {
+                return [centra::r [lindex $rules 0]]
+            }
+            return [centra::r [lindex $rules 1]]
+        }
+    }
+
     set pair [lsort [list $a $b]]
     ::switch -- [join $pair ,] {
         all,all     { return 0 }
@@ -280,9 +525,6 @@ proc centra::class_spacing {a b filled} {
         diff,poly   { return [centra::r poly.4] }
         poly,poly   { return [centra::r poly.2] }
         li,li       { return [centra::r li.3] }
-        m1,m1       { return [centra::r m1.2] }
-        m2,m2       { return [centra::r m2.2] }
-        m3,m3       { return [centra::r m3.2] }
         ndiff,nwell { return [centra::r difftap.9] }
         nwell,ptap  { return [centra::r difftap.11] }
         nwell,nwell {
@@ -360,7 +602,8 @@ proc centra::ring_rules {type filled strap} {
         [list 0 li [centra::r li.3]]]
     if {$strap} {
         lassign [centra::strap_reach] li m1
-        lappend rules [list $li li [centra::r li.3]] [list $m1 m1 [centra::r m1.2]]
+        lappend rules [list $li li [centra::r li.3]] [list $m1 m1 [centra::r m1.2]] \
+            [list $m1 m1wide [centra::r m1.3ab]]
     }
     if {$type eq "ptap"} {
         lappend rules [list 0 nwell [centra::r difftap.11]]
@@ -421,18 +664,36 @@ proc centra::ring_clearance {extents rules} {
     return $clear
 }
 
-# A body port is joined to the strap by a metal1 bar, up when no other
-# metal1 lies above it, else down.  Returns up, down or "".
+# A body port is joined to the strap by a metal1 bar centred on it and
+# no wider than huge_met, so that the bar and the port's rail never
+# become wide metal, however long the bar runs past a taller cell.
+# Returns the bar's x extent.
+proc centra::bar_span {box} {
+    lassign $box x1 y1 x2 y2
+    set width [expr {min($x2 - $x1, [centra::r huge_met])}]
+    set left  [expr {$x1 + [centra::down [expr {($x2 - $x1 - $width) / 2}]]}]
+    return [list $left [expr {$left + $width}]]
+}
+
+# The bar runs up when no metal1 of any cell lies above it within m1.2,
+# or within m1.3ab of wide metal1, else down.  Returns up, down or "".
 proc centra::bar_side {children box} {
     lassign $box px1 py1 px2 py2
-    set space [centra::r m1.2]
     set up 1
     set down 1
     foreach child $children {
         set offset [dict get $child offset]
+        set near {}
         foreach rect [dict get $child rects] {
             if {"m1" ni [centra::layer_classes [lindex $rect 0]]} continue
-            lassign [centra::moved [lrange $rect 1 4] $offset] x1 y1 x2 y2
+            lappend near [list [centra::moved [lrange $rect 1 4] $offset] [centra::r m1.2]]
+        }
+        if {[dict exists $child extents m1wide]} {
+            lappend near [list [centra::moved [dict get $child extents m1wide] $offset] [centra::r m1.3ab]]
+        }
+        foreach entry $near {
+            lassign $entry rect space
+            lassign $rect x1 y1 x2 y2
             if {$x2 <= $px1 - $space || $x1 >= $px2 + $space} continue
             if {$y2 > $py2} { set up 0 }
             if {$y1 < $py1} { set down 0 }
@@ -472,11 +733,13 @@ proc centra::ring_shapes {opts children} {
                 if {[lindex $box 2] - [lindex $box 0] < [centra::r m1.1]} {
                     centra::fail ring "-around cell [dict get $child cell] has its body port $port narrower than m1.1, so it can't be joined to the ring"
                 }
-                set side [centra::bar_side $children $box]
+                lassign [centra::bar_span $box] bx1 bx2
+                set bar [list $bx1 [lindex $box 1] $bx2 [lindex $box 3]]
+                set side [centra::bar_side $children $bar]
                 if {$side eq ""} {
                     centra::fail ring "-around cell [dict get $child cell] has metal1 above and below its body port $port, so it can't be joined to the ring"
                 }
-                lappend bars [list $side {*}$box]
+                lappend bars [list $side {*}$bar]
                 continue
             }
             if {$layer ni {metal1 metal2 metal3}} {

@@ -13,6 +13,11 @@
 # -l at the minimum and long.  The list covers every legal pair of values
 # of any two options of a primitive at least once (pairwise cover), which
 # tests/sweep.test checks.
+#
+# xp, xq and xg are the library's own example, kept exactly as typed, so
+# the options it leaves out take their defaults.  xg, its reverse and the
+# three-cell ring enclose cells of unequal height, whose body bars run
+# past the taller cells to the strap.
 
 namespace eval centra {
     variable sweep {
@@ -55,5 +60,10 @@ namespace eval centra {
         ring   ring_ptap_switch               {-around switchn_w6p4_l1_t0_d1 -type ptap -net VSS}
         ring   ring_ptap_tgate                {-around switchp_w6p4_l0p15_t1_d1 -type ptap -net VSS}
         ring   ring_ntap_tgate                {-around switchp_w6p4_l0p15_t1_d1 -type ntap -net VGUARD}
+        pair   xp                             {-dev nfet_01v8 -w 5 -l 0.15 -nf 16 -pattern ABBA -dummies 1}
+        quad   xq                             {-dev nfet_01v8 -w 5 -l 0.15 -cross 1}
+        ring   xg                             {-around {xp xq} -type ptap}
+        ring   xg_reverse                     {-around {xq xp} -type ptap}
+        ring   ring_ptap_three                {-around {pairn_w5_l1_nf8_aabb_d0 quadn_w5_l1_1_nf4_4_x1 switchn_w6p4_l1_t0_d1} -type ptap -net VSS}
     }
 }

@@ -107,4 +107,57 @@ test pair-no-file-on-error "a call that fails while drawing leaves no file" -set
     set centra::outdir $saved
 } -result {1 {}}
 
+# --- Cell name ----------------------------------------------------------
+# Without its name a call takes its first option as the name, so each
+# primitive must say that the name is missing before it reads or draws
+# anything.
+foreach {primitive call} {
+    pair    {centra::pair -dev nfet_01v8 -w 5}
+    quad    {centra::quad -dev nfet_01v8 -w 5 -l 0.15 -cross 1}
+    switch  {centra::switch -dev nfet_01v8 -w 5}
+    ring    {centra::ring -around {xp xq} -type ptap}
+} {
+    test $primitive-no-name "$primitive refuses a call without a cell name and names the problem" -setup {
+        set saved $centra::outdir
+        set centra::outdir [makeDirectory unnamed]
+    } -body {
+        list [refused $call] [glob -nocomplain -directory $centra::outdir *]
+    } -cleanup {
+        removeDirectory unnamed
+        set centra::outdir $saved
+    } -match glob -result [list "centra::$primitive: the cell name is missing*starts with -*" {}]
+}
+
+test pair-no-name-odd "a lone option without a name is refused as a missing name" -body {
+    refused {centra::pair -nf 4 -w 5 -l 0.15}
+} -match glob -result "*the cell name is missing, the call starts with -nf*"
+
+test pair-no-arguments "a call with nothing at all names the missing name" -body {
+    refused {centra::pair}
+} -match glob -result {*should be "centra::pair name*}
+
+# A legal name gets past every check, to the drawing, which needs Magic.
+foreach {primitive call} {
+    pair    {centra::pair named_pair -dev nfet_01v8 -w 5 -nf 4}
+    quad    {centra::quad named_quad -dev nfet_01v8 -w 5 -l 0.15 -cross 1}
+    switch  {centra::switch named_switch -dev nfet_01v8 -w 5}
+} {
+    test $primitive-named "$primitive takes a legal name" -body {
+        refused $call
+    } -match glob -result "*drawing named_$primitive needs Magic*"
+}
+
+test ring-named "ring takes a legal name" -setup {
+    set saved $centra::outdir
+    set centra::outdir [file join $here cases ring]
+} -body {
+    refused {centra::ring named_ring -around strip -type ptap}
+} -cleanup {
+    set centra::outdir $saved
+} -match glob -result "*drawing named_ring needs Magic*"
+
+test options-direct "options read outside a primitive's own call skip the name" -body {
+    dict get [centra::options pair {-w 5} $centra::pair_spec] -w
+} -result 5
+
 cleanupTests

@@ -44,11 +44,11 @@ set values(quad) {
     -cross    {0 1}
 }
 
+# Options left out take the quad's defaults, and the lower pair's follow
+# the upper pair's, as the quad itself reads them.
 test sweep-quad-cover "the sweep covers every legal pair of quad values" -body {
     uncovered quad $values(quad) [lmap entry [entries_of quad] {
-        if {![dict exists $entry -l2]} { dict set entry -l2 [dict get $entry -l] }
-        if {![dict exists $entry -nf2]} { dict set entry -nf2 [dict get $entry -nf] }
-        set entry
+        centra::quad_check probe [centra::options quad $entry $centra::quad_spec] $entry
     }]
 } -result {}
 
@@ -80,6 +80,29 @@ test sweep-ring-cover "the sweep covers both ring types around each kind of cell
     }
     uncovered ringcover {-type {ptap ntap} -child {n p np}} $entries
 } -result {}
+
+test sweep-ring-order "every ring encloses cells swept before it" -body {
+    set built {}
+    set early {}
+    foreach {primitive name options} $centra::sweep {
+        if {$primitive eq "ring"} {
+            foreach cell [dict get $options -around] {
+                if {$cell ni $built} { lappend early $name:$cell }
+            }
+        }
+        lappend built $name
+    }
+    set early
+} -result {}
+
+# The library's own example, kept as typed, and its reverse order.
+test sweep-example-ring "the example ring around a pair and a quad is swept as typed, in both orders" -body {
+    set found {}
+    foreach {primitive name options} $centra::sweep {
+        if {$name in {xp xq xg xg_reverse}} { lappend found $primitive $name $options }
+    }
+    set found
+} -result {pair xp {-dev nfet_01v8 -w 5 -l 0.15 -nf 16 -pattern ABBA -dummies 1} quad xq {-dev nfet_01v8 -w 5 -l 0.15 -cross 1} ring xg {-around {xp xq} -type ptap} ring xg_reverse {-around {xq xp} -type ptap}}
 
 test sweep-legal "every swept entry passes its own option checks" -body {
     set bad {}

@@ -1,0 +1,4 @@
+* bodywide, a hand-written test input: an nfet body rail beside and below a wide plate
+.subckt bodywide B
+M1 B B B B sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends bodywide
