@@ -205,27 +205,45 @@ rules between its tap, its well and the cells' layers allow. An ntap ring
 fills its n-well over the interior when every enclosed cell is itself in
 an n-well, and otherwise draws a well ring at least 0.84 um wide. A body
 port of an enclosed cell that taps the ring's own substrate or well is
-joined to the ring by metal1 and is not a separate port. The ring's net
-is labelled on a metal1 strap with mcons along the top.
+joined to the ring by a metal1 bar and is not a separate port. Each bar
+is centred on its port and held to 3 um in width, so that a bar and the
+rail it joins never form metal wider than the wide-metal rules' 3 um,
+however far the bar runs to reach the ring past a taller neighbour.
+Where an enclosed cell itself carries metal wider than 3 um, the cells
+are placed, and the strap and bars kept, at the wide-metal spacing of
+that layer (m1.3ab, m2.3ab, m3.3cd, m4.5ab). The ring's net is labelled
+on a metal1 strap with mcons along the top.
 
 An ntap ring whose net has the same name as the body port of an enclosed
 cell in a separate well is refused, with a message that names both ports.
 Such a guard ring must be given another net name.
+
+Two weaknesses were found in rings outside the sweep and are not mended.
+A ptap ring around a small switch beside the quad bench, in either order,
+fails the KLayout rules nsdm.2 and psdm.2 next to the switch, because
+cells are placed by their diffusion spacing alone and the select layers
+that Magic adds leave slivers under 0.38 um. An ntap ring around an nfet
+cell and another cell whose body is the substrate fails lvs, because the
+two bodies get separate ports but are joined through the substrate.
 
 3 Area
 ------
 
 The area of a cell is its bounding box as Magic writes it, including the
 select implants that Magic adds 0.125 um around every diffusion and tap,
-which is also signoff's ``CELL.area_um2``. The bound is the sum of the
-areas that every legal drawing must hold and that cannot overlap, with no
-routing and no implants: the diffusion row with its gates, contacted ends
-and poly endcaps, one minimum tap per body type, and for a ring the
-enclosed cells and the least ring around them. The bound of one case of
-each primitive is worked by hand in tests/bound.test, tests/switch.test
-and tests/ring.test.
+which is also signoff's ``CELL.area_um2``. The bound (lib/bound.tcl) is
+the box of the least drawing that the call asks for, with no routing. It
+counts contacted diffusion ends, a poly contact for each gate net with its
+spacing to diffusion and the nitride cut that Magic writes around it, the
+select implants, the n-well around a pfet, and one tap of each body type
+kept clear of the diffusion. Every placement of the contacts and the tap
+(beside a row, in a band between rows, beyond an end) is costed and the
+least is kept. A pair is bounded as one row of its fingers and dummies, a
+quad as the 2-D cross of section 2.2, and a switch's dummy as one more
+finger. The bound of one case of each primitive is worked by hand in
+tests/bound.test, tests/quad.test, tests/switch.test and tests/ring.test.
 
-The table gives each swept cell, from ``make cells`` at commit b0215a0.
+The table gives each swept cell, from ``make cells`` at commit 342c706.
 
 .. list-table::
    :header-rows: 1
@@ -239,168 +257,168 @@ The table gives each swept cell, from ``make cells`` at commit b0215a0.
    * - pair_bench
      - pair
      - 121.110
-     - 78.319
-     - 1.55
+     - 86.108
+     - 1.41
    * - pair_bench_nf2
      - pair
      - 32.736
-     - 14.988
-     - 2.18
+     - 17.541
+     - 1.87
    * - pair_bench_nf4
      - pair
      - 45.361
-     - 24.035
-     - 1.89
+     - 27.336
+     - 1.66
    * - pairn_w0p42_l0p15_nf2_abab_d0
      - pair
-     - 9.151
-     - 1.442
-     - 6.35
+     - 6.704
+     - 2.475
+     - 2.71
    * - pairp_w0p42_l1_nf8_abba_d2
      - pair
      - 99.691
-     - 17.680
-     - 5.64
+     - 29.448
+     - 3.39
    * - pairp_w5_l0p15_nf32_aabb_d1
      - pair
      - 215.976
-     - 150.696
-     - 1.43
+     - 167.310
+     - 1.29
    * - pairn_w5_l1_nf8_aabb_d0
      - pair
-     - 159.939
-     - 109.142
-     - 1.47
+     - 153.993
+     - 119.481
+     - 1.29
    * - pairn_w5_l0p15_nf32_abba_d2
      - pair
      - 234.733
-     - 155.220
-     - 1.51
+     - 168.706
+     - 1.39
    * - pairp_w5_l1_nf2_abab_d1
      - pair
      - 61.761
-     - 41.814
-     - 1.48
+     - 48.082
+     - 1.28
    * - pairn_w0p42_l0p15_nf8_abab_d1
      - pair
      - 24.885
-     - 5.536
-     - 4.50
+     - 8.767
+     - 2.84
    * - pairp_w0p42_l1_nf32_abab_d0
      - pair
-     - 260.854
-     - 55.978
-     - 4.66
+     - 258.319
+     - 91.682
+     - 2.82
    * - pairn_w0p42_l0p15_nf2_abab_d2
      - pair
      - 11.899
-     - 2.612
-     - 4.56
+     - 4.393
+     - 2.71
    * - pairn_w0p42_l0p15_nf8_aabb_d2
      - pair
      - 27.482
-     - 6.120
-     - 4.49
+     - 9.635
+     - 2.85
    * - pairn_w0p42_l0p15_nf8_abba_d0
      - pair
-     - 26.304
-     - 4.951
-     - 5.31
+     - 23.858
+     - 7.898
+     - 3.02
    * - pairn_w0p42_l0p15_nf8_abba_d1
      - pair
      - 29.052
-     - 5.536
-     - 5.25
+     - 8.767
+     - 3.31
    * - quad_bench
      - quad
      - 247.042
-     - 168.212
-     - 1.47
+     - 211.282
+     - 1.17
    * - quad_tvc
      - quad
      - 426.802
-     - 306.866
-     - 1.39
+     - 363.000
+     - 1.18
    * - quadn_w0p42_l0p15_0p15_nf4_4_x0
      - quad
      - 50.666
-     - 7.800
-     - 6.50
+     - 15.477
+     - 3.27
    * - quadp_w0p42_l1_1_nf16_16_x1
      - quad
      - 306.593
-     - 63.451
-     - 4.83
+     - 99.010
+     - 3.10
    * - quadp_w5_l0p15_0p15_nf16_16_x0
      - quad
      - 252.688
-     - 168.212
-     - 1.50
+     - 214.426
+     - 1.18
    * - quadn_w5_l1_1_nf4_4_x1
      - quad
      - 289.157
-     - 166.950
-     - 1.73
+     - 247.264
+     - 1.17
    * - quadn_w0p42_l0p15_0p15_nf4_16_x1
      - quad
      - 109.283
-     - 14.818
-     - 7.38
+     - 23.991
+     - 4.56
    * - quadn_w0p42_l0p15_1_nf16_4_x0
      - quad
      - 127.914
-     - 21.754
-     - 5.88
+     - 35.211
+     - 3.63
    * - quadp_w0p42_l1_0p15_nf4_4_x0
      - quad
      - 130.414
-     - 14.736
-     - 8.85
+     - 29.974
+     - 4.35
    * - switchn_w0p42_l0p15_t0_d0
      - switch
      - 1.414
-     - 0.414
-     - 3.41
+     - 1.165
+     - 1.21
    * - switchp_w6p4_l0p15_t1_d1
      - switch
      - 23.317
-     - 11.751
-     - 1.98
+     - 20.683
+     - 1.13
    * - switchp_w6p4_l1_t0_d0
      - switch
      - 13.759
-     - 12.676
-     - 1.09
+     - 13.608
+     - 1.01
    * - switchn_w0p42_l1_t1_d0
      - switch
      - 5.112
-     - 2.546
-     - 2.01
+     - 3.568
+     - 1.43
    * - switchn_w6p4_l1_t0_d1
      - switch
      - 22.386
-     - 13.422
-     - 1.67
+     - 21.711
+     - 1.03
    * - switchp_w0p42_l0p15_t0_d0
      - switch
      - 1.690
-     - 0.890
-     - 1.90
+     - 1.287
+     - 1.31
    * - quad_bench_ring
      - ring
      - 278.880
-     - 269.575
-     - 1.03
+     - 278.775
+     - 1.00
    * - ring_ptap_pn
      - ring
      - 18.798
-     - 16.635
-     - 1.13
+     - 18.750
+     - 1.00
    * - ring_ptap_pp
      - ring
      - 75.862
-     - 71.564
-     - 1.06
+     - 75.862
+     - 1.00
    * - ring_ntap_pp
      - ring
      - 76.386
@@ -408,36 +426,340 @@ The table gives each swept cell, from ``make cells`` at commit b0215a0.
      - 1.00
    * - ring_ntap_pn
      - ring
-     - 22.231
-     - 22.231
-     - 1.00
+     - 20.394
+     - 18.746
+     - 1.09
    * - ring_ptap_pair2
      - ring
      - 163.857
-     - 143.616
-     - 1.14
+     - 152.897
+     - 1.07
    * - ring_ptap_switch
      - ring
      - 32.200
-     - 26.768
-     - 1.20
+     - 29.621
+     - 1.09
    * - ring_ptap_tgate
      - ring
      - 37.893
-     - 33.157
-     - 1.14
+     - 37.552
+     - 1.01
    * - ring_ntap_tgate
      - ring
      - 102.372
      - 58.174
      - 1.76
+   * - xp
+     - pair
+     - 121.110
+     - 86.108
+     - 1.41
+   * - xq
+     - quad
+     - 114.533
+     - 98.031
+     - 1.17
+   * - xg
+     - ring
+     - 580.602
+     - 461.439
+     - 1.26
+   * - xg_reverse
+     - ring
+     - 580.602
+     - 461.439
+     - 1.26
+   * - ring_ptap_three
+     - ring
+     - 963.597
+     - 569.921
+     - 1.69
 
-The worst ratio is 8.85, for the smallest pfet quad with unequal
-lengths. At 0.42 um width the metal2 tracks, the gate straps and the taps
-set the height, and the bound counts none of them. A bound that counts
-every layer of a drawable device, and a comparison with the kit's own
-device generator, follow with the ring repair. Wide devices come within 1.6 of the bound. The ring's
-bound contains the enclosed cells, so its ratio measures the ring alone.
+At 0.42 um width the metal2 tracks, the gate straps and the taps set the
+height of pairs and quads, and the bound counts none of them. Wide
+devices come within 1.41 of the bound. The ring's bound contains the
+enclosed cells, so its ratio measures the ring alone.
+
+The next table compares every swept transistor cell with the same
+devices drawn by the kit's own Magic generator, from ``make yardstick`` at
+commit 342c706. Each kit device has the cell's w, l and total fingers.
+Devices of one type and length are one kit device (a pair's A and B, or a
+quad's four devices when ``-l2`` equals ``-l``), devices of another length
+or type (a quad's lower pair, a transmission gate's complement) are drawn
+apart and their areas summed, and a switch's dummy is not drawn. Areas
+are boxes as Magic writes them, implants included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - cell
+     - Centra (um2)
+     - kit with ring (um2)
+     - kit without ring (um2)
+     - Centra over kit with ring
+   * - pair_bench
+     - 121.110
+     - 118.271
+     - 94.128
+     - 1.02
+   * - pair_bench_nf2
+     - 32.736
+     - 24.325
+     - 14.563
+     - 1.35
+   * - pair_bench_nf4
+     - 45.361
+     - 37.746
+     - 25.930
+     - 1.20
+   * - pairn_w0p42_l0p15_nf2_abab_d0
+     - 6.704
+     - 8.387
+     - 3.296
+     - 0.80
+   * - pairp_w0p42_l1_nf8_abba_d2
+     - 99.691
+     - 58.229
+     - 30.445
+     - 1.71
+   * - pairp_w5_l0p15_nf32_aabb_d1
+     - 215.976
+     - 232.884
+     - 188.534
+     - 0.93
+   * - pairn_w5_l1_nf8_aabb_d0
+     - 153.993
+     - 155.178
+     - 125.386
+     - 0.99
+   * - pairn_w5_l0p15_nf32_abba_d2
+     - 234.733
+     - 225.637
+     - 185.059
+     - 1.04
+   * - pairp_w5_l1_nf2_abab_d1
+     - 61.761
+     - 49.108
+     - 34.918
+     - 1.26
+   * - pairn_w0p42_l0p15_nf8_abab_d1
+     - 24.885
+     - 22.268
+     - 11.015
+     - 1.12
+   * - pairp_w0p42_l1_nf32_abab_d0
+     - 258.319
+     - 219.840
+     - 118.990
+     - 1.18
+   * - pairn_w0p42_l0p15_nf2_abab_d2
+     - 11.899
+     - 8.387
+     - 3.296
+     - 1.42
+   * - pairn_w0p42_l0p15_nf8_aabb_d2
+     - 27.482
+     - 22.268
+     - 11.015
+     - 1.23
+   * - pairn_w0p42_l0p15_nf8_abba_d0
+     - 23.858
+     - 22.268
+     - 11.015
+     - 1.07
+   * - pairn_w0p42_l0p15_nf8_abba_d1
+     - 29.052
+     - 22.268
+     - 11.015
+     - 1.30
+   * - quad_bench
+     - 247.042
+     - 225.637
+     - 185.059
+     - 1.09
+   * - quad_tvc
+     - 426.802
+     - 413.249
+     - 337.914
+     - 1.03
+   * - quadn_w0p42_l0p15_0p15_nf4_4_x0
+     - 50.666
+     - 22.268
+     - 11.015
+     - 2.28
+   * - quadp_w0p42_l1_1_nf16_16_x1
+     - 306.593
+     - 219.840
+     - 118.990
+     - 1.39
+   * - quadp_w5_l0p15_0p15_nf16_16_x0
+     - 252.688
+     - 232.884
+     - 188.534
+     - 1.09
+   * - quadn_w5_l1_1_nf4_4_x1
+     - 289.157
+     - 155.178
+     - 125.386
+     - 1.86
+   * - quadn_w0p42_l0p15_0p15_nf4_16_x1
+     - 109.283
+     - 50.032
+     - 26.452
+     - 2.18
+   * - quadn_w0p42_l0p15_1_nf16_4_x0
+     - 127.914
+     - 69.408
+     - 35.858
+     - 1.84
+   * - quadp_w0p42_l1_0p15_nf4_4_x0
+     - 130.414
+     - 45.675
+     - 22.108
+     - 2.86
+   * - switchn_w0p42_l0p15_t0_d0
+     - 1.414
+     - 4.820
+     - 1.313
+     - 0.29
+   * - switchp_w6p4_l0p15_t1_d1
+     - 23.317
+     - 34.905
+     - 15.251
+     - 0.67
+   * - switchp_w6p4_l1_t0_d0
+     - 13.759
+     - 25.426
+     - 14.375
+     - 0.54
+   * - switchn_w0p42_l1_t1_d0
+     - 5.112
+     - 14.594
+     - 5.226
+     - 0.35
+   * - switchn_w6p4_l1_t0_d1
+     - 22.386
+     - 23.912
+     - 13.396
+     - 0.94
+   * - switchp_w0p42_l0p15_t0_d0
+     - 1.690
+     - 5.507
+     - 1.559
+     - 0.31
+   * - xp
+     - 121.110
+     - 118.271
+     - 94.128
+     - 1.02
+   * - xq
+     - 114.533
+     - 64.588
+     - 48.662
+     - 1.77
+
+Centra over the kit's guard-ringed device runs from 0.29 to 2.86, with a
+median of 1.11. Every switch is smaller than the kit's device, whose
+guard ring dominates small devices, and so are the smallest ABAB pair and
+the wide AABB pairs. Against the kit's device the pairs have a shorter
+finger pitch (l + 0.28 um against 0.48 um at l = 0.15 um) and ends about
+1.06 um narrower, but they are taller, because A's gate bar and strap lie
+above the row and B's below, and a tap band with its metal1 rail runs on
+each side. At w = 5 um that is 0.35 um (nfet) and 0.26 um (pfet) of extra
+height; at w = 0.42 um the three metal2 tracks (DA, S, DB) span 1.06 um
+over a 0.42 um row and push the bars and taps out, 0.61 um (nfet) and
+0.52 um (pfet) in all.
+
+The cells above the kit's device carry what the kit's device does not.
+The table lists, for each, the parts that put it there, measured on the
+drawn shapes against the kit device's box. A dummy finger adds one pitch
+(0.43 um at l = 0.15 um, 1.28 um at l = 1 um), and ABBA's second diffusion
+adds 0.52 um of width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 10 55
+
+   * - cell
+     - over kit
+     - parts that the cell must carry
+   * - pair_bench, xp
+     - 1.02
+     - 4 dummies (+1.72 um) and the second diffusion (+0.52 um) against the
+       shorter pitch (-1.60 um) and ends (-1.06 um); the extra height
+   * - pair_bench_nf2
+     - 1.35
+     - dummies and the second diffusion, 2.24 um of its 4.46 um width
+   * - pair_bench_nf4
+     - 1.20
+     - the same parts
+   * - pairp_w0p42_l1_nf8_abba_d2
+     - 1.71
+     - 8 dummies at 1.28 um (10.24 um) and the second diffusion
+   * - pairn_w5_l0p15_nf32_abba_d2
+     - 1.04
+     - 8 dummies (+3.44 um) and the second diffusion against the pitch
+       (-3.20 um) and ends
+   * - pairp_w5_l1_nf2_abab_d1
+     - 1.26
+     - 2 dummies at 1.28 um
+   * - pairn_w0p42_l0p15_nf8_abab_d1
+     - 1.12
+     - the extra height of the three tracks alone
+   * - pairp_w0p42_l1_nf32_abab_d0
+     - 1.18
+     - the extra height of the three tracks alone
+   * - pairn_w0p42_l0p15_nf2_abab_d2
+     - 1.42
+     - 4 dummies
+   * - pairn_w0p42_l0p15_nf8_aabb_d2
+     - 1.23
+     - 4 dummies and the extra height
+   * - pairn_w0p42_l0p15_nf8_abba_d0
+     - 1.07
+     - the second diffusion and the extra height
+   * - pairn_w0p42_l0p15_nf8_abba_d1
+     - 1.30
+     - 4 dummies, the second diffusion and the extra height
+   * - quad_bench, quad_tvc, quadp_w5_l0p15_0p15_nf16_16_x0
+     - 1.03 to 1.09
+     - 16 dummies (10 to 19 % of the row width), three tap rails, two gate
+       bands and four tracks a row (22 % of the height at w = 5 um)
+   * - quadn_w5_l1_1_nf4_4_x1, xq
+     - 1.86, 1.77
+     - 16 dummies against 16 active fingers
+   * - quadp_w0p42_l1_1_nf16_16_x1
+     - 1.39
+     - dummies (19 %) and the vertical margins, 85 % of the height at
+       w = 0.42 um, where four tracks stand 1.54 um over a 0.42 um row
+   * - quadn_w0p42_l0p15_1_nf16_4_x0, quadn_w0p42_l0p15_0p15_nf4_16_x1
+     - 1.84, 2.18
+     - the vertical margins, dummies, and rows of unequal length, which
+       leave the shorter rows partly empty (56 % of the upper rows)
+   * - quadn_w0p42_l0p15_0p15_nf4_4_x0
+     - 2.28
+     - 16 dummies (39 % of the width) and the vertical margins (85 %)
+   * - quadp_w0p42_l1_0p15_nf4_4_x0
+     - 2.86
+     - dummies (45 % of the upper rows), lower rows 63 % empty, and the
+       vertical margins
+
+Every one of these parts follows from the matching rules of section 2:
+dummy ends on every diffusion, ABBA's second diffusion and the quad's two
+islands a device make every finger see its twin's diffusion ends, and the
+full-width tracks give twin nets the same wire. The narrow cells were
+shrunk where the layout showed waste. A pair without dummies no longer
+joins its tap rails in metal1 beside the outer columns, since the
+substrate or the well joins them anyway, which took the smallest ABAB pair
+from 9.151 to 6.704 um2, below the kit's 8.387 um2. The gate bars of
+narrow pairs stand where the metal1 of the three tracks ends, not at the
+poly rule, and the bars of wide pairs stand one poly spacing past the
+other device's endcaps, which interdigitated gates need. A further cut in
+the height of narrow pairs and quads would need fewer tracks over the row.
+The two arrangements considered do not give it: a net moved to metal3
+still needs a metal2 landing pad between the other tracks, as tall as a
+track, and tracks beside the row put the twin nets on unequal wire.
 
 The quad grew with the redraw, because each device now has two islands
 with dummy ends of their own, four rows instead of two, and full-width

@@ -6,11 +6,14 @@
 """Runs the converter's benches through `signoff sim --schematic` for a
 set of candidate sizes at every corner, and writes one table.
 
-    python3 blocks/tvc/sizing/study.py [--only NAME ...] [--jobs 4]
+    python3 blocks/tvc/sizing/study.py [--only NAME ...] [--jobs 2]
 
 Each candidate is the netlisted schematic build/tvc/tvc.spice with the
-sizes of M1/M3, M2/M4 and the four capacitors replaced.  Results go to
-build/study/results.csv and build/study/results.md.
+sizes of M1/M3, M2/M4, the four capacitors and the switches replaced.
+Results go to build/study/results.csv.  --jobs candidates run side by
+side, and each `signoff sim` is held to 4 / jobs cores (`-j`), so that
+no more than four ngspice runs share the machine.  The throttle study,
+throttle.py, runs its candidates through the same procedures.
 """
 
 import argparse
@@ -70,6 +73,9 @@ CANDIDATES = {
 }
 
 BENCHES = ["transfer", "offset", "cycle", "supply"]
+
+# ngspice runs at once over the whole study, one thread each
+CORES = 4
 
 
 def sizes(overrides):
@@ -145,17 +151,23 @@ def area_um2(size):
     return plates + 600.0 + quad + 300.0
 
 
-FIGURE = re.compile(r"^(\w+) (\w+): (.*)$")
+FIGURE = re.compile(r"^(\w+) (\w+)((?: [\w.+-]+=\S+)*): (.*)$")
 
 
-def parse(output):
-    """Figures of `signoff sim` lines 'bench corner: name=value, ...'."""
+def parse(output, point=""):
+    """Figures of `signoff sim` lines 'bench corner: name=value, ...', or
+    of the lines 'bench corner point: ...' of one point of --at, such as
+    'full=1'."""
     found = {}
+    wanted = sorted(point.split())
     for line in output.splitlines():
         match = FIGURE.match(line.strip())
         if not match:
             continue
-        bench, corner, rest = match.groups()
+        bench, corner, at, rest = match.groups()
+        given = sorted(word.replace("=1.0", "=1") for word in at.split())
+        if given != wanted:
+            continue
         for item in rest.split(","):
             if "=" not in item:
                 continue
@@ -184,7 +196,16 @@ def candidate(out, prefix, name, overrides, base_text, benches_text, maker):
     return config
 
 
-def run(name, overrides, base_text, benches_text):
+def sim(config, benches, cores, *options):
+    """One `signoff sim` of a candidate's configuration on its schematic,
+    held to cores parallel ngspice runs.  Returns (command, output)."""
+    command = ["signoff", "sim", os.path.relpath(config, ROOT), *benches, "--schematic",
+               "-j", str(cores), *options]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    return command, done.stdout + done.stderr
+
+
+def run(name, overrides, base_text, benches_text, cores=CORES):
     folder = os.path.join(OUT, name)
     size = sizes(overrides)
     config = candidate(OUT, "study", name, overrides, base_text, benches_text,
@@ -192,15 +213,12 @@ def run(name, overrides, base_text, benches_text):
     figures = {}
     log = []
     for bench in BENCHES:
-        command = ["signoff", "sim", os.path.relpath(config, ROOT), bench, "--schematic"]
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        log.append(done.stdout + done.stderr)
-        figures.update(parse(done.stdout))
-    command = ["signoff", "sim", os.path.relpath(config, ROOT), "offset", "--schematic",
-               "--corner", "tt", "--samples", "30"]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    log.append(done.stdout + done.stderr)
-    samples = parse_samples(done.stdout, name)
+        command, output = sim(config, [bench], cores)
+        log.append(output)
+        figures.update(parse(output))
+    command, output = sim(config, ["offset"], cores, "--corner", "tt", "--samples", "30")
+    log.append(output)
+    samples = parse_samples(output, name)
     with open(os.path.join(folder, "study.log"), "w") as handle:
         handle.write("\n".join(log))
     with open(os.path.join(folder, "figures.json"), "w") as handle:
@@ -221,10 +239,10 @@ def stored(name):
     return name, data["size"], figures, data["samples"]
 
 
-def parse_samples(output, name):
+def parse_samples(output, name, prefix="study"):
     """Mean +- 3 sigma bounds and sigma of the 30-sample offset run."""
     bounds = []
-    values = os.path.join(ROOT, "build", "signoff", f"study_{name}.sim.offset", "spec", "values.csv")
+    values = os.path.join(ROOT, "build", "signoff", f"{prefix}_{name}.sim.offset", "spec", "values.csv")
     if os.path.exists(values):
         with open(values) as handle:
             for row in csv.DictReader(handle):
@@ -242,7 +260,8 @@ def parse_samples(output, name):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--only", nargs="*", default=None)
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, choices=[1, 2], default=2,
+                        help="candidates at once; each signoff sim gets 4 / jobs cores")
     args = parser.parse_args()
 
     with open(NETLIST) as handle:
@@ -257,7 +276,8 @@ def main():
     os.makedirs(OUT, exist_ok=True)
     results = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        jobs = [pool.submit(run, name, CANDIDATES[name], base_text, benches_text) for name in names]
+        jobs = [pool.submit(run, name, CANDIDATES[name], base_text, benches_text, CORES // args.jobs)
+                for name in names]
         for job in jobs:
             results.append(job.result())
 
