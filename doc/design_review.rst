@@ -216,9 +216,11 @@ adds it.
      - Wide-metal rules in lib/rules.tcl and the ring's straps held to them;
        the sweep gains the user's ring as typed, its reverse and three cells
        of unequal height.
-     - The wide-metal rule values are in lib/rules.tcl and checked against
-       the kit's deck (tests/draw.test). The ring repair and its swept rings
-       are not yet built; added with step 5 (ring issue).
+     - The wide-metal rule values in lib/rules.tcl, checked against the
+       kit's deck (tests/draw.test); the ring's bars held under 3 um and
+       its geometry tests in tests/ring.test; signoff's drc, lvs and pex on
+       the swept rings xg (the user's call as typed), xg_reverse and
+       ring_ptap_three in CI.
    * - R13
      - The bound leaves out implant enclosures and gate contacts, so its
        ratios say nothing of waste; the smallest pair is larger than the
@@ -229,8 +231,10 @@ adds it.
        every even nf.
      - ABBA at every even nf: tests/options.test, tests/geometry.test and
        the swept pair_bench_nf2 and pair_bench_nf4, whose offsets the pair
-       bench prints. The bound and the yardstick are not yet built; added
-       with step 5 (ring issue).
+       bench prints. The bound's hand cases in tests/bound.test,
+       tests/quad.test, tests/switch.test and tests/ring.test, and ``make
+       yardstick`` (tests/kit.test), whose table is in the primitives
+       datasheet, section 3.
    * - R14
      - At 2.0 mV/ps the output at 316 ps is 451 mV and the SNDR 20 dB. A
        throttle of 80 um x 2 um puts about 1.3 pF on the other half's C1,
