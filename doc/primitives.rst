@@ -800,16 +800,21 @@ Magic writes, and the extent of the shape list gives 121.110 um2
 4 Sign-off
 ----------
 
-The sweep list signoff/sweep.tcl names 39 cells and covers every legal
-pair of option values of pair, quad and switch, and both ring types
-around nfet, pfet and mixed cells, which tests/sweep.test checks. The
+The sweep list signoff/sweep.tcl names 44 cells and covers every legal
+pair of option values of pair, quad and switch, both ring types around
+nfet, pfet and mixed cells, the library's example ring as typed (xg
+around xp and xq), its reverse, and a ring around three cells of unequal
+height, which tests/sweep.test checks. The
 run ``signoff run signoff/prims.toml`` in CI at commit b0215a0 passed drc
 (the KLayout deck and Magic's full rules), lvs and pex on all 39 cells,
 and the planted faults poly_spacing and no_quad_ring were both caught.
-``make sweep`` built the full cross product of 210 pair and switch cells
-at commit 7f1baeb, before the quad existed, and all 210 passed drc, lvs
-and pex. The cross product now holds the quad and ABBA at every even
-``-nf``, and has not been run again since.
+``make sweep`` built the full cross product at commit 342c706: 192
+pairs (ABBA at every swept ``-nf``), 128 quads, 40 switches and 2 rings,
+362 cells, and all 362 passed drc, lvs and pex. The worst ratio of area
+to bound was 5.81, for the quads of 0.42 um width whose upper and lower
+devices differ in length and finger count (``-w 0.42 -l 0.15 -l2 1 -nf 4
+-nf2 16``, 302.40 um2 against 52.04 um2), where the shorter rows stand
+partly empty.
 
 The table gives the locked row pair_offset, measured by
 bench/prims/pair.spice on the extracted pair_bench cell (``-nf 16``) with

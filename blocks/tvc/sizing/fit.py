@@ -30,7 +30,7 @@ OUTPUT = os.path.join(HERE, "params.json")
 # Finger widths and lengths in um.  The model interpolates between
 # them and refuses sizes outside.
 WIDTHS = (1.0, 3.0, 5.0, 7.0, 10.0)
-LENGTHS = (0.15, 0.25, 0.5, 1.0)
+LENGTHS = (0.15, 0.25, 0.5, 1.0, 2.0, 4.0)
 
 # Capacitance scales with width to a few percent, so it is tabulated
 # per um at one finger width for each length.

@@ -34,7 +34,10 @@ CONFIG = os.path.join(ROOT, "signoff", "tvc.toml")
 UNIT_UM = 15.66
 SMALL_UM = 11.04
 
-BASE = {"c": 1.0, "nf1": 16, "w1": 5, "l1": 0.15, "nf2": 16, "w2": 5, "l2": 0.15, "mp": 6.4, "mn": 2}
+# mrp and mrn are the reset driver's widths, which the schematic has
+# held at 4 and 2 um since the first study.
+BASE = {"c": 1.0, "nf1": 16, "w1": 5, "l1": 0.15, "nf2": 16, "w2": 5, "l2": 0.15, "mp": 6.4, "mn": 2,
+        "mrp": 4, "mrn": 2}
 
 CANDIDATES = {
     "base":      {},
@@ -120,13 +123,17 @@ def netlist(base_text, size):
                 width = width / 2
             line = re.sub(r"w=\S+ l=", f"w={number(width)} l=", line)
             seen.add(name)
+        elif name in ("XMRP", "XMRN"):
+            width = size["mrp"] if name == "XMRP" else size["mrn"]
+            line = re.sub(r"w=\S+ l=", f"w={number(width)} l=", line)
+            seen.add(name)
         elif name in ("XC1A", "XC2A", "XC1B", "XC2B"):
             line = re.sub(r"w=\S+ l=\S+ mult=\S+ m=\S+",
                           f"w={number(plate)} l={number(plate)} mult={count} m={count}", line)
             seen.add(name)
         lines.append(line)
     missing = {"XM1", "XM2", "XM3", "XM4", "XC1A", "XC2A", "XC1B", "XC2B",
-               "XMP1", "XMP2", "XMP1D", "XMP2D", "XMN1", "XMN2", "XMN1D", "XMN2D"} - seen
+               "XMP1", "XMP2", "XMP1D", "XMP2D", "XMN1", "XMN2", "XMN1D", "XMN2D", "XMRP", "XMRN"} - seen
     if missing:
         raise ValueError(f"the netlist has no {', '.join(sorted(missing))}")
     return "\n".join(lines) + "\n"
@@ -140,15 +147,22 @@ def bench_blocks(config_text):
     return "\n".join(block.strip() + "\n" for block in blocks)
 
 
+# switch and driver widths up to which the plan's 300 um2 holds
+SWITCH_UM = 2 * (12.8 + 6.4 + 4 + 2) + 4 + 2
+
+
 def area_um2(size):
     """The plan's area estimate: capacitor plates at 2 fF/um2 with 5 %
     for spacing, strip and routing 600 um2, the quad and its ring scaled
-    from 400 um2 by gate pitch area, switches and driver 300 um2."""
+    from 400 um2 by gate pitch area, switches and driver 300 um2, scaled
+    by their total width where it passes that of MP 12.8 um, MN 4 um and
+    the 4 and 2 um driver."""
     plates = 4 * size["c"] * 1000.0 / 2.0 * 1.05
     pitch = lambda nf, w, l: nf * w * (l + 0.28)
     quad = 400.0 * (pitch(size["nf1"], size["w1"], size["l1"]) + pitch(size["nf2"], size["w2"], size["l2"])) \
         / (2 * pitch(16, 5, 0.15))
-    return plates + 600.0 + quad + 300.0
+    switches = 2 * 1.5 * (size["mp"] + size["mn"]) + size.get("mrp", 4) + size.get("mrn", 2)
+    return plates + 600.0 + quad + 300.0 * max(1.0, switches / SWITCH_UM)
 
 
 FIGURE = re.compile(r"^(\w+) (\w+)((?: [\w.+-]+=\S+)*): (.*)$")

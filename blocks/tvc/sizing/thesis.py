@@ -245,19 +245,19 @@ def bench_block(config_text, bench="transfer"):
     return blocks[0].strip() + "\n"
 
 
-def run_folder(name):
-    return os.path.join(ROOT, "build", "signoff", f"thesis_{name}.sim.transfer", "spec", "transfer")
+def run_folder(name, prefix="thesis"):
+    return os.path.join(ROOT, "build", "signoff", f"{prefix}_{name}.sim.transfer", "spec", "transfer")
 
 
-def transfer_path(name):
-    """The transfer.dat of the design's last full run at tt."""
-    folder = run_folder(name)
+def transfer_path(name, corner="tt", prefix="thesis"):
+    """The transfer.dat of the design's last full run at one corner."""
+    folder = run_folder(name, prefix)
     found = []
     if os.path.isdir(folder):
         found = [entry for entry in sorted(os.listdir(folder))
-                 if entry.startswith("tt") and "full" in entry]
+                 if re.match(rf"{corner}\b(?!_)", entry) and "full" in entry]
     if len(found) != 1:
-        raise ThesisError(f"{folder} holds {len(found)} full runs at tt, not one")
+        raise ThesisError(f"{folder} holds {len(found)} full runs at {corner}, not one")
     return os.path.join(folder, found[0], "transfer.dat")
 
 
