@@ -805,8 +805,8 @@ pair of option values of pair, quad and switch, both ring types around
 nfet, pfet and mixed cells, the library's example ring as typed (xg
 around xp and xq), its reverse, and a ring around three cells of unequal
 height, which tests/sweep.test checks. The
-run ``signoff run signoff/prims.toml`` in CI at commit b0215a0 passed drc
-(the KLayout deck and Magic's full rules), lvs and pex on all 39 cells,
+run ``signoff run signoff/prims.toml`` in CI at commit dfd3682 passed drc
+(the KLayout deck and Magic's full rules), lvs and pex on all 44 cells,
 and the planted faults poly_spacing and no_quad_ring were both caught.
 ``make sweep`` built the full cross product at commit 342c706: 192
 pairs (ABBA at every swept ``-nf``), 128 quads, 40 switches and 2 rings,
@@ -1022,9 +1022,9 @@ by several millivolts, but every twin by the same amount.
      - -3.86
      - 0.0
 
-At commit b0215a0 every one of the 24 swept pairs and quads passed the
-centroid check at 0 nm (ABAB and AABB at their expected offsets) and the
-stress check at 0.0 uV, and all 9 ring cells passed the ring check. The
+In CI at commit dfd3682 every one of the 26 swept pairs and quads passed
+the centroid check at 0 nm (ABAB and AABB at their expected offsets) and
+the stress check at 0.0 uV, and all 12 ring cells passed the ring check. The
 planted fault no_quad_ring removes the tap of every ring and is caught by
 the ring check, which reports that the ringed quad has no ptap paint of
 its own.

@@ -171,6 +171,52 @@ class Gain(unittest.TestCase):
 
 
 # --------------------------------------------------------------------
+# Throttle gate across the halves
+# --------------------------------------------------------------------
+
+class ThrottleGate(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.params = model.load(PARAMS)
+        cls.corner, _ = model.corner_data(cls.params, "tt")
+
+    def converter(self, length):
+        fet = lambda w, l, nf: model.Fet(self.params, self.corner, w, l, nf)
+        return model.Converter(fet(5, 0.15, 32), fet(5, length, 16), fet(5, 0.15, 32), fet(5, length, 16),
+                               1.5e-12, 1.5e-12, 1.8)
+
+    def test_gate_is_the_other_half_c1(self):
+        converter = self.converter(2.0)
+        gates = {id(fet): gate for fet, drain, gate, source in converter.devices()}
+        self.assertEqual(gates[id(converter.throttle[0])], 3)
+        self.assertEqual(gates[id(converter.throttle[1])], 0)
+
+    def test_gate_charge_loads_the_other_half_c1(self):
+        # At the start of a conversion M2 is on with VC1B at VDD and NA,
+        # VC2A at VSS; C1B then carries its capacitor, M3's drain and M2's
+        # gate, and nothing of half A but M2's gate-channel coupling.
+        state = [1.8, 0.0, 0.0, 1.8, 0.0, 0.0]
+        for length in (0.5, 2.0):
+            with self.subTest(length=length):
+                converter = self.converter(length)
+                inverse, _ = converter.capacitance(state, converter.inputs(-1e-9, 0.0))
+                matrix = model.invert(inverse)
+                gate = converter.throttle[0].charge(1.8, 0.0, 0.0)
+                drain = converter.switch[1].charge(0.0 - 0.0, 1.8 - 0.0, 0.0)
+                self.assertAlmostEqual(matrix[3][3], 1.5e-12 + gate["gg"] + drain["dd"], delta=1e-16)
+                self.assertAlmostEqual(matrix[3][2], gate["gs"], delta=1e-16)
+                self.assertAlmostEqual(matrix[2][3], gate["sg"], delta=1e-16)
+
+    def test_gate_charge_grows_with_length(self):
+        # about 8.3 fF/um2 over 16 x 5 um x L
+        short = model.figures(self.params, "tt", 5, 32, 0.15, 5, 16, 0.5, 1.5e-12)["gate_pf"]
+        long = model.figures(self.params, "tt", 5, 32, 0.15, 5, 16, 2.0, 1.5e-12)["gate_pf"]
+        self.assertAlmostEqual(short, 0.0083 * 80 * 0.5, delta=0.1 * 0.0083 * 80 * 0.5)
+        self.assertAlmostEqual(long, 0.0083 * 80 * 2.0, delta=0.1 * 0.0083 * 80 * 2.0)
+
+
+# --------------------------------------------------------------------
 # Mismatch from the kit's constants
 # --------------------------------------------------------------------
 

@@ -340,7 +340,9 @@ class Converter:
     def devices(self):
         """Each device as (fet, drain, gate, source) node numbers.
 
-        A node number of -1 is PHI1 and -2 is PHI2.
+        A node number of -1 is PHI1 and -2 is PHI2.  A throttle's gate is
+        the other half's C1, so its gate charge enters that node's row
+        and couples the halves.
         """
         result = []
         for half in (0, 1):
@@ -460,6 +462,9 @@ def figures(params, corner_name, w, nf, l, w2, nf2, l2, c):
     throttle[0].shift = 0.0
     sensitivity = abs(high - low) / (2 * VT_STEP)
 
+    # M2's gate charge on C1B when a conversion starts
+    gate = throttle[0].charge(corner["vdd"], 0.0, 0.0)["gg"]
+
     # share of M2 and M4 in mean +- 3 sigma
     sigma = sigma_vt(params["mismatch"], w2, l2, nf2)
     offset = (3 * math.sqrt(2) * sigma * 1e3 * sensitivity / gain
@@ -471,6 +476,7 @@ def figures(params, corner_name, w, nf, l, w2, nf2, l2, c):
         "sensitivity_v_per_v": sensitivity,
         "sigma_vt_mv": sigma * 1e3,
         "c_corner_pf": capacitance * 1e12,
+        "gate_pf": gate * 1e12,
     }
 
 
@@ -552,6 +558,7 @@ def main(argv=None):
     print(f"sensitivity_v_per_v = {result['sensitivity_v_per_v']:.4f}")
     print(f"sigma_vt_mv = {result['sigma_vt_mv']:.4f}")
     print(f"c_corner_pf = {result['c_corner_pf']:.4f}")
+    print(f"gate_pf = {result['gate_pf']:.4f}")
     return 0
 
 

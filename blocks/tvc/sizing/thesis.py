@@ -255,7 +255,7 @@ def transfer_path(name, corner="tt", prefix="thesis"):
     found = []
     if os.path.isdir(folder):
         found = [entry for entry in sorted(os.listdir(folder))
-                 if re.match(rf"{corner}\b(?!_)", entry) and "full" in entry]
+                 if entry.startswith(f"{corner}_full")]
     if len(found) != 1:
         raise ThesisError(f"{folder} holds {len(found)} full runs at {corner}, not one")
     return os.path.join(folder, found[0], "transfer.dat")

@@ -202,26 +202,35 @@ def run(name, size, base_text, benches_text, cores):
         handle.write("\n".join(log))
 
     corners = {}
-    problems = []
     for corner in CORNERS:
         figures = {f"{bench}.{key}": value for (bench, where, key), value in short.items() if where == corner}
         figures.update({f"full.{key}": value for (bench, where, key), value in full.items() if where == corner})
+        corners[corner] = figures
+    record = {"name": name, "size": size, "commit": commit(), "seconds": round(time.time() - start),
+              "runs": runs_made(name), "samples": samples, "corners": corners}
+    return score(record)
+
+
+def score(record):
+    """Adds the static SNDR of every corner's full transfer to a record,
+    lists what it lacks, and stores it."""
+    name = record["name"]
+    problems = []
+    for corner, figures in record["corners"].items():
         try:
             figures.update({f"static.{key}": value for key, value in static_sndr(name, corner).items()})
         except thesis.ThesisError as error:
             problems.append(f"{corner}: {error}")
-        corners[corner] = figures
     needed = ["transfer.gain_mv_per_ps", "transfer.inl_pct", "cycle.cycle_ns", "supply.iavg_ua",
               "fft.sndr_db", "full.sat_mv", "static.sndr_db", "offset.offset_ps"]
-    for corner, figures in corners.items():
+    for corner, figures in record["corners"].items():
         missing = [key for key in needed if key not in figures]
         if missing:
             problems.append(f"{corner} lacks {', '.join(missing)}")
-    if samples is None:
+    if record["samples"] is None:
         problems.append("the 30-sample offset run gave no figure")
-    record = {"name": name, "size": size, "commit": commit(), "seconds": round(time.time() - start),
-              "runs": runs_made(name), "samples": samples, "corners": corners, "problems": problems}
-    with open(os.path.join(folder, "figures.json"), "w") as handle:
+    record["problems"] = problems
+    with open(os.path.join(OUT, name, "figures.json"), "w") as handle:
         json.dump(record, handle, indent=1)
     print(f"throttle: {name} in {record['seconds']} s, {record['runs']} ngspice runs"
           + (f"; {'; '.join(problems)}" if problems else ""), flush=True)
@@ -366,7 +375,15 @@ def main():
                         help="candidates at once; each signoff sim gets 4 / jobs cores")
     parser.add_argument("--table", action="store_true",
                         help="write the committed table from the stored figures, and run nothing")
+    parser.add_argument("--rescore", action="store_true",
+                        help="read the static SNDR again off the stored full transfers, and run nothing")
     args = parser.parse_args()
+
+    if args.rescore:
+        for name in args.only or list(CANDIDATES):
+            if stored(name):
+                score(stored(name))
+        return
 
     if args.table:
         records = [stored(name) for name in CANDIDATES]
