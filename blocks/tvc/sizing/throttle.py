@@ -122,8 +122,22 @@ COARSE = {
     "l4nf16":  switched(l2=4, nf2=16),
 }
 
-# Refinement around the best of the coarse pass.
+# Refinement. The coarse pass gave the SNDR mostly by the throttle's W/L
+# (about 24 dB at 40, 28 to 31 dB at 20, best at the longer L) and the
+# gain at ss_hot mostly by W/L and the gate load, so that only L = 1 um at
+# W/L 40 kept 0.8 mV/ps. The refinement tries W/L between 30 and 40 near
+# L = 1 um, M1 at half its fingers, and W/L 20 to 30 with C cut to 1 pF to
+# buy the gain back. From L = 2 um the reset came out 0.4 to 0.8 ns slower
+# than the rule gave, so those candidates take a larger margin.
 REFINE = {
+    "l1nf7":     switched(l2=1, nf2=7),
+    "l1p5nf10":  switched(l2=1.5, nf2=10),
+    "l0p75nf6":  switched(l2=0.75, nf2=6),
+    "l1nf8m16":  switched(l2=1, nf2=8, nf1=16),
+    "l1nf6c1":   switched(l2=1, nf2=6, c=1.0),
+    "l2nf12":    switched(1.5, l2=2, nf2=12),
+    "l2nf8c1":   switched(1.5, l2=2, nf2=8, c=1.0),
+    "l3nf12c1":  switched(1.5, l2=3, nf2=12, c=1.0),
 }
 
 STAGES = {"coarse": COARSE, "refine": REFINE}
