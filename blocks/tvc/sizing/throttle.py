@@ -197,6 +197,7 @@ def static_sndr(name, corner):
 def run(name, size, base_text, benches_text, cores):
     folder = os.path.join(OUT, name)
     config = study.candidate(OUT, PREFIX, name, size, base_text, benches_text, MAKER)
+    made_at = commit()
     start = time.time()
     log = []
 
@@ -220,7 +221,7 @@ def run(name, size, base_text, benches_text, cores):
         figures = {f"{bench}.{key}": value for (bench, where, key), value in short.items() if where == corner}
         figures.update({f"full.{key}": value for (bench, where, key), value in full.items() if where == corner})
         corners[corner] = figures
-    record = {"name": name, "size": size, "commit": commit(), "seconds": round(time.time() - start),
+    record = {"name": name, "size": size, "commit": made_at, "seconds": round(time.time() - start),
               "runs": runs_made(name), "samples": samples, "corners": corners}
     return score(record)
 
