@@ -41,13 +41,13 @@ class Switches(unittest.TestCase):
     def test_given_widths_are_kept(self):
         size = throttle.switched(l2=4, mp=20)
         self.assertEqual(size["mp"], 20)
-        self.assertGreater(size["mn"], throttle.CHOSEN["mn"])
+        self.assertGreater(size["mn"], throttle.PREVIOUS["mn"])
 
     def test_rounded_up(self):
         for margin in (1.0, 1.013, 1.25, 1.6):
             with self.subTest(margin=margin):
                 size = throttle.switched(margin, l2=1.5, nf2=10)
-                exact = throttle.CHOSEN["mp"] * margin * throttle.load_pf(size) / throttle.load_pf(throttle.CHOSEN)
+                exact = throttle.PREVIOUS["mp"] * margin * throttle.load_pf(size) / throttle.load_pf(throttle.PREVIOUS)
                 self.assertGreaterEqual(size["mp"] + 1e-9, exact)
                 self.assertLess(size["mp"] - exact, 0.1)
 

@@ -121,9 +121,9 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@
 }
 C {sky130_fd_pr/nfet_01v8.sym} -580 -360 0 0 {name=M2
 W=5
-L=0.5
+L=1
 nf=1
-mult=16
+mult=8
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@mult"
@@ -139,9 +139,9 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@
 }
 C {sky130_fd_pr/nfet_01v8.sym} 580 -360 0 1 {name=M4
 W=5
-L=0.5
+L=1
 nf=1
-mult=16
+mult=8
 model=nfet_01v8
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@mult"
@@ -179,7 +179,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@MF m=@MF"
 }
 C {sky130_fd_pr/pfet_01v8.sym} -580 -700 0 0 {name=MP1
-W=12.8
+W=16
 L=0.15
 nf=1
 mult=1
@@ -188,7 +188,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@mult"
 }
 C {sky130_fd_pr/pfet_01v8.sym} 580 -700 0 1 {name=MP2
-W=12.8
+W=16
 L=0.15
 nf=1
 mult=1
@@ -197,7 +197,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@mult"
 }
 C {sky130_fd_pr/pfet_01v8.sym} -420 -600 0 0 {name=MP1D
-W=6.4
+W=8
 L=0.15
 nf=1
 mult=1
@@ -206,7 +206,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@mult"
 }
 C {sky130_fd_pr/pfet_01v8.sym} 420 -600 0 1 {name=MP2D
-W=6.4
+W=8
 L=0.15
 nf=1
 mult=1
@@ -215,7 +215,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@mult"
 }
 C {sky130_fd_pr/nfet_01v8.sym} -580 -140 0 0 {name=MN1
-W=4
+W=5
 L=0.15
 nf=1
 mult=1
@@ -224,7 +224,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@mult"
 }
 C {sky130_fd_pr/nfet_01v8.sym} 580 -140 0 1 {name=MN2
-W=4
+W=5
 L=0.15
 nf=1
 mult=1
@@ -233,7 +233,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@mult"
 }
 C {sky130_fd_pr/nfet_01v8.sym} -420 -260 0 0 {name=MN1D
-W=2
+W=2.5
 L=0.15
 nf=1
 mult=1
@@ -242,7 +242,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@mult"
 }
 C {sky130_fd_pr/nfet_01v8.sym} 420 -260 0 1 {name=MN2D
-W=2
+W=2.5
 L=0.15
 nf=1
 mult=1
@@ -251,7 +251,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@mult"
 }
 C {sky130_fd_pr/pfet_01v8.sym} -20 -700 0 0 {name=MRP
-W=4
+W=5
 L=0.15
 nf=1
 mult=1
@@ -260,7 +260,7 @@ spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@mult"
 }
 C {sky130_fd_pr/nfet_01v8.sym} -20 -580 0 0 {name=MRN
-W=2
+W=2.5
 L=0.15
 nf=1
 mult=1

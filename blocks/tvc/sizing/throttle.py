@@ -75,8 +75,8 @@ INPUT_DB = -10.0
 # Sizes
 # --------------------------------------------------------------------
 
-# The previous choice (doc/tvc.rst, section 4.5).
-CHOSEN = {"c": 1.5, "nf1": 32, "w1": 5, "l1": 0.15, "nf2": 16, "w2": 5, "l2": 0.5,
+# the choice before this study
+PREVIOUS = {"c": 1.5, "nf1": 32, "w1": 5, "l1": 0.15, "nf2": 16, "w2": 5, "l2": 0.5,
           "mp": 12.8, "mn": 4, "mrp": 4, "mrn": 2}
 
 # Gate capacitance of nfet_01v8 per area (tox 4.15 nm), pF/um2.
@@ -97,13 +97,13 @@ def load_pf(size):
 def switched(margin=MARGIN, **overrides):
     """The previous choice with overrides, and the switches and reset
     driver scaled to the node load, rounded up to 0.1 um."""
-    size = dict(CHOSEN)
+    size = dict(PREVIOUS)
     size.update(overrides)
-    scale = margin * load_pf(size) / load_pf(CHOSEN)
+    scale = margin * load_pf(size) / load_pf(PREVIOUS)
     up = lambda width: math.ceil(width * scale * 10 - 1e-6) / 10
     for key in ("mp", "mn", "mrp", "mrn"):
         if key not in overrides:
-            size[key] = up(CHOSEN[key])
+            size[key] = up(PREVIOUS[key])
     return size
 
 
@@ -139,6 +139,9 @@ REFINE = {
     "l2nf8c1":   switched(1.5, l2=2, nf2=8, c=1.0),
     "l3nf12c1":  switched(1.5, l2=3, nf2=12, c=1.0),
 }
+
+# Of the candidates that count, l1nf8 has the best worst-corner SNDR.
+CHOICE = "l1nf8"
 
 STAGES = {"coarse": COARSE, "refine": REFINE}
 CANDIDATES = {**COARSE, **REFINE}
@@ -311,11 +314,11 @@ def write_table(records):
              f"at four ngspice jobs.")
 
     # every corner
-    keys = ["candidate", "stage", "corner"] + list(CHOSEN) + ["area_um2"]
+    keys = ["candidate", "stage", "corner"] + list(PREVIOUS) + ["area_um2"]
     rows = []
     for record in records:
         stage = next(name for name, table in STAGES.items() if record["name"] in table)
-        common = {"candidate": record["name"], "stage": stage, **{key: record["size"][key] for key in CHOSEN},
+        common = {"candidate": record["name"], "stage": stage, **{key: record["size"][key] for key in PREVIOUS},
                   "area_um2": round(study.area_um2(record["size"]), 1)}
         for corner in CORNERS:
             row = dict(common, corner=corner)
@@ -363,7 +366,8 @@ def write_table(records):
             f"{number(s['inl'], 2)} | {number(s['cycle'], 2)} | {number(s['supply'], 1)} | "
             f"{s['offset']:.2f} | {number(s['static'], 2)} | {number(s['fft'], 2)} | "
             f"{number(s['limit'], 0)} | {s['area']:.0f} | "
-            f"{'yes' if s['counts'] else 'no'}{', 30 dB' if s['stretch'] else ''} |")
+            f"{'yes' if s['counts'] else 'no'}{', 30 dB' if s['stretch'] else ''}"
+            f"{', chosen' if record['name'] == CHOICE else ''} |")
     lines += ["", "SNDR at -10 dB at every corner, static / fft bench (dB):", "",
               "| candidate | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
     for record in records:
