@@ -117,10 +117,13 @@ end
 
 class Gain(unittest.TestCase):
 
+    # the plan's feasibility point
+    NETLIST = "tvc.spice"
+    SIZES = ["--w", "5", "--nf", "16", "--l", "0.15", "--l2", "0.15", "--c", "1p"]
+
     @classmethod
     def setUpClass(cls):
-        cls.result = run("--corner", "tt", "--w", "5", "--nf", "16", "--l", "0.15",
-                         "--l2", "0.15", "--c", "1p")
+        cls.result = run("--corner", "tt", *cls.SIZES)
 
     def simulated_gain(self):
         ngspice = shutil.which("ngspice")
@@ -134,7 +137,7 @@ class Gain(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             deck = os.path.join(folder, "transfer.spice")
             with open(deck, "w") as handle:
-                handle.write(DECK.format(library=library, netlist=case("tvc.spice"),
+                handle.write(DECK.format(library=library, netlist=case(self.NETLIST),
                                          skews=SKEWS, middle=SKEWS // 2))
             result = subprocess.run(
                 [ngspice, "-b", deck], cwd=folder, capture_output=True,
@@ -168,6 +171,37 @@ class Gain(unittest.TestCase):
                 value = figure(result.stdout, name)
                 self.assertIsNotNone(value, result.stdout)
                 self.assertGreater(value, 0)
+
+
+class ChosenGain(Gain):
+
+    # The throttle study's choice, whose 1 um throttles put 0.33 pF of gate
+    # on the other half's C1.
+    NETLIST = "chosen.spice"
+    SIZES = ["--w", "5", "--nf", "32", "--l", "0.15", "--w2", "5", "--nf2", "8", "--l2", "1",
+             "--c", "1.5p"]
+
+    def test_case_holds_the_schematic_sizes(self):
+        schematic = os.path.join(ROOT, "blocks", "tvc", "tvc.sch")
+        with open(schematic) as handle:
+            drawn = {name: dict(re.findall(r"^(W|L|mult|MF)=(\S+)$", body, re.MULTILINE))
+                     for name, body in re.findall(r"\{name=(\w+)\n(.*?)\}", handle.read(), re.DOTALL)}
+        with open(case(self.NETLIST)) as handle:
+            listed = {words[0][1:]: dict(word.split("=") for word in words if "=" in word)
+                      for words in (line.split() for line in handle if line.startswith("X"))}
+        self.assertEqual(set(drawn), set(listed))
+        for name, sizes in drawn.items():
+            with self.subTest(device=name):
+                self.assertEqual(float(sizes["W"]), float(listed[name]["w"]))
+                self.assertEqual(float(sizes["L"]), float(listed[name]["l"]))
+                self.assertEqual(int(sizes.get("mult", sizes.get("MF"))), int(listed[name]["mult"]))
+
+        # the model's sizes
+        options = dict(zip(self.SIZES[0::2], self.SIZES[1::2]))
+        self.assertEqual(float(options["--nf"]), float(listed["M1"]["mult"]))
+        self.assertEqual(float(options["--nf2"]), float(listed["M2"]["mult"]))
+        self.assertEqual(float(options["--l2"]), float(listed["M2"]["l"]))
+        self.assertEqual(float(options["--c"].rstrip("p")), 0.5 * float(listed["C1A"]["mult"]))
 
 
 # --------------------------------------------------------------------

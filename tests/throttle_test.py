@@ -82,6 +82,21 @@ class Netlist(unittest.TestCase):
             study.netlist(text, throttle.switched())
 
 
+class Choice(unittest.TestCase):
+
+    def test_thesis_draws_the_chosen_candidate(self):
+        self.assertEqual(study.sizes(thesis.CHOSEN), throttle.CANDIDATES[throttle.CHOICE])
+        self.assertEqual(study.sizes(thesis.PREVIOUS), throttle.PREVIOUS)
+
+    def test_chosen_netlist_is_the_model_case(self):
+        with open(os.path.join(ROOT, "tests", "cases", "throttle", "tvc.spice")) as handle:
+            made = study.netlist(handle.read(), throttle.CANDIDATES[throttle.CHOICE])
+        with open(os.path.join(ROOT, "tests", "cases", "sizing", "chosen.spice")) as handle:
+            case = handle.read()
+        devices = lambda text: sorted(line for line in text.splitlines() if line.startswith("X"))
+        self.assertEqual(devices(made), devices(case))
+
+
 # --------------------------------------------------------------------
 # Figures of signoff sim
 # --------------------------------------------------------------------

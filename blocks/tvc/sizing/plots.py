@@ -112,24 +112,34 @@ def sndr_figure(curves, designs, title, text, path):
     finish(figure, text, path)
 
 
+# The first study's choice is drawn thin and grey behind the chosen design.
+COMPARED = [("chosen", "chosen", {}),
+            ("previous", "first study", {"color": "grey", "linewidth": 0.9, "alpha": 0.8})]
+
+
 def chosen_figure(curves, title, text, path):
     figure, axes = plt.subplots(1, 3, figsize=(11, 3.9))
-    inputs, signal = series(curves, "chosen", "amplitude", "signal_mv")
-    axes[0].plot(inputs, signal)
+    for design, name, style in COMPARED:
+        inputs, signal = series(curves, design, "amplitude", "signal_mv")
+        axes[0].plot(inputs, signal, label=name, **style)
     axes[0].set_ylabel("signal (mV rms)")
-    for column, name in (("distortion_mv", "distortion"), ("noise_mv", "noise")):
-        inputs, values = series(curves, "chosen", "amplitude", column)
-        inputs, values = zip(*[(x, y) for x, y in zip(inputs, values) if x > 0])
-        axes[1].plot(inputs, values, label=name)
+    axes[0].legend(fontsize=8)
+    for design, name, style in COMPARED:
+        for column, kind, dashes in (("distortion_mv", "distortion", "-"), ("noise_mv", "noise", ":")):
+            inputs, values = series(curves, design, "amplitude", column)
+            inputs, values = zip(*[(x, y) for x, y in zip(inputs, values) if x > 0])
+            axes[1].plot(inputs, values, linestyle=dashes, label=f"{kind}, {name}", **style)
     axes[1].set_yscale("log")
     axes[1].set_ylabel("distortion and noise (mV rms)")
-    axes[1].legend(fontsize=8)
+    axes[1].legend(fontsize=7)
     for axis in axes[:2]:
         axis.set_xlabel("input amplitude (ps)")
         axis.set_xlim(0, 500)
         axis.grid(True, alpha=0.4)
-    inputs, sndr = series(curves, "chosen", "magnitude", "sndr_db")
-    axes[2].plot(inputs, sndr, marker="o", markersize=3)
+    for design, name, style in COMPARED:
+        inputs, sndr = series(curves, design, "magnitude", "sndr_db")
+        axes[2].plot(inputs, sndr, marker="o", markersize=3, label=name, **style)
+    axes[2].legend(fontsize=8)
     axes[2].axhline(EIGHT_BIT_DB, color="grey", linestyle="--", linewidth=0.8)
     axes[2].set_xlabel("input magnitude (dB of 1 ns)")
     axes[2].set_ylabel("SNDR (dB)")
@@ -151,7 +161,8 @@ def main():
                   text, os.path.join(args.out, "tvc_thesis_signal.png"))
     sndr_figure(curves, SWEEP, "SNDR, C1 = C2 sweep (16 x 5 um / 0.15 um, Tr = 250 ps)",
                 text, os.path.join(args.out, "tvc_thesis_sndr.png"))
-    chosen_figure(curves, "Chosen design (M1 32 x 5 / 0.15 um, M2 16 x 5 / 0.5 um, C1 = C2 = 1.5 pF)",
+    chosen_figure(curves, "Chosen design (M1 32 x 5 / 0.15 um, M2 8 x 5 / 1 um, C1 = C2 = 1.5 pF) "
+                          "against the first study's (M2 16 x 5 / 0.5 um)",
                   text, os.path.join(args.out, "tvc_chosen.png"))
 
 

@@ -4,7 +4,8 @@
 # ====================================================================
 
 """Repeats the C1 = C2 sweep of the thesis (section 4.4.1) on the
-converter's schematic, and the same curves for the chosen design.
+converter's schematic, and the same curves for the first study's choice
+and for the chosen design.
 
     python3 blocks/tvc/sizing/thesis.py [--premise] [--noise-uv UV] [--reuse]
 
@@ -63,15 +64,18 @@ PREMISE_DB = [-40.0, -30.0, -20.0, -10.0]
 NOISE_UV = 246.7
 SEED = 1
 
-CHOSEN = {"nf1": 32, "l2": 0.5, "c": 1.5, "mp": 12.8, "mn": 4}
+# the first study's choice, and the throttle study's
+PREVIOUS = {"nf1": 32, "l2": 0.5, "c": 1.5, "mp": 12.8, "mn": 4}
+CHOSEN = {"nf1": 32, "nf2": 8, "l2": 1, "c": 1.5, "mp": 16, "mn": 5, "mrp": 5, "mrn": 2.5}
 
 # name, capacitance, overrides of the study's base sizes
 DESIGNS = [
-    ("c1",     1.0, {"c": 1.0}),
-    ("c2",     2.0, {"c": 2.0}),
-    ("c3",     3.0, {"c": 3.0}),
-    ("c4",     4.0, {"c": 4.0}),
-    ("chosen", 1.5, CHOSEN),
+    ("c1",       1.0, {"c": 1.0}),
+    ("c2",       2.0, {"c": 2.0}),
+    ("c3",       3.0, {"c": 3.0}),
+    ("c4",       4.0, {"c": 4.0}),
+    ("previous", 1.5, PREVIOUS),
+    ("chosen",   1.5, CHOSEN),
 ]
 
 # A sample may land this far past the last grid point through rounding.
