@@ -598,8 +598,8 @@ C2. The precharge and discharge switches and the reset driver are
 therefore scaled from the first study's sizes (MP 12.8 um, MN 4 um,
 driver 4 and 2 um) by the node load C plus that gate, times a margin of
 1.25, which brings the first study's 4.79 ns reset at ss_hot near 3.9 ns.
-From L = 2 um the reset came out 0.4 to 0.8 ns slower than that, and the
-refinement takes a margin of 1.5 there. The dummy switches stay at half
+From L = 2 um the reset came out 0.3 to 2.6 ns slower than that at
+ss_hot, and the refinement takes a margin of 1.5 there. The dummy switches stay at half
 width.
 
 Each candidate takes three ``signoff sim`` runs on its schematic, 73

@@ -107,7 +107,7 @@ COARSE = {
 # gain at ss_hot mostly by W/L and the gate load, so that only L = 1 um at
 # W/L 40 kept 0.8 mV/ps. The refinement tries W/L between 30 and 40 near
 # L = 1 um, M1 at half its fingers, and W/L 20 to 30 with C cut to 1 pF to
-# buy the gain back. From L = 2 um the reset came out 0.4 to 0.8 ns slower
+# buy the gain back. From L = 2 um the reset came out 0.3 to 2.6 ns slower
 # than the rule gave, so those candidates take a larger margin.
 REFINE = {
     "l1nf7":     switched(l2=1, nf2=7),
