@@ -103,7 +103,7 @@ COARSE = {
 }
 
 # Refinement. The coarse pass gave the SNDR mostly by the throttle's W/L
-# (about 24 dB at 40, 28 to 31 dB at 20, best at the longer L) and the
+# (about 24 dB at 40, 27.5 to 31 dB at 20, best at the longer L) and the
 # gain at ss_hot mostly by W/L and the gate load, so that only L = 1 um at
 # W/L 40 kept 0.8 mV/ps. The refinement tries W/L between 30 and 40 near
 # L = 1 um, M1 at half its fingers, and W/L 20 to 30 with C cut to 1 pF to

@@ -20,6 +20,7 @@ The make targets are listed below.
 | `make thesis` | repeats the thesis's capacitor sweep on the schematic and redraws the plots under doc/img, outside CI (needs matplotlib) |
 | `python3 blocks/tvc/sizing/model.py` | the converter's sizing model, with the sizes as options |
 | `python3 blocks/tvc/sizing/study.py` | the sizing study, every candidate through `signoff sim` at every corner, outside CI |
+| `python3 blocks/tvc/sizing/throttle.py` | the throttle study, whose table `--table` writes to blocks/tvc/sizing/throttle.md, outside CI |
 | `make sweep` | builds the full cross product of primitive options and runs signoff's drc, lvs and pex on it, outside CI |
 
 In Magic, with CENTRA set to the repository, cells are drawn as follows.
