@@ -53,8 +53,9 @@ proc check_extracted {cells scratch name plan} {
 
 # Stress limits in uV: 100 for the pair and quad benches and every other
 # swept cell, and for the converter's quad the threshold worth 1 ps of
-# converter offset (1 ps x 2.0 mV/ps over a cutoff gain of 2.3).
-set stress_limits {quad_tvc 870}
+# converter offset at its least gain on the schematic (1 ps x 0.861 mV/ps
+# at ss_hot over a cutoff gain of 2.3).
+set stress_limits {quad_tvc 374}
 
 # --- Checks ----------------------------------------------------------
 # Magic prints while it loads and extracts, so the table comes after.

@@ -37,7 +37,7 @@ namespace eval centra {
         pair   pairn_w0p42_l0p15_nf8_abba_d0  {-dev nfet_01v8 -w 0.42 -l 0.15 -nf 8  -pattern ABBA -dummies 0}
         pair   pairn_w0p42_l0p15_nf8_abba_d1  {-dev nfet_01v8 -w 0.42 -l 0.15 -nf 8  -pattern ABBA -dummies 1}
         quad   quad_bench                     {-dev nfet_01v8 -w 5    -l 0.15 -nf 16 -cross 1}
-        quad   quad_tvc                       {-dev nfet_01v8 -w 5    -l 0.15 -l2 0.5 -nf 32 -nf2 16 -cross 1}
+        quad   quad_tvc                       {-dev nfet_01v8 -w 5    -l 0.15 -l2 1   -nf 32 -nf2 8  -cross 1}
         quad   quadn_w0p42_l0p15_0p15_nf4_4_x0  {-dev nfet_01v8 -w 0.42 -l 0.15 -l2 0.15 -nf 4  -nf2 4  -cross 0}
         quad   quadp_w0p42_l1_1_nf16_16_x1      {-dev pfet_01v8 -w 0.42 -l 1    -l2 1    -nf 16 -nf2 16 -cross 1}
         quad   quadp_w5_l0p15_0p15_nf16_16_x0   {-dev pfet_01v8 -w 5    -l 0.15 -l2 0.15 -nf 16 -nf2 16 -cross 0}
