@@ -10,7 +10,7 @@ export PDK_ROOT PDK
 MAGIC  = magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM = xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1'
 XSCHEM_BENCH = xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 0'
-TVC_BENCHES  = $(patsubst %,build/tvc/bench/%.spice,transfer offset cycle supply fft noise)
+TVC_BENCHES  = $(patsubst %,build/tvc/bench/%.spice,transfer offset cycle supply fft noise noise_tran noise_rc)
 CONFIGS = signoff/prims.toml signoff/tvc.toml signoff/cp.toml
 
 .PHONY: cells tvc test unit signoff sweep twins thesis pending clean
@@ -45,6 +45,17 @@ build/tvc/bench/%.spice: blocks/tvc/bench/%.sch blocks/tvc/tvc.sch blocks/tvc/tv
 	    && test -s $@ \
 	    && grep -q '^\.control$$' $@ \
 	    && grep -q '^xdut vdd 0 phi1 phi2 rst vc2a vc2b tvc$$' $@ \
+	    && ! grep -q 'IS MISSING' $@ \
+	    || { rm -f $@; exit 1; }
+
+# The calibration deck holds a lone switch and no converter.
+build/tvc/bench/noise_rc.spice: blocks/tvc/bench/noise_rc.sch blocks/tvc/xschemrc
+	mkdir -p $(HOME)/.xschem $(@D)
+	rm -f $@
+	$(XSCHEM_BENCH) --rcfile blocks/tvc/xschemrc -o $(@D) $< \
+	    && test -s $@ \
+	    && grep -q '^\.control$$' $@ \
+	    && grep -q '^XMN in gate top 0 sky130_fd_pr__nfet_01v8 ' $@ \
 	    && ! grep -q 'IS MISSING' $@ \
 	    || { rm -f $@; exit 1; }
 

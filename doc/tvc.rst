@@ -55,8 +55,7 @@ The devices are listed below.
      - pfet_01v8 5 um and nfet_01v8 2.5 um, 0.15 um
 
 M1 to M4 are to be drawn by the quad primitive (``-nf 32 -nf2 8 -l 0.15
--l2 1``). The quad_tvc of the primitive library, swept and signed off
-there, still holds the first study's throttles (``-nf2 16 -l2 0.5``).
+-l2 1``), swept and signed off in the primitive library as quad_tvc.
 The schematic is blocks/tvc/tvc.sch, drawn in xschem with the kit's
 device symbols and netlisted by ``make tvc``.
 
@@ -1114,6 +1113,12 @@ at one corner.
      - the transfer at zero skew, an AC run for the node capacitances and
        .noise at the forced bias
      - 1
+   * - noise_tran
+     - rc_vn_uv, rc_ktc_uv, rc_lin_uv, rc_variance_ratio, rc_agrees,
+       rc_samples, vn_tran_uv, vn_lin_uv, vn_lin_reset_uv, vn_hand_uv,
+       ktc_uv, slope_n, variance_ratio, runs (lin_agrees in the full form)
+     - 400 calibration runs, 8 conversions with noise (section 7.3)
+     - 410
 
 A run of ``signoff run signoff/tvc.toml`` on the schematic therefore
 holds 28 transients at each of the seven corners and 90 more for the
@@ -1201,9 +1206,11 @@ tail, so the held difference has a time constant near 50 ns against the
 noise above 100 kHz and 164 uV comes from flicker noise and slow modes
 below it, which also move with the forcing resistor (206, 247 and 319 uV
 at 10 MOhm, 1 GOhm and 100 GOhm). A frozen-bias integral over the whole
-band therefore overstates what one conversion collects. A time-domain
-noise method was not tried. The disagreement stands in signoff/pending
-as the project's own row centra:bench:noise_ktc.
+band therefore overstates what one conversion collects, and kT/C is not
+this circuit's reference either (section 7.3). The integral is kept as a
+third figure beside the transient-noise figure and its linearised
+check, and the disagreement stands in signoff/pending as the project's
+own row centra:bench:noise_ktc.
 
 7.2 FFT bench
 ~~~~~~~~~~~~~
@@ -1222,8 +1229,10 @@ than the timing table's earliest fall, and leaves 13.4 ns of reset.
 The difference sampled 5 ns after each PHI1 passes through a unity
 controlled source in series with a trrandom source, a gaussian value held
 for each 20 ns period with an rms of vn. Under signoff's fixed seed it
-repeats. vn defaults to 246.7 uV, the noise bench's figure at tt, which
-section 7.1 shows to be a pessimistic value. The post script takes the
+repeats. vn is 299.8 uV, the transient-noise figure at tt (section
+7.3). The tables below were run with the earlier 246.7 uV of the noise
+bench. At the stretch input the noise lies two orders below the
+distortion, so the change does not show there. The post script takes the
 DFT of the N coherent samples with no window, counts bin M as the signal,
 harmonics 2 to 5 folded into the first Nyquist zone as distortion and the
 rest without DC as noise. The short form runs N = 16, M = 3 after one
@@ -1336,6 +1345,293 @@ as 1/G (section 4.2), so at a quarter of the gain the offset row would
 need M2 and M4 gate areas several times larger, as section 3.4 of
 *Centra architecture* states. The stretch row therefore stays unmet, with
 its best figure 21.5 dB at ss_hot.
+
+7.3 Transient-noise bench
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The held-output noise is taken from transient runs of one conversion
+with a noise current across every transistor. The bench noise_tran is a
+command, blocks/tvc/post/noise_tran.py, because the noise currents must
+be placed beside the transistors of the netlist that signoff supplies.
+It builds its decks from two drawings netlisted by ``make tvc``,
+noise_tran.sch (the converter at zero skew) and noise_rc.sch (a switch
+charging a capacitor), and from that netlist.
+
+The script first runs each drawing without noise and saves the channel
+current I and the output conductance gds of every transistor whose drain
+and source differ. It then places across each of them, drain to source,
+a trrandom sequence of unit variance and 5 ps period times an envelope
+sqrt(S / 10 ps), with the one-sided density
+
+    S = 2 q |I| + 4 kT gds'
+
+This is the shot noise of the forward and reverse currents,
+2 q (I_F + I_R), exact in weak inversion. It falls to the thermal noise
+4 kT gds of a closed switch at zero drain voltage, which gives the reset
+switches their kT/C, and to 2 q |I| in saturation. gds' is gds seen
+through the device's own source and drain resistance, which an op and AC
+run of each transistor alone yields. Without it a 20 um switch gave 15 %
+too much variance. In strong inversion and saturation the form overstates
+the channel noise, which M1 to M4 reach for about 300 ps after each
+input edge.
+
+The envelope comes from the device's channel current in the noiseless
+run of the same deck, not from the noisy run itself. A sense source in
+the noisy run reads the terminal current, which carries the displacement
+current of the device's charges: 5.5 uA through MP1 at zero drain
+voltage on the RST edge, where its channel carries 3.7 uA, and 35 % more
+than the channel current through M2 as PHI1 rises. A density built on it
+gave 160 to 450 uV of reset noise on C1 and C2 against 47 to 51 uV of
+kT/C, and amplitudes that follow the instantaneous current stopped
+ngspice with a too small time step at devices that carry little current.
+The noise changes the current by about 1e-4 of its value, and a device
+that cuts off stops injecting in either run.
+
+The noise currents are held for 5 ps and the time step is limited to
+2.5 ps. The
+trrandom steps start 0.31 of a period in and the envelope's corners lie
+halfway between them, so that no corner meets a corner of the stimulus.
+Noise held for dt drives a mode of time constant tau with
+(2 tau / dt) tanh(dt / 2 tau) of the white-noise variance, which is
+0.1 % less at the calibration's 48 ps and less still at the 140 ps of
+the transfer. Only NA and NB, behind M1 and M3 at the start of a
+conversion, may be faster. They carry M1's share of the output, which is small (table
+below). The drawing starts the conversion 2 ns later than the other
+benches, so that the reset switches hold C1 and C2 for more than five
+time constants and their kT/C is at equilibrium when RST falls, as in a
+20 ns cycle. Run k has seed k. The short form runs 8 conversions and the
+full form (``--at full=1``) 400, and vn_tran_uv is the standard
+deviation of VC2A - VC2B at the sample.
+
+**Calibration.** The same construction is run first on noise_rc.sch, a
+20 um / 0.15 um nfet_01v8 with its gate at VDD charging 1 pF from 0 to
+0.3 V (time constant 48 ps). Each of 400 runs is sampled four times,
+0.5 ns apart from 0.5 ns on. The variance is taken about each sample's
+own mean, because the first still carries 0.1 mV of settling, and 1,600
+samples give a standard error of 3.5 % in variance. kT/C uses the node
+capacitance from the same AC run, 1.012 pF at tt with the switch's own.
+The project's row noise_calibration in signoff/tvc.toml holds the
+variance to within 10 % of kT/C at every corner. The table gives the
+figures from ``signoff sim signoff/tvc.toml noise_tran --schematic`` at
+each corner (the calibration is the same in both forms).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - vn (uV)
+     - kT/C (uV)
+     - variance ratio
+     - linearised (uV)
+   * - tt
+     - 64.72
+     - 63.98
+     - 1.023
+     - 63.98
+   * - tt_cold
+     - 56.80
+     - 56.40
+     - 1.014
+     - 56.40
+   * - tt_hot
+     - 74.68
+     - 73.68
+     - 1.027
+     - 73.68
+   * - ss_cold
+     - 56.95
+     - 56.38
+     - 1.020
+     - 56.38
+   * - ss_hot
+     - 74.61
+     - 73.66
+     - 1.026
+     - 73.66
+   * - ff_cold
+     - 56.32
+     - 56.43
+     - 0.996
+     - 56.43
+   * - ff_hot
+     - 74.61
+     - 73.70
+     - 1.025
+     - 73.70
+
+**Linearised equation.** blocks/tvc/post/linear.py solves the noise
+equation linearised about the noiseless run. At instants placed wherever
+a node has moved 20 mV (10 ps apart at least, 250 ps at most), every
+node of the converter is held at its voltage through 1 uOhm and an AC run
+at 1 MHz gives the conductance and capacitance matrices G and C of
+VC1A, NA, VC2A, VC1B, NB, VC2B and RSTB. They hold gm, gds and gmbs of
+every device and every device and MIM capacitance. The node charges obey
+dQ/dt = -G C^-1 Q + i_n, driven by the same envelopes, and the script
+integrates their covariance in 1 ps trapezoidal steps from the start of
+reset to the sample. It prints vn_lin_uv and vn_lin_reset_uv, the part
+injected before PHI1 rises. The script reads what the bench leaves in its
+run folder (``python3 blocks/tvc/post/linear.py FOLDER``).
+
+**Hand estimate.** n is the least dVg / d ln Id of M2, in thermal
+voltages, from a gate sweep of the kit's device at M2's size and at its
+drain and source voltages at the sample. kT/C is formed from the node
+capacitances at the sample as in section 7.1, and vn_hand_uv is
+sqrt(n / (n - 1)) times it.
+
+The full form was run at tt on the first sizes of the converter
+(M2/M4 16 x 5 um / 0.5 um, MP 12.8 um, MN 4 um, commit 342c706), with
+``signoff sim signoff/tvc.toml noise_tran --schematic --corner tt --at
+full=1`` (about 15 min on one thread). The table gives its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - figure
+     - value
+     - from
+   * - transient noise, vn_tran_uv
+     - 299.8 uV
+     - 400 runs
+   * - linearised equation, vn_lin_uv
+     - 285.2 uV
+     - noiseless run
+   * - variance ratio, transient to linearised
+     - 1.105
+     - within 20 %
+   * - part injected before PHI1, vn_lin_reset_uv
+     - 226.0 uV
+     - noiseless run
+   * - hand estimate n / (n - 1) kT/C, vn_hand_uv
+     - 104.2 uV
+     - n = 1.343
+   * - kT/C
+     - 52.7 uV
+     - node capacitances
+   * - .noise integral at the forced bias
+     - 246.7 uV
+     - section 7.1
+
+The transient figure agrees with the linearised equation within the 20 %
+that the plan sets (11 % in variance, with a standard error of 7 % at 400
+runs), and the bench prints lin_agrees = 1. Both lie near three times the
+hand estimate.
+
+On the chosen sizes of section 1 (M2/M4 8 x 5 um / 1 um, MP 16 um,
+MN 5 um, commit 762acfe) the linearised figure at tt is 289.7 uV, of
+which 199.7 uV is injected before PHI1, against a hand estimate of
+105.1 uV (n = 1.332, kT/C 52.4 uV). The table below splits its variance
+for half A by device (half B adds the same).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - device
+     - share (uV)
+     - noise
+   * - MP1, precharge of C1A
+     - 103.0
+     - reset
+   * - MN1, discharge of C2A
+     - 95.4
+     - reset
+   * - M2, throttle
+     - 148.8
+     - conversion
+   * - M1, input switch
+     - 9.6
+     - conversion
+   * - MRP, MRN, reset driver
+     - 0.0
+     - common to both halves
+
+The reset noise of C1 and C2 is as large as the throttles' share. The
+charge that each half starts with sets where its throttle cuts off, so
+kT/C on a capacitor node reaches the output about twice as large, as the
+offset sensitivity S of section 4.2 would have it. The hand estimate
+n / (n - 1) kT/C counts only the throttles' shot noise in equilibrium.
+The throttles give 210 uV of the total at tt, twice the hand estimate,
+because the restoring rate gmbs / C of the difference is near 1 / (60 ns)
+at the sample on the first sizes, and the difference still carries the
+noise of the early, high-current part of the conversion.
+
+The table gives the short form at every corner (8 runs) on the chosen
+sizes, from ``signoff run signoff/tvc.toml`` on the working tree of
+commit 0f9d3bf. The same seeds run at every corner, and seeds 1 to 8
+happen to give a variance near a quarter of the linearised one
+everywhere (on both sizes), so the short form's vn_tran_uv only shows
+that the bench runs. The linearised figure, the hand estimate and the
+calibration come out the same in both forms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - corner
+     - vn_lin (uV)
+     - before PHI1 (uV)
+     - hand (uV)
+     - n
+     - kT/C (uV)
+     - vn_tran, 8 runs (uV)
+   * - tt
+     - 289.7
+     - 199.7
+     - 105.1
+     - 1.332
+     - 52.4
+     - 143.8
+   * - tt_cold
+     - 271.5
+     - 186.4
+     - 91.7
+     - 1.339
+     - 46.1
+     - 136.1
+   * - tt_hot
+     - 306.7
+     - 210.3
+     - 121.8
+     - 1.327
+     - 60.5
+     - 148.3
+   * - ss_cold
+     - 253.6
+     - 169.5
+     - 86.3
+     - 1.341
+     - 43.5
+     - 131.1
+   * - ss_hot
+     - 287.4
+     - 192.6
+     - 114.4
+     - 1.329
+     - 56.9
+     - 136.6
+   * - ff_cold
+     - 289.5
+     - 203.2
+     - 97.9
+     - 1.337
+     - 49.1
+     - 140.9
+   * - ff_hot
+     - 324.3
+     - 227.1
+     - 130.3
+     - 1.325
+     - 64.5
+     - 160.4
+
+The fft bench's noise source vn is set to the full-form figure at tt,
+299.8 uV, from the first sizes. The linearised figure of the chosen
+sizes, 289.7 uV, lies within 4 % of it. A run of the short form adds 408 transients to each corner
+(400 for the calibration and 8 conversions), two noiseless transients,
+one gate sweep and about 90 frozen-bias points of seven AC runs each. It
+took about 50 s a corner on one thread.
 
 8 Capacitor sweep against the thesis
 ------------------------------------

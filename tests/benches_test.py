@@ -123,10 +123,14 @@ class EveryBench(unittest.TestCase):
         with open(CONFIG, "rb") as handle:
             benches = tomllib.load(handle)["bench"]
         self.assertEqual(sorted(bench["name"] for bench in benches),
-                         ["cycle", "fft", "noise", "offset", "supply", "transfer"])
+                         ["cycle", "fft", "noise", "noise_tran", "offset", "supply", "transfer"])
         for bench in benches:
             with self.subTest(bench=bench["name"]):
-                self.assertEqual(bench["deck"], deck_path(bench["name"]))
+                # A command bench builds its decks from the netlisted drawing.
+                if "command" in bench:
+                    self.assertNotIn("deck", bench)
+                else:
+                    self.assertEqual(bench["deck"], deck_path(bench["name"]))
                 self.assertTrue(os.path.isfile(os.path.join(ROOT, BLOCK, "bench",
                                                             bench["name"] + ".sch")))
                 self.assertFalse(os.path.exists(os.path.join(ROOT, BLOCK, "bench",

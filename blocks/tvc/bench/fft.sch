@@ -12,7 +12,7 @@ E {}
 T {Coherent FFT of a phase-modulated clock} -440 -960 0 0 0.7 0.7 {}
 T {Stimulus} -440 -320 0 0 0.5 0.5 {}
 T {Supply and converter} 80 -320 0 0 0.5 0.5 {}
-T {Held difference and kT/C noise} 80 260 0 0 0.5 0.5 {}
+T {Held difference and its noise} 80 260 0 0 0.5 0.5 {}
 N -400 -220 -400 -190 {lab=rst}
 N -400 -130 -400 -110 {lab=0}
 N -400 -60 -400 -30 {lab=phi1}
@@ -42,7 +42,7 @@ C {devices/code_shown.sym} -440 -880 0 0 {name=HEADER only_toplevel=true place=h
 
 .param full=0
 .param amp=316.2p
-.param vn=246.7u
+.param vn=299.8u
 .csparam full=\{full\}
 .csparam amp=\{amp\}
 .csparam supply=\{vdd\}
@@ -63,9 +63,11 @@ C {devices/code_shown.sym} -440 -880 0 0 {name=HEADER only_toplevel=true place=h
 * that no skew is exactly zero, PHI2 falls 20 ps after PHI1 rather than
 * with it, and RST rises 5 ps later than 0.5 ns after the sample.
 *
-* vktc adds the kT/C noise of each conversion in series with the held
-* difference: a gaussian value of rms vn, held for each 20 ns period,
-* so vout = VC2A - VC2B + noise. trrandom repeats under a fixed seed."}
+* vktc adds the held-output noise of each conversion in series with the
+* held difference: a gaussian value of rms vn, held for each 20 ns
+* period, so vout = VC2A - VC2B + noise. vn is the transient-noise
+* figure at tt (bench noise_tran, full form), which includes the reset
+* noise of the switches. trrandom repeats under a fixed seed."}
 C {devices/vsource.sym} 120 0 0 0 {name=vdd value="\{vdd\}"}
 C {tvc.sym} 400 0 0 0 {name=xdut}
 C {devices/vsource.sym} -400 -160 0 0 {name=vrst value="pwl(0 \{vdd\} 0.5n \{vdd\} 0.75n 0 7.13n 0 7.38n \{vdd\})"}
