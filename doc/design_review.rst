@@ -190,8 +190,15 @@ adds it.
        own shot or thermal noise density, sized first on an RC of known
        kT/C, and the converter's variance compared with the linearised noise
        equation; n/(n - 1) kT/C printed beside (section 3.6).
-     - Not yet built; added with step 6. Until then the noise_ktc row stays
-       in signoff/pending.
+     - The noise_tran bench (converter datasheet, section 7.3): sources
+       of 2q|I| + 4kT gds' from each device's own channel current in a
+       noiseless run, calibrated on a switch charging C (0.996 to 1.027
+       times kT/C in variance over the corners, the noise_calibration
+       row), the converter's 400-run figure against the linearised
+       equation (299.8 against 285.2 uV at tt on the first sizes, tests in
+       tests/noise_tran_test.py and tests/linear_test.py), and
+       n/(n - 1) kT/C printed beside (104 to 105 uV). The noise_ktc row
+       stays in signoff/pending as a listed miss.
    * - R11
      - quad_tvc placed M1 and M3 15.14 um apart and M2 and M4 likewise; only
        the halves shared a centroid, and the centroid check was given the
@@ -244,7 +251,14 @@ adds it.
      - Width and length of the throttle swept together, switches resized
        with it, and a stretch point accepted only with worst-corner gain of
        at least 0.8 mV/ps and a cycle within 10 ns.
-     - Not yet built; added with step 6.
+     - The throttle study (blocks/tvc/sizing/throttle.py, its committed
+       table, converter datasheet sections 4.5 to 4.7): 17 candidates at
+       seven corners. The chosen M2/M4 of 8 x 5 um / 1 um gives 0.861
+       mV/ps at ss_hot and 24.94 dB at ff_cold; the only candidate at
+       30 dB at every corner (16 x 5 um / 4 um) falls to 0.497 mV/ps and
+       11.62 ns. The stretch row stays pending with three recorded
+       attempts. The sizing model counts the throttle's gate charge on the
+       other half's C1 (tests/sizing_test.py).
    * - R15
      - Magic's extraction writes no sa or sb, so the kit's stress model is
        off in every extracted bench. An ABBA pair at nf 2 in one diffusion
@@ -266,9 +280,10 @@ adds it.
      - The throttle is settled before C is fixed, C stays provisional until
        confirmed on the extracted caparr and converter, and the redraw keeps
        quad_offset met.
-     - quad_offset on the redrawn quad (primitives datasheet, section 4).
-       The throttle study and the extracted converter follow with steps 6
-       and 8.
+     - quad_offset on the redrawn quad (primitives datasheet, section 4),
+       and the throttle study, settled before C (C stays at 1.5 pF). C is
+       confirmed on the extracted caparr and converter with steps 7 and
+       8.
    * - R17
      - At ss, -40 C and 1.62 V the short transfer form gives 1.23 % INL and
        the full form 1.33 %; sat_mv of the short form is the largest output
