@@ -1229,8 +1229,8 @@ than the timing table's earliest fall, and leaves 13.4 ns of reset.
 The difference sampled 5 ns after each PHI1 passes through a unity
 controlled source in series with a trrandom source, a gaussian value held
 for each 20 ns period with an rms of vn. Under signoff's fixed seed it
-repeats. vn is 299.8 uV, the transient-noise figure at tt (section
-7.3). The tables below were run with the earlier 246.7 uV of the noise
+repeats. vn is 309.25 uV, the transient-noise figure at tt on the
+chosen sizes (section 7.3). The tables below were run with the earlier 246.7 uV of the noise
 bench. At the stretch input the noise lies two orders below the
 distortion, so the change does not show there. The post script takes the
 DFT of the N coherent samples with no window, counts bin M as the signal,
@@ -1626,9 +1626,12 @@ calibration come out the same in both forms.
      - 64.5
      - 160.4
 
-The fft bench's noise source vn is set to the full-form figure at tt,
-299.8 uV, from the first sizes. The linearised figure of the chosen
-sizes, 289.7 uV, lies within 4 % of it. A run of the short form adds 408 transients to each corner
+The full form was run again at tt on the chosen sizes (commit 91211a7,
+the same command): 309.25 uV over 400 runs against 289.65 uV from the
+linearised equation (variance ratio 1.140, within 20 %), 199.65 uV of it
+injected before PHI1, the hand estimate 105.05 uV (n = 1.332) and kT/C
+52.43 uV. The fft bench's noise source vn is set to that figure,
+309.25 uV. A run of the short form adds 408 transients to each corner
 (400 for the calibration and 8 conversions), two noiseless transients,
 one gate sweep and about 90 frozen-bias points of seven AC runs each. It
 took about 50 s a corner on one thread.

@@ -42,7 +42,7 @@ C {devices/code_shown.sym} -440 -880 0 0 {name=HEADER only_toplevel=true place=h
 
 .param full=0
 .param amp=316.2p
-.param vn=299.8u
+.param vn=309.25u
 .csparam full=\{full\}
 .csparam amp=\{amp\}
 .csparam supply=\{vdd\}
