@@ -774,7 +774,8 @@ cells`` (the earlier one at commit 91eece3).
      - mirrored halves (um2)
      - 2-D cross (um2)
      - M1 to M3 centroids before (um)
-   * - quad_tvc (``-w 5 -l 0.15 -l2 0.5 -nf 32 -nf2 16 -cross 1``)
+   * - quad_tvc at the first study's sizes (``-w 5 -l 0.15 -l2 0.5 -nf 32
+       -nf2 16 -cross 1``)
      - 387.631
      - 426.802
      - 15.14
@@ -787,8 +788,9 @@ cells`` (the earlier one at commit 91eece3).
      - 50.666
      - 3.10
 
-In the 2-D cross M1 and M3 share a centroid, and so do M2 and M4, at
-0 nm in every swept quad (section 6). The pair's ABBA drawing grew from
+At the throttle study's sizes (``-l2 1 -nf2 8``) quad_tvc measures
+423.720 um2. In the 2-D cross M1 and M3 share a centroid, and so do M2
+and M4, at 0 nm in every swept quad (section 6). The pair's ABBA drawing grew from
 110.981 to 121.110 um2 at ``-nf 16`` for its second diffusion and its
 dummies.
 
@@ -907,11 +909,12 @@ against -82.741 uV by hand.
 The converter allows at most 2 fF between the capacitance of a node of
 half A and its twin in half B, wiring and junctions counted together.
 ``make twins`` extracts the converter's quad (quad_tvc, ``-w 5 -l 0.15
--l2 0.5 -nf 32 -nf2 16 -cross 1``) with ``signoff extract``, adds up for
-each node every capacitor that touches it, and adds the zero-bias
-junction capacitance of every drain and source on it from the extracted
-AD, AS, PD and PS and the kit's tt model (area, sidewall and gate-edge
-terms). The table gives the result at commit b0215a0.
+-l2 1 -nf 32 -nf2 8 -cross 1``, the throttle study's sizes) with
+``signoff extract``, adds up for each node every capacitor that touches
+it, and adds the zero-bias junction capacitance of every drain and
+source on it from the extracted AD, AS, PD and PS and the kit's tt model
+(area, sidewall and gate-edge terms). The table gives the result at
+commit 4cc50bb.
 
 .. list-table::
    :header-rows: 1
@@ -925,31 +928,33 @@ terms). The table gives the result at commit b0215a0.
      - limit (fF)
    * - DA
      - DB
-     - 60.441
+     - 57.961
      - 133.048
-     - +0.035
+     - +0.029
      - 2
    * - GA
      - GB
-     - 13.574
+     - 13.550
      - 0
      - +0.003
      - 2
    * - NA
      - NB
-     - 64.996
-     - 102.685
-     - -0.001
+     - 58.145
+     - 85.571
+     - -0.002
      - 2
    * - SA
      - SB
-     - 24.216
-     - 80.711
-     - -0.014
+     - 17.898
+     - 54.542
+     - -0.008
      - 2
 
 The junctions of twin nodes are equal, since every island of a pair is
-the same drawing. The mirrored-halves drawing had differed by up to
+the same drawing. At the first study's sizes (``-l2 0.5 -nf2 16``, commit
+b0215a0) the differences were +0.035, +0.003, -0.001 and -0.014 fF. The
+mirrored-halves drawing had differed by up to
 0.28 fF in wiring alone (NA against NB). The wiring total was checked
 against an ngspice AC run of the extracted capacitors of quad_bench with
 a 1 A source on the node (tests/twins_test.py), which agreed within 1 %
@@ -980,8 +985,9 @@ model bin (the shift of VTH0 and the change of U0, the latter turned
 into a threshold by Id/gm = 0.059 V for the nfet and 0.068 V for the
 pfet at 0.7 V gate and 0.9 V drain), and reports the difference of the
 width-weighted means of matched devices. The limit is 100 uV for every
-pair and quad, and 870 uV for quad_tvc, the threshold difference worth
-1 ps of converter offset at 2.0 mV/ps and a cutoff gain of 2.3. One
+pair and quad, and 374 uV for quad_tvc, the threshold difference worth
+1 ps of converter offset at the chosen design's least gain (0.861 mV/ps
+at ss_hot) and a cutoff gain of 2.3. One
 finger at sa = 0.3 um and sb = 1 um was worked by hand (20.09 mV) and
 compared with an ngspice run of the kit's nfet with sa and sb set, which
 moved the gate voltage by 16.52 mV against the check's 16.99 mV VTH0
@@ -994,8 +1000,10 @@ closes around the enclosed cells, reporting the place of any gap.
 
 The table gives the stress check on the ABBA pair benches and the
 lower devices of the converter's quad, run with ``centra::check_stress``
-on the cells and extractions of the same CI run. Each device is shifted
-by several millivolts, but every twin by the same amount.
+on the cells and extractions of the CI run at commit b0215a0 (the pairs)
+and of a build at commit 4cc50bb (quad_tvc at its new sizes). Each device
+is shifted, by up to several millivolts, but every twin by the same
+amount.
 
 .. list-table::
    :header-rows: 1
@@ -1017,9 +1025,9 @@ by several millivolts, but every twin by the same amount.
      - A, B
      - +3.76
      - 0.0
-   * - quad_tvc
+   * - quad_tvc (``-l2 1 -nf2 8``)
      - M2, M4
-     - -3.86
+     - -0.31
      - 0.0
 
 In CI at commit dfd3682 every one of the 26 swept pairs and quads passed
