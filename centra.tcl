@@ -8,6 +8,6 @@ namespace eval centra {
     variable outdir [pwd]
 }
 
-foreach part {rules options draw netlist bound row pair quad switch ring check} {
+foreach part {rules options draw netlist bound row pair quad switch ring caparr check} {
     source [file join $centra::root lib $part.tcl]
 }

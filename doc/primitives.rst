@@ -71,6 +71,16 @@ The primitives drawn so far are listed below with their options.
      - ``-around`` cells built before, ``-type`` ptap or ntap, ``-net``
        (VSS for ptap and VDD for ntap unless given)
      - NET, then the enclosed cells' ports
+   * - caparr
+     - ``-dev`` cap_mim_m3_1 or cap_mim_m3_2, ``-units`` 2 to 64,
+       ``-unit_w`` and ``-unit_l`` 2 to 30, ``-groups`` names with unit
+       counts (two equal groups A and B unless given), ``-pattern``
+       centroid or row, ``-stack`` 0 or 1, ``-dummies`` none, strip or
+       units
+     - the groups in the order of ``-groups``, then VSS
+
+The unit range of the capacitor array is that of the kit's own Magic
+generator for its MIM devices (2 to 30 um), which lies above capm.1.
 
 The combinations below are refused, each with an error that names the
 options and the allowed values.
@@ -92,6 +102,18 @@ options and the allowed values.
    * - ring
      - a cell in ``-around`` that has not been built, or the ring's own
        name
+   * - caparr
+     - ``-stack 1`` with ``-dev cap_mim_m3_2``, since the stack puts a
+       cap_mim_m3_2 unit above a cap_mim_m3_1 unit
+   * - caparr
+     - ``-groups`` whose counts do not add up to ``-units``, that name a
+       group twice or name one VSS, or that hold fewer than two groups; an
+       odd ``-units`` without ``-groups``
+   * - caparr
+     - with ``-pattern centroid``, groups that no grid of ``-units`` can
+       place about a common centroid with their share of edge units, such
+       as a group of odd count where no grid has a centre site; the error
+       names the group and the reason for every grid tried
 
 2.1 Pair
 ~~~~~~~~
@@ -226,6 +248,159 @@ that Magic adds leave slivers under 0.38 um. An ntap ring around an nfet
 cell and another cell whose body is the substrate fails lvs, because the
 two bodies get separate ports but are joined through the substrate.
 
+2.5 Caparr
+~~~~~~~~~~
+
+The capacitor array holds ``-units`` equal MIM units of ``-unit_w`` by
+``-unit_l`` um, each belonging to one group of ``-groups``. Every bottom
+plate lies on one sheet of the plate metal (metal3 under capm, metal4
+under cap2m), which is the port VSS. Each top plate carries a contact
+over the whole plate, held capm.4 inside it, and a patch of the next
+metal over the contact.
+
+Groups are assigned before anything is drawn. Grids are tried from the
+most nearly square, and the first on which the assignment works is
+drawn. With ``-pattern centroid`` a group either takes pairs of sites
+that a half turn about the centre maps onto each other, or, for four
+groups of equal count on a square grid, one site from each set of four
+that a quarter turn maps onto each other, the four groups being quarter
+turns of one another. Either way every group's centroid is the array's
+centre. A group of count n on an array of N units with E edge sites
+(corners included) takes E n / N of them, so groups of equal count hold
+equal numbers of corner, edge and inner units. Pairs are dealt corners
+first, then the other edge sites, then inner sites, each to the group
+with the fewest of its own units beside the pair, which makes two groups
+a checkerboard. A group of odd count takes the centre site of a grid of
+odd rows and columns. ``-pattern row`` fills the sites row by row in the
+order of ``-groups``.
+
+The table gives the assignment of the library's example and of the
+converter's array, rows from the top.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - call
+     - grid
+     - rows
+   * - xc (``-units 8 -pattern centroid``)
+     - 2 x 4, half turns
+     - B A B A / A B A B
+   * - caparr_tvc
+     - 4 x 4, quarter turns
+     - C2B C1A C2A C1B / C1B C2A C1A C2B / C2A C1B C2B C1A /
+       C1A C2B C1B C2A
+
+In the converter's array every capacitor holds one corner, two edge and
+one inner unit, and C1B and C2B are the half turns of C1A and C2A.
+
+Each unit's patch runs a stub of top metal into a channel beside its
+row, across every track of the channel, and reaches its own group's
+track through one via. Every unit's route therefore has the same length
+and crosses the same tracks. Rows are taken in pairs, the lower routing
+up and the upper down into one channel between them, their stubs a
+quarter pitch either side of each column's centre, and pairs of rows
+keep the plain gap between them. Where two stubs do not fit on a unit,
+or the rows are odd in number, each row has a channel above it and the
+rows are evenly spaced. Tracks run on the plate metal through slots in
+the sheet, capm.2b plus capm.3 (1.34 um) from every cap, to the left of
+the array, where each group has a spine of top metal that crosses every
+track and joins its own through one via. A VSS spine at each end gives
+the outer spines the same neighbours as the inner ones. The group ports
+are labelled at the middle of their spines. The tracks of a channel lie
+in the order of ``-groups``, except that four groups drawn by quarter
+turns lie C1A, C2A, C2B, C1B (first, second, fourth, third), so that
+each twin's track and spine is the mirror image of the other's.
+
+With ``-stack 1`` a cap2m unit of the same size lies above each capm
+unit. The metal4 patch is then the upper unit's bottom plate and
+encloses it by cap2m.3, and the upper contacts reach one metal5 sheet on
+VSS, joined to the metal3 sheet by a via stack right of the array.
+Patches of different groups keep cap2m.2b apart, which widens the gap
+between units from 0.84 to 1.48 um. With ``-dev cap_mim_m3_2`` the
+drawing moves up one metal: plates and tracks on metal4, patches, stubs
+and spines on metal5 at its 1.6 um width and spacing.
+
+``-dummies strip`` draws a narrow dummy plate on every side at the gap
+that the units keep from each other, cut where a channel passes. It is
+capm.1 wide, 1.2 um with ``-stack 1`` to hold the cap2m contact, and
+1.38 um for cap_mim_m3_2, whose patch must be 1.6 um wide. ``-dummies
+units`` rings the array with full dummy units. Each dummy's top plate is
+tied to the sheet through one via just outside it, on the side away from
+the array. The subcircuit leaves the dummies out, and lvs drops them as
+shorted devices.
+
+The subcircuit lists each unit as ``X<n> GROUP VSS
+sky130_fd_pr__cap_mim_m3_1 w=W l=L``, top plate first, group by group.
+``-stack 1`` adds ``X<n> VSS GROUP sky130_fd_pr__cap_mim_m3_2 w=W l=L``
+for each unit, whose top plate is the metal5 on VSS.
+
+The converter's C1A, C2A, C1B and C2B are 1.5 pF each (section 4.5 of
+the converter's datasheet). Three units of 0.5 pF each cannot give four
+groups a common centroid on a rectangular grid, so each capacitor is four
+units of 375 fF on a 4 x 4 grid. The unit is 13.53 um square: the kit's
+tt values give 2 fF/um2 x 13.505^2 + 0.19 fF/um x 4 x 13.505 = 375.0 fF,
+the model taking 0.025 um off each side. With ``-stack 1`` the same
+capacitance takes units of 9.52 um, 187.5 fF for each of the two plates.
+The swept cell caparr_tvc is the array with ``-stack 0`` and strips.
+
+The table gives the converter's array in each variant against the
+plan's budget: 2,100 um2 of plates at 1 pF (half with ``-stack 1``)
+scaled to 1.5 pF, plus 600 um2 of strip and routing, with no budget for
+dummy units. The areas were measured with ``centra::extent`` on the drawn
+shape list, as ``make cells`` measures them, on the working tree at
+commit 28b9365 with the capacitor array added. For caparr_tvc signoff
+reported ``caparr_tvc.area_um2 = 4541.7``. The other three variants were
+drawn as cells outside the sweep and passed drc, lvs and pex with
+``signoff run --only drc,lvs,pex`` and the centroid check, on the same
+tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 14 18 18 24
+
+   * - dummies
+     - ``-stack``
+     - unit (um)
+     - area (um2)
+     - bound (um2)
+     - budget (um2)
+   * - strip
+     - 0
+     - 13.53
+     - 4,541.7
+     - 3,672.4
+     - 3,750
+   * - units
+     - 0
+     - 13.53
+     - 8,549.6
+     - 7,337.6
+     - none
+   * - strip
+     - 1
+     - 9.52
+     - 3,106.2
+     - 2,281.0
+     - 2,175
+   * - units
+     - 1
+     - 9.52
+     - 5,238.0
+     - 4,199.0
+     - none
+
+With strips the array misses the budget by 792 um2, and by 931 um2 with
+``-stack 1``. The plates take 2,929 um2 (1,450 um2 stacked). The two
+channels of four tracks take 671 um2 at ``-stack 0``, and 2.68 um of each
+channel's 5.16 um is the clearance that capm.2b sets between a metal3
+track and the bottom plates. The rest is the strip, 1.84 um a side, the
+gaps between units and the six spines at the left. ``-stack 1`` saves
+1,436 um2, and dummy units cost 4,008 um2 (2,132 um2 stacked). Tracks of
+metal5 over the unit rows would need no channel at ``-stack 0``; they are
+not drawn.
+
 3 Area
 ------
 
@@ -240,8 +415,13 @@ kept clear of the diffusion. Every placement of the contacts and the tap
 (beside a row, in a band between rows, beyond an end) is costed and the
 least is kept. A pair is bounded as one row of its fingers and dummies, a
 quad as the 2-D cross of section 2.2, and a switch's dummy as one more
-finger. The bound of one case of each primitive is worked by hand in
-tests/bound.test, tests/quad.test, tests/switch.test and tests/ring.test.
+finger. A capacitor array is bounded as its plates on the least grid of
+``-units`` at the least plate spacing (capm.2a, or cap2m.2b plus twice
+cap2m.3 with ``-stack 1``) inside the bottom plate's capm.3 enclosure,
+with a strip of capm.1 at the same spacing or a ring of dummy plates,
+and no contacts, channels or spines. The bound of one case of each
+primitive is worked by hand in tests/bound.test, tests/quad.test,
+tests/switch.test, tests/ring.test and tests/caparr.test.
 
 The table gives each swept cell, from ``make cells`` at commit 342c706.
 
@@ -794,6 +974,71 @@ and M4, at 0 nm in every swept quad (section 6). The pair's ABBA drawing grew fr
 110.981 to 121.110 um2 at ``-nf 16`` for its second diffusion and its
 dummies.
 
+The capacitor arrays were added to the sweep later. The table gives them
+from ``make cells`` on the working tree at commit 28b9365 with the
+capacitor array added.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - cell
+     - primitive
+     - area (um2)
+     - bound (um2)
+     - ratio
+   * - xc
+     - caparr
+     - 1403.888
+     - 1152.704
+     - 1.22
+   * - caparr_tvc
+     - caparr
+     - 4541.743
+     - 3672.360
+     - 1.24
+   * - caparr2_u16_w2_l2_row_s0_units
+     - caparr
+     - 1601.774
+     - 271.590
+     - 5.90
+   * - caparr1_u8_w12_l12_cc_s1_units
+     - caparr
+     - 4755.936
+     - 4200.730
+     - 1.13
+   * - caparr1_u16_w2_l12_cc_s1_none
+     - caparr
+     - 1066.581
+     - 489.014
+     - 2.18
+   * - caparr1_u8_w2_l2_row_s1_strip
+     - caparr
+     - 335.040
+     - 189.530
+     - 1.77
+   * - caparr2_u8_w12_l12_row_s0_none
+     - caparr
+     - 2041.857
+     - 1254.525
+     - 1.63
+   * - caparr2_u16_w12_l12_cc_s0_strip
+     - caparr
+     - 5514.278
+     - 2968.070
+     - 1.86
+   * - caparr1_u8_w12_l2_cc_s0_none
+     - caparr
+     - 426.240
+     - 232.925
+     - 1.83
+
+The ratio grows as the units shrink, because the channels, spines, strips
+and ties keep their size. It is worst for cap_mim_m3_2 units of 2 um
+(5.90), where metal5's 1.6 um width and spacing set every stub, spine
+and tie, and each row has its own channel because two stubs do not fit
+on one unit.
+
 The area figure was checked against a second calculation at one point.
 signoff reported ``pair_bench.area_um2 = 121.11`` from the GDS that
 Magic writes, and the extent of the shape list gives 121.110 um2
@@ -817,6 +1062,15 @@ to bound was 5.81, for the quads of 0.42 um width whose upper and lower
 devices differ in length and finger count (``-w 0.42 -l 0.15 -l2 1 -nf 4
 -nf2 16``, 302.40 um2 against 52.04 um2), where the shorter rows stand
 partly empty.
+
+Nine capacitor arrays were added to the list since, 53 cells in all: the
+library's example xc as typed, the converter's caparr_tvc, and seven
+arrays that cover every legal pair of values of ``-dev``, ``-units`` (8
+and 16), ``-unit_w`` and ``-unit_l`` (2 and 12 um), ``-pattern``,
+``-stack`` and ``-dummies``. ``signoff run signoff/prims.toml --only
+drc,lvs,pex`` on the working tree at commit 28b9365 with the capacitor
+array added passed drc, lvs and pex on all 53 cells. The full cross
+product of ``make sweep`` does not include the capacitor array.
 
 The table gives the locked row pair_offset, measured by
 bench/prims/pair.spice on the extracted pair_bench cell (``-nf 16``) with
@@ -967,11 +1221,15 @@ less that of a finger without junction, and agreed to the fourth digit
 ----------------
 
 Three checks of the library's own run on every swept cell in ``make
-checks``. The centroid check extracts each pair and quad with Magic and
-finds the width-weighted centroid of each matched device (dummies, whose
-gate and terminals are one net, are left out). A against B in every
-pair, M1 against M3 and M2 against M4 in every quad, must share a
-centroid within one 5 nm grid step. ABAB and AABB pairs are
+checks``. The centroid check extracts each pair, quad and capacitor
+array with Magic and finds the width-weighted centroid of each matched
+device (dummies, whose gate and terminals are one net, are left out). A
+against B in every pair, M1 against M3 and M2 against M4 in every quad,
+must share a centroid within one 5 nm grid step. In a capacitor array
+each unit is weighted by its area, grouped by the plate that is not the
+common VSS (so that a stacked unit joins the group below it), and every
+group is matched against the first, at no offset under ``-pattern
+centroid`` and at the drawn row pitch under ``-pattern row``. ABAB and AABB pairs are
 interdigitated rather than common-centroid, and must sit apart by
 exactly one and two units of two fingers. The earlier drawing with
 mirrored halves, where M1 and M3 stood 15.14 um apart in quad_tvc, is
@@ -997,6 +1255,38 @@ within 3.2 % (7.9 % for the pfet).
 
 The ring check reads each ring cell's own tap paint and passes when it
 closes around the enclosed cells, reporting the place of any gap.
+
+The table gives the centroid check on the swept capacitor arrays, from
+``make checks`` on the cells of section 3's capacitor table. Every
+group of every array was checked against the first, and every figure
+equalled its expected offset to 0.0 nm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - cell
+     - groups against the first
+     - offset (nm)
+   * - xc
+     - B
+     - 0, 0
+   * - caparr_tvc
+     - C2A, C1B, C2B against C1A
+     - 0, 0
+   * - caparr1_u8_w12_l12_cc_s1_units, caparr1_u16_w2_l12_cc_s1_none,
+       caparr2_u16_w12_l12_cc_s0_strip, caparr1_u8_w12_l2_cc_s0_none
+     - B
+     - 0, 0
+   * - caparr2_u16_w2_l2_row_s0_units
+     - B, row order
+     - 0, 16840 (expected 16840)
+   * - caparr1_u8_w2_l2_row_s1_strip
+     - B, row order
+     - 0, 5730 (expected 5730)
+   * - caparr2_u8_w12_l12_row_s0_none
+     - B, row order
+     - 0, 18420 (expected 18420)
 
 The table gives the stress check on the ABBA pair benches and the
 lower devices of the converter's quad, run with ``centra::check_stress``

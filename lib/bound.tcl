@@ -19,6 +19,9 @@ proc centra::bound {primitive args} {
     if {![info exists ${primitive}_spec]} {
         error "centra: no bound for primitive '$primitive'"
     }
+    if {$primitive eq "caparr"} {
+        return [centra::bound_caparr [centra::caparr_options $args]]
+    }
     set opts [centra::options $primitive $args [set ${primitive}_spec]]
     if {$primitive eq "quad"} {
         set opts [centra::quad_check probe $opts $args]
@@ -473,4 +476,47 @@ proc centra::bound_ring {opts} {
     }
     set ring [expr {2 * ($clear + $outside)}]
     return [expr {($width + $ring) * ($height + $ring) / 1.0e6}]
+}
+
+# The units as plates of -unit_w by -unit_l on any grid of -units, at the
+# least plate spacing, with the bottom plate's metal enclosing them all
+# round.  A strip is one plate of the least width on every side at the
+# same spacing, and dummy units ring the grid.  With -stack 1 the metal4
+# under each cap2m encloses it by cap2m.3, and the plates of different
+# groups keep cap2m.2b apart.  Contacts, channels and spines are not
+# counted.
+proc centra::bound_caparr {opts} {
+    set w [centra::nm [dict get $opts -unit_w]]
+    set l [centra::nm [dict get $opts -unit_l]]
+    set units [dict get $opts -units]
+    if {[dict get $opts -dev] eq "cap_mim_m3_2"} {
+        set space   [centra::r cap2m.2a]
+        set enclose [centra::r cap2m.3]
+        set strip   [centra::r cap2m.1]
+    } else {
+        set space   [centra::r capm.2a]
+        set enclose [centra::r capm.3]
+        set strip   [centra::r capm.1]
+    }
+    if {[dict get $opts -stack]} {
+        set space   [expr {max($space, [centra::r cap2m.2b] + 2 * [centra::r cap2m.3])}]
+        set enclose [expr {max($enclose, [centra::r cap2m.3])}]
+        set strip   [expr {max($strip, [centra::r cap2m.1])}]
+    }
+
+    set ring  [expr {[dict get $opts -dummies] eq "units" ? 2 : 0}]
+    set extra [expr {2 * $enclose}]
+    if {[dict get $opts -dummies] eq "strip"} {
+        incr extra [expr {2 * ($space + $strip)}]
+    }
+    set boxes {}
+    for {set rows 1} {$rows <= $units} {incr rows} {
+        if {$units % $rows} continue
+        set across [expr {$units / $rows + $ring}]
+        set up     [expr {$rows + $ring}]
+        set width  [expr {$across * $w + ($across - 1) * $space + $extra}]
+        set height [expr {$up * $l + ($up - 1) * $space + $extra}]
+        lappend boxes [list $width $height]
+    }
+    return [expr {[centra::bound_least $boxes] / 1.0e6}]
 }

@@ -433,9 +433,11 @@ namespace eval centra {
     }
 }
 
-# Transistors, ports and node aliases of one flat .ext.  Returns a dict
-# with unit (nm per unit), devices (model x y l w gate terms, x y the
-# gate's lower-left corner in units), ports and aliases.
+# Transistors, MIM capacitors, ports and node aliases of one flat .ext.
+# Returns a dict with unit (nm per unit), devices (model x y l w gate
+# terms, x y the gate's lower-left corner in units), mims (model x y w l
+# top bottom, x y the cap's lower-left corner, w across and l up), ports
+# and aliases.
 proc centra::check_ext_read {path} {
     variable ext_keywords
     if {![file isfile $path] || [catch {open $path r} channel]} {
@@ -449,6 +451,7 @@ proc centra::check_ext_read {path} {
 
     set unit ""
     set devices {}
+    set mims {}
     set ports {}
     set aliases [dict create]
     set number 0
@@ -497,9 +500,17 @@ proc centra::check_ext_read {path} {
                 error "$path holds subcells ([lindex $words 1]), whose devices this check does not read: extract the cell flat"
             }
             device {
-                # Only subcircuit MOS devices are read: sky130A extracts
-                # every transistor as msubckt.  Resistors, capacitors and
-                # diodes are other classes.
+                # sky130A extracts every transistor as msubckt and a MIM
+                # capacitor as csubckt.  Resistors and diodes are other
+                # classes and are not read.
+                if {[lindex $words 1] eq "csubckt"} {
+                    set mim [centra::check_mim $words]
+                    if {$mim eq ""} {
+                        error "$path is garbled at line $number: $line"
+                    }
+                    lappend mims $mim
+                    continue
+                }
                 if {[lindex $words 1] ni {msubckt subckt}} continue
                 set device [centra::check_device $words]
                 if {$device eq ""} {
@@ -521,11 +532,16 @@ proc centra::check_ext_read {path} {
         set terms [lmap term $terms {centra::check_alias $aliases $term}]
         lappend resolved [list $model $x $y $l $w $gate $terms]
     }
+    set caps {}
+    foreach mim $mims {
+        lassign $mim model x y w l top bottom
+        lappend caps [list $model $x $y $w $l [centra::check_alias $aliases $top] [centra::check_alias $aliases $bottom]]
+    }
     set named [dict create]
     foreach port $ports {
         dict set named [centra::check_alias $aliases $port] $port
     }
-    return [dict create unit $unit devices $resolved ports $named]
+    return [dict create unit $unit devices $resolved mims $caps ports $named]
 }
 
 proc centra::check_alias {aliases name} {
@@ -571,6 +587,40 @@ proc centra::check_device {words} {
         [lindex $nodes 0] [lrange $nodes 1 end]]
 }
 
+# One MIM line: device csubckt MODEL xl yl xh yh w=W l=L substrate, then
+# node, length and attributes for the top plate and the bottom plate.
+# Magic gives the cap's lower-left corner and w across, l up.  Returns
+# {model x y w l top bottom}, or "" when the line can't be read.
+proc centra::check_mim {words} {
+    lassign $words - - model x1 y1 x2 y2
+    if {![centra::check_integers [list $x1 $y1 $x2 $y2]]} {
+        return ""
+    }
+    set rest [lrange $words 7 end]
+    set parameters [dict create]
+    while {[llength $rest] && [regexp {^([^=]+)=(.*)$} [lindex $rest 0] -> name value]} {
+        dict set parameters $name $value
+        set rest [lrange $rest 1 end]
+    }
+    foreach name {w l} {
+        if {![dict exists $parameters $name] || ![string is integer -strict [dict get $parameters $name]]
+            || [dict get $parameters $name] <= 0} {
+            return ""
+        }
+    }
+    set rest [lrange $rest 1 end]
+    if {[llength $rest] != 6} {
+        return ""
+    }
+    foreach {node length attributes} $rest {
+        if {$node eq "" || ![string is integer -strict $length]} {
+            return ""
+        }
+    }
+    return [list $model $x1 $y1 [dict get $parameters w] [dict get $parameters l] \
+        [lindex $rest 0] [lindex $rest 3]]
+}
+
 # ====================================================================
 # Centroid check
 # ====================================================================
@@ -579,7 +629,8 @@ proc centra::check_device {words} {
 # and names each group by its gate port.  Each finger's rectangle is rebuilt
 # from its lower-left corner, l across and w up (every primitive draws
 # its gates upright), and fingers are weighted by width, so a group of
-# equal fingers takes the plain mean of their centres.
+# equal fingers takes the plain mean of their centres.  MIM capacitors
+# are grouped by centra::check_mim_groups and weighted by area.
 #
 #   centra::check_centroid PATH ?TOLERANCE? ?-expect {DX DY}? ?-groups {FIRST SECOND}?
 #
@@ -627,10 +678,13 @@ proc centra::check_centroid {path args} {
     }
     set unit [dict get $extraction unit]
 
-    # groups by gate and terminals
+    # groups by gate and terminals, and capacitors by plate
     set grouping [centra::check_groups $extraction]
     set groups   [dict get $grouping groups]
     set dummies  [dict get $grouping dummies]
+    set grouping [centra::check_mim_groups $extraction]
+    set groups   [dict merge $groups [dict get $grouping groups]]
+    incr dummies [dict get $grouping dummies]
     if {![dict size $groups]} {
         set what [expr {$dummies ? "no device besides $dummies dummies" : "no device"}]
         return [centra::check_failed $cell "$what, so there is no group to match"]
@@ -643,10 +697,11 @@ proc centra::check_centroid {path args} {
         set sx 0
         set sy 0
         foreach finger $fingers {
-            lassign $finger x y l w
-            incr weight $w
-            set sx [expr {$sx + $w * (2 * $x + $l)}]
-            set sy [expr {$sy + $w * (2 * $y + $w)}]
+            lassign $finger x y l w model area
+            set share [expr {$area eq "" ? $w : $area}]
+            incr weight $share
+            set sx [expr {$sx + $share * (2 * $x + $l)}]
+            set sy [expr {$sy + $share * (2 * $y + $w)}]
         }
         dict set sums $name [list $weight $sx $sy [llength $fingers]]
     }
@@ -713,6 +768,52 @@ proc centra::check_port {ports node} {
     return $node
 }
 
+# MIM capacitors of a flat extraction.  A dummy, whose plates are one
+# node, is left out.  The node that every other capacitor holds (the
+# bottom plates' VSS, tried as the first one's bottom plate and then its
+# top plate) is the common plate, and each capacitor is grouped by its
+# other plate's port, so that a stacked cap_mim_m3_2, whose top plate is
+# VSS, joins the group of the cap below it.  Returns a dict with groups
+# (name -> caps, each {x y across up model area} in extraction units)
+# and dummies (their count).
+proc centra::check_mim_groups {extraction} {
+    set ports [dict get $extraction ports]
+    set caps {}
+    set dummies 0
+    foreach mim [dict get $extraction mims] {
+        lassign $mim model x y w l top bottom
+        if {$top eq $bottom} {
+            incr dummies
+            continue
+        }
+        lappend caps $mim
+    }
+    set common ""
+    if {[llength $caps]} {
+        lassign [lindex $caps 0] - - - - - top bottom
+        foreach node [list $bottom $top] {
+            set shared 1
+            foreach mim $caps {
+                if {$node ni [lrange $mim 5 6]} {
+                    set shared 0
+                    break
+                }
+            }
+            if {$shared} {
+                set common $node
+                break
+            }
+        }
+    }
+    set groups [dict create]
+    foreach mim $caps {
+        lassign $mim model x y w l top bottom
+        set plate [expr {$top eq $common ? $bottom : $top}]
+        dict lappend groups [centra::check_port $ports $plate] [list $x $y $w $l $model [expr {wide($w) * $l}]]
+    }
+    return [dict create groups $groups dummies $dummies]
+}
+
 # Centroid in nm from sums of width times twice the centre.
 proc centra::check_mean {sx sy weight unit} {
     return [list [centra::check_round [expr {$sx * $unit / (2.0 * $weight)}]] \
@@ -746,7 +847,9 @@ proc centra::check_centroid_expect {pattern l} {
 # entry for each matched pair of devices, or "" when its primitive has
 # none.  A quad matches M1 (UA, gate GA) with M3 (UB, gate GB) and M2
 # (LA) with M4 (LB), whose gates are G2A and G2B, or DB and DA under
-# -cross 1; every one of them is common-centroid.
+# -cross 1; every one of them is common-centroid.  A caparr matches every
+# group with the first, at the offset of their drawn centroids (none
+# under -pattern centroid).
 proc centra::check_centroid_plan {primitive options} {
     ::switch -- $primitive {
         pair {
@@ -759,6 +862,19 @@ proc centra::check_centroid_plan {primitive options} {
             set opts [centra::options quad $options $quad_spec]
             set lower [expr {[dict get $opts -cross] ? {DB DA} : {G2A G2B}}]
             return [list [list {GA GB} {0 0}] [list $lower {0 0}]]
+        }
+        caparr {
+            set opts [centra::caparr_check probe [centra::caparr_options $options]]
+            set centroids [centra::caparr_centroids $opts]
+            set first [lindex [dict keys $centroids] 0]
+            lassign [dict get $centroids $first] x0 y0
+            set plan {}
+            foreach name [lrange [dict keys $centroids] 1 end] {
+                lassign [dict get $centroids $name] x y
+                lappend plan [list [list $first $name] \
+                    [list [centra::check_round [expr {$x - $x0}]] [centra::check_round [expr {$y - $y0}]]]]
+            }
+            return $plan
         }
     }
     return ""

@@ -16,7 +16,8 @@ namespace eval centra {
     # paint order: contacts last, so that they are never overwritten
     variable order {
         nwell ndiff pdiff psd nsd poly locali metal1 metal2 metal3
-        ndc pdc psc nsc pc mcon via1 via2
+        metal4 metal5 mimcap mimcap2
+        ndc pdc psc nsc pc mcon via1 via2 via3 via4 mimcapcontact mimcap2contact
     }
 }
 

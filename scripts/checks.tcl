@@ -23,8 +23,8 @@ file mkdir $scratch
 extract path $scratch
 
 # Extracts one cell into the scratch folder and checks the centroids of
-# its plan's groups, then their diffusion-edge stress.
-proc check_extracted {cells scratch name plan} {
+# its plan's groups, then, for transistors, their diffusion-edge stress.
+proc check_extracted {cells scratch name plan {stress 1}} {
     set mag [file join $cells $name.mag]
     if {![file readable $mag]} {
         return [list [list centroid [centra::check_failed $name "no $mag (run make cells first)"]]]
@@ -45,6 +45,9 @@ proc check_extracted {cells scratch name plan} {
         lassign $entry groups expect
         lappend results [list centroid [centra::check_centroid $ext -groups $groups -expect $expect]]
         lappend pairs $groups
+    }
+    if {!$stress} {
+        return $results
     }
     set limit [expr {[dict exists $::stress_limits $name] ? [dict get $::stress_limits $name] : 100}]
     lappend results [list stress [centra::check_stress $mag $ext -pairs $pairs -limit $limit]]
@@ -72,7 +75,8 @@ foreach {primitive name options} $centra::sweep {
         } else {
             set check centroid
             set plan [centra::check_centroid_plan $primitive $options]
-            set result [expr {$plan eq "" ? "" : [check_extracted $cells $scratch $name $plan]}]
+            set stress [expr {$primitive ne "caparr"}]
+            set result [expr {$plan eq "" ? "" : [check_extracted $cells $scratch $name $plan $stress]}]
         }
     } message]
     if {$code} {

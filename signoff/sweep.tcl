@@ -8,14 +8,19 @@
 #   switch  -dummies 1 needs -w of at least 0.84 and a multiple of 0.02
 #   quad    -nf from 4, so that the cross routes clear the crossing
 #   ring    -around names cells built earlier in this list
+#   caparr  -stack 1 needs -dev cap_mim_m3_1; the -groups counts add up
+#           to -units and must be placeable about a common centroid
 #
 # Values: -dev nfet_01v8 and pfet_01v8, -w at the minimum and large,
-# -l at the minimum and long.  The list covers every legal pair of values
-# of any two options of a primitive at least once (pairwise cover), which
-# tests/sweep.test checks.
+# -l at the minimum and long.  The capacitor arrays take both MIM devices,
+# 8 and 16 units, and units of 2 and 12 um each way.  The list covers
+# every legal pair of values of any two options of a primitive at least
+# once (pairwise cover), which tests/sweep.test checks.
 #
-# xp, xq and xg are the library's own example, kept exactly as typed, so
-# the options it leaves out take their defaults.  xg, its reverse and the
+# xp, xq, xg and xc are the library's own example, kept exactly as typed,
+# so the options it leaves out take their defaults.  caparr_tvc is the
+# converter's array: C1A, C2A, C1B and C2B at 1.5 pF, each four units of
+# 13.53 um square (375 fF each at tt).  xg, its reverse and the
 # three-cell ring enclose cells of unequal height, whose body bars run
 # past the taller cells to the strap.
 
@@ -65,5 +70,14 @@ namespace eval centra {
         ring   xg                             {-around {xp xq} -type ptap}
         ring   xg_reverse                     {-around {xq xp} -type ptap}
         ring   ring_ptap_three                {-around {pairn_w5_l1_nf8_aabb_d0 quadn_w5_l1_1_nf4_4_x1 switchn_w6p4_l1_t0_d1} -type ptap -net VSS}
+        caparr xc                             {-dev cap_mim_m3_1 -units 8 -pattern centroid}
+        caparr caparr_tvc                     {-dev cap_mim_m3_1 -units 16 -unit_w 13.53 -unit_l 13.53 -groups {C1A 4 C2A 4 C1B 4 C2B 4} -pattern centroid -stack 0 -dummies strip}
+        caparr caparr2_u16_w2_l2_row_s0_units  {-dev cap_mim_m3_2 -units 16 -unit_w 2  -unit_l 2  -pattern row      -stack 0 -dummies units}
+        caparr caparr1_u8_w12_l12_cc_s1_units  {-dev cap_mim_m3_1 -units 8  -unit_w 12 -unit_l 12 -pattern centroid -stack 1 -dummies units}
+        caparr caparr1_u16_w2_l12_cc_s1_none   {-dev cap_mim_m3_1 -units 16 -unit_w 2  -unit_l 12 -pattern centroid -stack 1 -dummies none}
+        caparr caparr1_u8_w2_l2_row_s1_strip   {-dev cap_mim_m3_1 -units 8  -unit_w 2  -unit_l 2  -pattern row      -stack 1 -dummies strip}
+        caparr caparr2_u8_w12_l12_row_s0_none  {-dev cap_mim_m3_2 -units 8  -unit_w 12 -unit_l 12 -pattern row      -stack 0 -dummies none}
+        caparr caparr2_u16_w12_l12_cc_s0_strip {-dev cap_mim_m3_2 -units 16 -unit_w 12 -unit_l 12 -pattern centroid -stack 0 -dummies strip}
+        caparr caparr1_u8_w12_l2_cc_s0_none    {-dev cap_mim_m3_1 -units 8  -unit_w 12 -unit_l 2  -pattern centroid -stack 0 -dummies none}
     }
 }

@@ -295,4 +295,74 @@ test check-plan-none "a switch has no centroid check" -body {
     centra::check_centroid_plan switch {-dev nfet_01v8}
 } -result {}
 
+# --- MIM capacitors -----------------------------------------------------------
+# Units of 1 nm, plates 10 x 10 um at an 11 um pitch.  The checkerboard
+# puts A at (0, 0) and (11, 11) um and B at (11, 0) and (0, 11) um: both
+# centred at 10.5 um each way.  Two dummy strips have both plates on VSS.
+test check-mim-matched "a MIM checkerboard is common-centroid, dummies left out" -body {
+    set result [centroid_result mim_matched]
+    list [dict get $result ok] [dict get $result centroids] [dict get $result difference]
+} -result {1 {A {10500.0 10500.0 2} B {10500.0 10500.0 2}} {0.0 0.0}}
+
+test check-mim-read "MIM lines are read with w across and l up" -body {
+    lrange [dict get [centra::check_ext_read [check_case mim_matched.ext]] mims] 0 2
+} -result {{sky130_fd_pr__cap_mim_m3_1 -2000 0 1000 21000 VSS VSS} {sky130_fd_pr__cap_mim_m3_1 22000 0 1000 21000 VSS VSS} {sky130_fd_pr__cap_mim_m3_1 0 0 10000 10000 A VSS}}
+
+# A's second plate moved 10 nm right moves A's centroid 5 nm; 12 nm
+# moves it 6 nm, just past one grid step.
+test check-mim-5nm "a plate 10 nm off passes at 5 nm" -body {
+    set result [centroid_result mim_near5]
+    list [dict get $result difference] [dict get $result ok]
+} -result {{-5.0 0.0} 1}
+
+test check-mim-6nm "a plate 12 nm off fails at 5 nm" -body {
+    set result [centroid_result mim_near6]
+    list [dict get $result difference] [dict get $result ok]
+} -result {{-6.0 0.0} 0}
+
+# Rows A A over B B: B sits one 11 um pitch above A.
+test check-mim-row "row order is offset by the row pitch, in both orders" -body {
+    list [dict get [centroid_result mim_row -groups {A B}] difference] \
+         [dict get [centroid_result mim_row -groups {B A}] difference] \
+         [dict get [centroid_result mim_row -groups {A B} -expect {0 11000}] ok] \
+         [dict get [centroid_result mim_row -groups {B A} -expect {0 11000}] ok]
+} -result {{0.0 11000.0} {0.0 -11000.0} 1 0}
+
+# The cap_mim_m3_2 above each unit has VSS on top and joins the group of
+# its bottom plate, whichever of the two is listed first.
+test check-mim-stack "stacked units group by the plate that is not VSS" -body {
+    list [dict get [centroid_result mim_stack] centroids] \
+         [dict get [centroid_result mim_stack_upper_first] centroids]
+} -result {{A {10500.0 10500.0 4} B {10500.0 10500.0 4}} {B {10500.0 10500.0 4} A {10500.0 10500.0 4}}}
+
+# The converter's quarter turns, rows from the bottom:
+#   C1A C2B C1B C2A / C2A C1B C2B C1A / C1B C2A C1A C2B / C2B C1A C2A C1B
+test check-mim-quarter "every group of the converter's array matches the first" -body {
+    set figures {}
+    foreach other {C2A C1B C2B} {
+        set result [centroid_result mim_quarter -groups [list C1A $other]]
+        lappend figures [dict get $result ok] [dict get $result difference]
+    }
+    set figures
+} -result {1 {0.0 0.0} 1 {0.0 0.0} 1 {0.0 0.0}}
+
+foreach {name input pattern} {
+    check-mim-garbled    mim_garbled    "*garbled at line 17*"
+    check-mim-truncated  mim_truncated  "*garbled at line 18*"
+    check-mim-dummies    mim_dummies    "*no device besides 2 dummies*"
+    check-mim-single     mim_single     "*a single group (A)*"
+} {
+    test $name "$input.ext fails" -body {
+        set result [centroid_result $input]
+        list [dict get $result ok] [dict get $result message]
+    } -match glob -result "0 {$pattern}"
+}
+
+# A caparr matches every group with the first; a row-order array expects
+# the drawn offset.
+test check-plan-caparr "a swept caparr plans every group against the first" -body {
+    list [centra::check_centroid_plan caparr {-units 16 -unit_w 13.53 -unit_l 13.53 -groups {C1A 4 C2A 4 C1B 4 C2B 4}}] \
+         [centra::check_centroid_plan caparr {-units 8 -unit_w 2 -unit_l 2 -pattern row -stack 1}]
+} -result {{{{C1A C2A} {0.0 0.0}} {{C1A C1B} {0.0 0.0}} {{C1A C2B} {0.0 0.0}}} {{{A B} {0.0 5730.0}}}}
+
 cleanupTests

@@ -56,6 +56,33 @@ test sweep-switch-cover "the sweep covers every legal pair of switch values" -bo
     uncovered switch $values(switch) [entries_of switch]
 } -result {}
 
+# -groups is left out of the cover: the converter's array gives it.
+set values(caparr) {
+    -dev      {cap_mim_m3_1 cap_mim_m3_2}
+    -units    {8 16}
+    -unit_w   {2 12}
+    -unit_l   {2 12}
+    -pattern  {centroid row}
+    -stack    {0 1}
+    -dummies  {none strip units}
+}
+
+test sweep-caparr-cover "the sweep covers every legal pair of caparr values" -body {
+    uncovered caparr $values(caparr) [entries_of caparr]
+} -result {}
+
+test sweep-caparr-count "the sweep holds fewer than ten capacitor arrays" -body {
+    expr {[llength [entries_of caparr]] < 10}
+} -result 1
+
+test sweep-example-caparr "the example array and the converter's are swept as typed" -body {
+    set found {}
+    foreach {primitive name options} $centra::sweep {
+        if {$name in {xc caparr_tvc}} { lappend found $primitive $name $options }
+    }
+    set found
+} -result {caparr xc {-dev cap_mim_m3_1 -units 8 -pattern centroid} caparr caparr_tvc {-dev cap_mim_m3_1 -units 16 -unit_w 13.53 -unit_l 13.53 -groups {C1A 4 C2A 4 C1B 4 C2B 4} -pattern centroid -stack 0 -dummies strip}}
+
 # A ring is swept by its tap type against the devices that it encloses:
 # nfets only, pfets only, or both.
 proc ring_kind {around} {
@@ -104,11 +131,16 @@ test sweep-example-ring "the example ring around a pair and a quad is swept as t
     set found
 } -result {pair xp {-dev nfet_01v8 -w 5 -l 0.15 -nf 16 -pattern ABBA -dummies 1} quad xq {-dev nfet_01v8 -w 5 -l 0.15 -cross 1} ring xg {-around {xp xq} -type ptap} ring xg_reverse {-around {xq xp} -type ptap}}
 
+# A caparr reads -groups itself, before its other options.
 test sweep-legal "every swept entry passes its own option checks" -body {
     set bad {}
     foreach {primitive name options} $centra::sweep {
         if {![info exists centra::${primitive}_spec]} { lappend bad $name; continue }
         if {$primitive eq "ring"} continue
+        if {$primitive eq "caparr"} {
+            if {[catch {centra::caparr_check $name [centra::caparr_options $options]}]} { lappend bad $name }
+            continue
+        }
         if {![legal $primitive $options]} { lappend bad $name }
     }
     set bad
