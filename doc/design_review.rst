@@ -94,8 +94,13 @@ adds it.
        dummy plate strip, and caparr offers stacked MIM (cap_mim_m3_2 above
        cap_mim_m3_1) for twice the density. The C study records the area of
        every candidate (sections 2.2, 3.4 and 3.5).
-     - The area table of the C study (converter datasheet) and signoff's
-       tvc.area_um2. The figure is not yet measured; added with step 8.
+     - The area table of the C study (converter datasheet), the caparr's
+       area table in the primitives datasheet (section 2.5: caparr_tvc
+       4,541.7 um2 with strips against 3,750 um2 of budget at 1.5 pF, and
+       3,106.2 um2 stacked against 2,175 um2, both over it because of the
+       routing channels' capm.2b clearance) and signoff's
+       caparr_tvc.area_um2. tvc.area_um2 is not yet measured; added with
+       step 8.
    * - R5
      - A half-width switch dummy at -w 0.42 is 0.21 um wide, under diff/tap.2
        and without a model. ABBA or AABB with odd nf, a switch whose device

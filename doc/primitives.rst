@@ -1157,6 +1157,50 @@ operating point's gm, gds and gmb, the hand value is +82.857 uV and the
 bench printed +82.856 uV. The same resistor in A's lead gave -82.741 uV
 against -82.741 uV by hand.
 
+The locked row caparr_ratio is measured by bench/prims/caparr.spice on
+the extracted caparr_tvc. Every port is held at 0 V, and four AC runs at
+1 MHz each drive one group with 1 V while the others stay at AC ground,
+so that each group's capacitance counts its plates, its wiring and its
+coupling to everything else (the extracted substrate is tied to ground).
+The figure is the largest deviation of a group from the first in
+proportion to its drawn share. At 1 MHz a series wire resistance R lowers
+the measured capacitance by about (omega R C)^2, under 1e-4 for R up to
+1 kohm, so the cell is extracted without wire resistance. The table gives
+the figures from the CI run at commit e3324a1, in which signoff/prims.toml
+ended SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - corner
+     - ratio error (%)
+     - C1A, C2A, C1B, C2B (pF)
+   * - tt
+     - 0.0022
+     - 1.62437, 1.62436, 1.62441, 1.62435
+   * - ss_cold
+     - 0.0020
+     - 1.81981, 1.81979, 1.81985, 1.81979
+   * - ff_hot
+     - 0.0025
+     - 1.44125, 1.44123, 1.44128, 1.44122
+
+The limit is 0.5 %. Each group reads 1.624 pF at tt against its drawn
+1.5 pF, because Magic gives every unit about 28.7 fF of wiring, 18.1 fF
+of it the metal4 patch over the metal3 sheet, which Magic's extraction
+does not treat as shielded by the MIM plate. Whether that capacitance is
+physical was not established. The bench was checked on hand-written
+netlists in tests/caparr_bench_test.py: a matched array reads 0, a group
+0.6 % larger fails and 0.4 % larger passes, first or last.
+
+One unit was worked by hand from the kit's tt model (area 2.00 fF/um2,
+perimeter 0.19 fF/um, 0.025 um off each side): 364.770 + 10.264 =
+375.034 fF at 13.53 um. The extracted device alone gives 374.285 fF,
+0.2 % low, within the 5 % asked. The extracted unit with its wiring gives
+402.961 fF, 7.4 % high, and that case stands as a listed miss in
+tests/misses.txt (tests/caparr_unit.test).
+
 5 Twin nodes of the converter's quad
 ------------------------------------
 

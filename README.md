@@ -2,7 +2,7 @@
 
 Centra is a Magic Tcl library of matched layout primitives for SKY130 and the analog blocks built from them. Each primitive call draws one cell at the least area that the kit's rules allow and writes its layout (NAME.mag) and a subcircuit with the same ports (NAME.spice). The first block is the time-amplifier-based time-to-voltage converter (TVC) of *A Study of Time Amplifiers and Time-to-Voltage Converters for Data Conversion Applications* (section 4.3), and the second is the charge pump of a PLL. The design and its order of work are given in *Centra architecture*.
 
-The pair, quad, switch and ring primitives are drawn. The converter has its schematic, sizing model and benches, and is sized on the schematic, but has no layout yet. The mirror and caparr primitives and the charge pump are not built yet.
+The pair, quad, switch, ring and caparr primitives are drawn. The converter has its schematic, sizing model and benches, and is sized on the schematic, but has no layout yet. The mirror primitive and the charge pump are not built yet.
 
 ## 1 Set-up and use
 
