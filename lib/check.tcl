@@ -552,10 +552,11 @@ proc centra::check_alias {aliases name} {
     return $name
 }
 
-# One device line: device CLASS MODEL xl yl xh yh {name=value} substrate
-# then node, length and attributes for the gate and each terminal.
-# Returns {model x y l w gate terms}, or "" when the line can't be read.
-proc centra::check_device {words} {
+# Fields of a device line: device CLASS MODEL xl yl xh yh {name=value}
+# substrate, then node, length and attributes for each terminal.  The
+# named parameters must be positive integers.  Returns {model x y
+# parameters nodes}, or "" when the line can't be read.
+proc centra::check_fields {words names} {
     lassign $words - - model x1 y1 x2 y2
     if {![centra::check_integers [list $x1 $y1 $x2 $y2]]} {
         return ""
@@ -566,14 +567,14 @@ proc centra::check_device {words} {
         dict set parameters $name $value
         set rest [lrange $rest 1 end]
     }
-    foreach name {l w} {
+    foreach name $names {
         if {![dict exists $parameters $name] || ![string is integer -strict [dict get $parameters $name]]
             || [dict get $parameters $name] <= 0} {
             return ""
         }
     }
     set rest [lrange $rest 1 end]
-    if {[llength $rest] < 9 || [llength $rest] % 3} {
+    if {[llength $rest] % 3} {
         return ""
     }
     set nodes {}
@@ -583,42 +584,38 @@ proc centra::check_device {words} {
         }
         lappend nodes $node
     }
-    return [list $model $x1 $y1 [dict get $parameters l] [dict get $parameters w] \
+    return [list $model $x1 $y1 $parameters $nodes]
+}
+
+# A MOS line: gate and at least two terminals.  Returns {model x y l w
+# gate terms}, or "" when the line can't be read.
+proc centra::check_device {words} {
+    set fields [centra::check_fields $words {l w}]
+    if {$fields eq ""} {
+        return ""
+    }
+    lassign $fields model x y parameters nodes
+    if {[llength $nodes] < 3} {
+        return ""
+    }
+    return [list $model $x $y [dict get $parameters l] [dict get $parameters w] \
         [lindex $nodes 0] [lrange $nodes 1 end]]
 }
 
-# One MIM line: device csubckt MODEL xl yl xh yh w=W l=L substrate, then
-# node, length and attributes for the top plate and the bottom plate.
-# Magic gives the cap's lower-left corner and w across, l up.  Returns
-# {model x y w l top bottom}, or "" when the line can't be read.
+# A MIM line: top plate and bottom plate.  Magic gives the cap's
+# lower-left corner and w across, l up.  Returns {model x y w l top
+# bottom}, or "" when the line can't be read.
 proc centra::check_mim {words} {
-    lassign $words - - model x1 y1 x2 y2
-    if {![centra::check_integers [list $x1 $y1 $x2 $y2]]} {
+    set fields [centra::check_fields $words {w l}]
+    if {$fields eq ""} {
         return ""
     }
-    set rest [lrange $words 7 end]
-    set parameters [dict create]
-    while {[llength $rest] && [regexp {^([^=]+)=(.*)$} [lindex $rest 0] -> name value]} {
-        dict set parameters $name $value
-        set rest [lrange $rest 1 end]
-    }
-    foreach name {w l} {
-        if {![dict exists $parameters $name] || ![string is integer -strict [dict get $parameters $name]]
-            || [dict get $parameters $name] <= 0} {
-            return ""
-        }
-    }
-    set rest [lrange $rest 1 end]
-    if {[llength $rest] != 6} {
+    lassign $fields model x y parameters nodes
+    if {[llength $nodes] != 2} {
         return ""
     }
-    foreach {node length attributes} $rest {
-        if {$node eq "" || ![string is integer -strict $length]} {
-            return ""
-        }
-    }
-    return [list $model $x1 $y1 [dict get $parameters w] [dict get $parameters l] \
-        [lindex $rest 0] [lindex $rest 3]]
+    return [list $model $x $y [dict get $parameters w] [dict get $parameters l] \
+        [lindex $nodes 0] [lindex $nodes 1]]
 }
 
 # ====================================================================
