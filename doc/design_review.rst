@@ -121,7 +121,8 @@ adds it.
        signoff/sweep.tcl covers every legal pair of values and that each
        entry passes its own checks, and signoff/prims.toml signs off every
        swept cell. The switch's dummy width is refused by tests/switch.test.
-       The caparr groups case follows with the caparr primitive in step 7.
+       The caparr's refusals, groups that do not add up to -units among
+       them, are tests in tests/caparr.test.
    * - R6
      - In hold, only leakage sets the held nodes at DC, so .op puts VC1A at
        0.82 V or 1.45 V where the transient holds 1.19 V with M2 off.
