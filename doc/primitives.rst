@@ -94,8 +94,8 @@ options and the allowed values.
    * - pair
      - ``-pattern AABB`` with ``-nf`` not a multiple of 4
    * - quad
-     - ``-nf`` under 4, so that the cross routes clear the crossing at the
-       centre
+     - ``-nf`` or ``-nf2`` under 4, so that each of a device's two islands
+       holds at least two fingers and an inner column for its gate contact
    * - switch
      - ``-dummies 1`` with ``-w`` under 0.84 um or not a multiple of
        0.02 um, since the dummy is half as wide
