@@ -71,10 +71,12 @@ sweep:
 yardstick:
 	$(MAGIC) scripts/kit.tcl
 
-# Total extracted capacitance of each quad node against its twin
+# Total extracted capacitance of each node of the converter's quad and
+# capacitor array against its twin
 twins:
-	signoff extract signoff/prims.toml quad_tvc
+	signoff extract signoff/prims.toml quad_tvc caparr_tvc
 	python3 scripts/twins.py build/extracted/quad_tvc.spice
+	python3 scripts/twins.py --pairs C1A:C1B,C2A:C2B build/extracted/caparr_tvc.spice
 
 # The thesis's C1 = C2 sweep from full transfer runs at tt, and its plots
 # under doc/img, with the fft bench for comparison. THESIS_FLAGS passes

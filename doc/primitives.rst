@@ -1249,6 +1249,13 @@ commit 4cc50bb.
      - -0.008
      - 2
 
+``make twins`` also reports the converter's capacitor array, whose MIM
+devices it counts from the kit's own subcircuit (area and perimeter
+terms, the width offset applied). On caparr_tvc, built at commit e421096,
+C1A and C1B each hold 1,500.14 fF of MIM and differ by 0.036 fF in all,
+C2A and C2B by 0.004 fF. One unit's MIM figure agrees with an ngspice AC
+run of the same subcircuit to better than 1e-5 (tests/twins_test.py).
+
 The junctions of twin nodes are equal, since every island of a pair is
 the same drawing. At the first study's sizes (``-l2 0.5 -nf2 16``, commit
 b0215a0) the differences were +0.035, +0.003, -0.001 and -0.014 fF. The

@@ -5,6 +5,8 @@
 # ====================================================================
 
 import argparse
+import ast
+import math
 import os
 import re
 import sys
@@ -39,7 +41,21 @@ MICRON = 1e-6
 
 CORNER = "tt"
 KIT_FET = re.compile(r"sky130_fd_pr__\w*[np]fet_\w+", re.IGNORECASE)
+KIT_MIM = re.compile(r"sky130_fd_pr__cap_mim_m3_[12]", re.IGNORECASE)
 SIZES = ("w", "l", "ad", "as", "pd", "ps")
+
+# Kit parameter files read for the MIM coefficients at tt, under
+# libs.tech/combined, with the subcircuit of libs.ref (area and perimeter
+# terms).  The combined library's own MIM is an area term on sizes widened
+# by 0.15 um, some 0.2 % lower for a 13.53 um unit.
+MIM_PARAMETERS = (
+    ("rescap", "res_typical__cap_typical__lin.spice"),
+    ("rescap", "res_typical__cap_typical.spice"),
+    ("continuous", "models_resistors.spice"),
+)
+
+# The tt corner runs without Monte Carlo, as the kit's .lib tt sets it.
+NOMINAL = {"mc_mm_switch": 0.0, "mc_pr_switch": 0.0}
 
 # ngspice bins with an absolute tolerance in metres.
 BIN_TOLERANCE = 1e-9
@@ -61,6 +77,15 @@ class Transistor(NamedTuple):
     sizes: dict
 
 
+class Mim(NamedTuple):
+    where: str
+    name: str
+    top: str
+    bottom: str
+    model: str
+    parameters: dict
+
+
 class Card(NamedTuple):
     where: str
     name: str
@@ -71,6 +96,7 @@ class Card(NamedTuple):
 class Parts(NamedTuple):
     wire: float
     junction: float
+    mim: float
     total: float
 
 
@@ -125,7 +151,8 @@ def strip_comment(line):
 
 
 def scan(path):
-    """Wiring totals in fF by net, the transistors and the capacitor count."""
+    """Wiring totals in fF by net, the transistors, the MIMs and the
+    capacitor count."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -135,6 +162,7 @@ def scan(path):
     totals = {}
     names = {}
     transistors = []
+    mims = []
     subcircuits = 0
     capacitors = 0
 
@@ -163,7 +191,8 @@ def scan(path):
 
         # devices
         if head[0] in "xm":
-            transistors.append(read_transistor(f"{path}:{number}", line))
+            device = read_device(f"{path}:{number}", line)
+            (mims if isinstance(device, Mim) else transistors).append(device)
             continue
 
         if not head.startswith("c"):
@@ -191,12 +220,12 @@ def scan(path):
             totals[second] += farads * 1e15
 
     wiring = {names[key]: totals[key] for key in totals}
-    return wiring, transistors, capacitors
+    return wiring, transistors, mims, capacitors
 
 
 def read_netlist(path):
     """Wiring totals in fF by net, in order of first appearance."""
-    wiring, _, capacitors = scan(path)
+    wiring, _, _, capacitors = scan(path)
     if capacitors == 0:
         raise NetlistError(f"{path}: no capacitor found")
     return wiring
@@ -206,7 +235,11 @@ def read_transistors(path):
     return scan(path)[1]
 
 
-def read_transistor(where, line):
+def read_mims(path):
+    return scan(path)[2]
+
+
+def read_device(where, line):
     fields = re.sub(r"\s*=\s*", "=", line).split()
     name = fields[0]
     positional = []
@@ -228,10 +261,12 @@ def read_transistor(where, line):
         raise NetlistError(f"{where}: device {name} has no nets or no model")
     model = positional[-1]
     nodes = positional[:-1]
+    if KIT_MIM.fullmatch(model) and name[0] in "xX":
+        return read_mim(where, name, nodes, model, keywords)
     if not KIT_FET.fullmatch(model):
         raise NetlistError(
             f"{where}: device {name} has the unknown model {model}, "
-            "which is not a transistor of the kit")
+            "which is neither a transistor nor a MIM capacitor of the kit")
     if len(nodes) != 4:
         raise NetlistError(
             f"{where}: transistor {name} needs four terminals, "
@@ -260,6 +295,26 @@ def read_transistor(where, line):
 
     drain, _, source, body = nodes
     return Transistor(where, name, drain, source, body, model, sizes)
+
+
+def read_mim(where, name, nodes, model, keywords):
+    if len(nodes) != 2:
+        raise NetlistError(
+            f"{where}: MIM {name} needs two terminals, got {len(nodes)}")
+    for key in ("w", "l"):
+        if key not in keywords:
+            raise NetlistError(f"{where}: MIM {name} has no {key}")
+    parameters = {}
+    for key, text in keywords.items():
+        try:
+            parameters[key] = parse_value(text)
+        except ValueError as error:
+            raise NetlistError(f"{where}: MIM {name}: {key}: {error}")
+    for key in ("w", "l", "m"):
+        if key in parameters and not parameters[key] > 0:
+            raise NetlistError(f"{where}: MIM {name}: {key} must be above 0")
+    top, bottom = nodes
+    return Mim(where, name, top, bottom, model, parameters)
 
 
 # --------------------------------------------------------------------
@@ -340,9 +395,11 @@ def in_range(value, least, most):
 
 class Models:
 
-    def __init__(self, folder):
+    def __init__(self, folder, parameters=None):
         self.folder = folder
         self.files = {}
+        self.mim_models = {}
+        self.kit = KitParameters(parameters)
 
     def card(self, transistor):
         """The model card that ngspice takes for the transistor's size."""
@@ -462,6 +519,261 @@ def junctions(transistors, models):
 
 
 # --------------------------------------------------------------------
+# MIM capacitors
+# --------------------------------------------------------------------
+
+# A number with a SPICE scale, such as 0.025u, outside a name.
+SCALED = re.compile(r"(?<![\w.])(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?(?:meg|[tgkmunpfa])(?!\w)",
+                    re.IGNORECASE)
+TOKEN = re.compile(r"'[^']*'|\{[^}]*\}|[^\s'{}]+")
+
+OPERATORS = {
+    ast.Add:  lambda left, right: left + right,
+    ast.Sub:  lambda left, right: left - right,
+    ast.Mult: lambda left, right: left * right,
+    ast.Div:  lambda left, right: left / right,
+    ast.Pow:  lambda left, right: left ** right,
+}
+
+
+# Gaussian terms take their mean, which is what the kit's tt corner gives
+# with Monte Carlo off.
+def nominal(mean, spread, sigma):
+    return mean
+
+
+FUNCTIONS = {"sqrt": math.sqrt, "agauss": nominal, "gauss": nominal}
+
+
+class MimModel(NamedTuple):
+    path: str
+    device: str
+    defaults: dict
+    parameters: dict
+    value: tuple
+
+
+def default_parameters():
+    root = os.environ.get("PDK_ROOT")
+    pdk = os.environ.get("PDK")
+    if not root or not pdk:
+        return None
+    base = os.path.join(root, pdk, "libs.tech", "combined")
+    return [os.path.join(base, *parts) for parts in MIM_PARAMETERS]
+
+
+def unquote(text):
+    if len(text) >= 2 and (text[0], text[-1]) in (("'", "'"), ("{", "}")):
+        return text[1:-1].strip()
+    return text
+
+
+def evaluate(text, resolve, where):
+    """A kit expression of numbers, names, + - * / **, sqrt and agauss."""
+    source = SCALED.sub(lambda match: repr(parse_value(match.group(0))),
+                        unquote(text))
+    try:
+        tree = ast.parse(source, mode="eval")
+    except SyntaxError:
+        raise NetlistError(f"{where}: cannot read the expression {text}")
+
+    def walk(node):
+        if isinstance(node, ast.Constant) and type(node.value) in (int, float):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            return resolve(node.id.lower())
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.UAdd, ast.USub)):
+            value = walk(node.operand)
+            return -value if isinstance(node.op, ast.USub) else value
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](walk(node.left), walk(node.right))
+        if (isinstance(node, ast.Call) and isinstance(node.func, ast.Name)
+                and node.func.id.lower() in FUNCTIONS and not node.keywords):
+            return FUNCTIONS[node.func.id.lower()](*[walk(arg) for arg in node.args])
+        raise NetlistError(f"{where}: cannot evaluate {text}")
+
+    try:
+        value = walk(tree.body)
+    except (ArithmeticError, ValueError, TypeError) as error:
+        raise NetlistError(f"{where}: cannot evaluate {text}: {error}")
+    if not math.isfinite(value):
+        raise NetlistError(f"{where}: {text} is not finite")
+    return value
+
+
+class KitParameters:
+    """Global .param values of the kit, read when first asked for."""
+
+    def __init__(self, files):
+        self.files = files
+        self.table = None
+
+    def load(self):
+        self.table = {}
+        for path in self.files:
+            try:
+                with open(path) as handle:
+                    lines = handle.read().splitlines()
+            except OSError as error:
+                raise NetlistError(
+                    f"no kit parameters: cannot read {path}: {error.strerror}")
+            for number, line in logical_lines(lines):
+                fields = line.split(None, 1)
+                if fields[0].lower() == ".param" and len(fields) > 1:
+                    for key, value in PARAMETER.findall(fields[1]):
+                        self.table.setdefault(key.lower(), []).append(
+                            (value, f"{path}:{number}"))
+
+    def value(self, name):
+        if not self.files:
+            raise NetlistError(
+                "no kit parameter files: set PDK_ROOT and PDK, or give "
+                "--parameters")
+        if self.table is None:
+            self.load()
+        found = self.table.get(name)
+        if not found:
+            raise NetlistError(
+                f"no kit parameter {name} in {', '.join(self.files)}")
+        if len({text for text, _ in found}) > 1:
+            raise NetlistError(
+                f"kit parameter {name} has more than one value "
+                f"({', '.join(where for _, where in found)})")
+        text, where = found[0]
+        try:
+            return parse_value(unquote(text))
+        except ValueError:
+            raise NetlistError(
+                f"{where}: kit parameter {name} = {text} is not a number")
+
+
+def read_mim_model(folder, device):
+    """Parameters and capacitor value of one kit MIM subcircuit."""
+    path = os.path.join(folder, f"{device}.model.spice")
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise NetlistError(
+            f"no model file for {device}: cannot read {path}: {error.strerror}")
+
+    inside = False
+    ports = None
+    defaults = {}
+    parameters = {}
+    values = []
+    for number, line in logical_lines(lines):
+        where = f"{path}:{number}"
+        fields = line.split()
+        head = fields[0].lower()
+        if head == ".subckt" and len(fields) > 1:
+            inside = fields[1].lower() == device.lower()
+            if inside:
+                rest = PARAMETER.sub(" ", " ".join(fields[2:])).split()
+                ports = rest
+                for key, value in PARAMETER.findall(line):
+                    defaults[key.lower()] = (value, where)
+        elif head == ".ends":
+            inside = False
+        elif inside and head == ".param":
+            for key, value in PARAMETER.findall(line.split(None, 1)[1]):
+                parameters[key.lower()] = (value, where)
+        elif inside and head.startswith("c"):
+            tokens = TOKEN.findall(PARAMETER.sub(" ", line))
+            keywords = {key.lower(): value
+                        for key, value in PARAMETER.findall(line)}
+            if len(tokens) == 4 and "c" not in keywords:
+                values.append((tokens[3], where))
+            elif len(tokens) == 3 and "c" in keywords:
+                values.append((keywords["c"], where))
+            else:
+                raise NetlistError(f"{where}: cannot read the capacitor of {device}")
+
+    if ports is None:
+        raise NetlistError(f"{path}: no subcircuit {device}")
+    if len(ports) != 2:
+        raise NetlistError(f"{path}: subcircuit {device} has {len(ports)} "
+                           "ports, expected two plates")
+    if len(values) != 1:
+        raise NetlistError(f"{path}: subcircuit {device} holds "
+                           f"{len(values)} capacitors, expected one")
+    return MimModel(path, device, defaults, parameters, values[0])
+
+
+def mim_farads(model, mim, kit):
+    """Capacitance of one MIM as the kit's subcircuit gives it, times m."""
+    instance = {key: value for key, value in mim.parameters.items()
+                if key != "m"}
+    for key in instance:
+        if key not in model.defaults:
+            raise NetlistError(
+                f"{mim.where}: MIM {mim.name}: {model.device} takes no "
+                f"parameter {key}")
+
+    # Names resolve to the subcircuit's own .param first, then the
+    # instance and the subcircuit's defaults, then the kit's globals.
+    values = {}
+    open_names = set()
+
+    def resolve(name):
+        if name in values:
+            return values[name]
+        if name in open_names:
+            raise NetlistError(f"{model.path}: {name} is defined by itself")
+        open_names.add(name)
+        if name in model.parameters:
+            text, where = model.parameters[name]
+            value = evaluate(text, resolve, where)
+        elif name in instance:
+            value = instance[name]
+        elif name in model.defaults:
+            text, where = model.defaults[name]
+            value = evaluate(text, resolve, where)
+        elif name in NOMINAL:
+            value = NOMINAL[name]
+        else:
+            value = kit.value(name)
+        open_names.discard(name)
+        values[name] = value
+        return value
+
+    text, where = model.value
+    farads = evaluate(text, resolve, where)
+    if not farads > 0:
+        raise NetlistError(
+            f"{mim.where}: MIM {mim.name}: {model.device} gives "
+            f"{farads:g} F, not above 0")
+    return farads * mim.parameters.get("m", 1.0)
+
+
+def mim_ff(mim, models):
+    if models.folder is None:
+        raise NetlistError(
+            "no model folder: set PDK_ROOT and PDK, or give --models")
+    key = mim.model.lower()
+    if key not in models.mim_models:
+        models.mim_models[key] = read_mim_model(models.folder, mim.model)
+    return mim_farads(models.mim_models[key], mim, models.kit) * 1e15
+
+
+def mim_totals(mims, models):
+    """MIM capacitance in fF by net, on both plates."""
+    totals = {}
+    names = {}
+    for mim in mims:
+        value = mim_ff(mim, models)
+        if mim.top.upper() == mim.bottom.upper():
+            continue
+        for net in (mim.top, mim.bottom):
+            key = net.upper()
+            if key not in names:
+                names[key] = net
+                totals[key] = 0.0
+            totals[key] += value
+    return {names[key]: totals[key] for key in totals}
+
+
+# --------------------------------------------------------------------
 # Pairs
 # --------------------------------------------------------------------
 
@@ -486,26 +798,29 @@ def named_pairs(text):
     return pairs
 
 
-def merged_nets(wiring, junction):
-    nets = list(wiring)
-    known = {name.upper() for name in nets}
-    nets += [name for name in junction if name.upper() not in known]
+def merged_nets(*tables):
+    nets = []
+    known = set()
+    for table in tables:
+        for name in table:
+            if name.upper() not in known:
+                known.add(name.upper())
+                nets.append(name)
     return nets
 
 
-def compare(wiring, junction, pairs, limit):
-    wires = {name.upper(): value for name, value in wiring.items()}
-    junctions_by_net = {name.upper(): value for name, value in junction.items()}
+def compare(wiring, junction, mim, pairs, limit):
+    tables = [{name.upper(): value for name, value in table.items()}
+              for table in (wiring, junction, mim)]
     rows = []
     for node_a, node_b in pairs:
         parts = []
         for node in (node_a, node_b):
             key = node.upper()
-            if key not in wires and key not in junctions_by_net:
+            if not any(key in table for table in tables):
                 raise NetlistError(f"net {node} is not in the netlist")
-            wire = wires.get(key, 0.0)
-            part = junctions_by_net.get(key, 0.0)
-            parts.append(Parts(wire, part, wire + part))
+            wire, part, plate = (table.get(key, 0.0) for table in tables)
+            parts.append(Parts(wire, part, plate, wire + part + plate))
         difference = parts[0].total - parts[1].total
         passed = abs(difference) <= limit + ROUNDING_FF
         rows.append(Row(node_a, node_b, parts[0], parts[1], difference, passed))
@@ -523,14 +838,16 @@ def worst(rows):
 def report(rows, limit):
     lines = [
         f"{'node A':<8} {'node B':<8} "
-        f"{'wire A':>9} {'junc A':>9} {'total A':>9} "
-        f"{'wire B':>9} {'junc B':>9} {'total B':>9} "
+        f"{'wire A':>9} {'junc A':>9} {'mim A':>10} {'total A':>10} "
+        f"{'wire B':>9} {'junc B':>9} {'mim B':>10} {'total B':>10} "
         f"{'diff':>9}  result (fF, limit {limit:g} fF)"]
     for row in rows:
         lines.append(
             f"{row.node_a:<8} {row.node_b:<8} "
-            f"{row.a.wire:>9.4f} {row.a.junction:>9.4f} {row.a.total:>9.4f} "
-            f"{row.b.wire:>9.4f} {row.b.junction:>9.4f} {row.b.total:>9.4f} "
+            f"{row.a.wire:>9.4f} {row.a.junction:>9.4f} "
+            f"{row.a.mim:>10.4f} {row.a.total:>10.4f} "
+            f"{row.b.wire:>9.4f} {row.b.junction:>9.4f} "
+            f"{row.b.mim:>10.4f} {row.b.total:>10.4f} "
             f"{row.difference:>+9.4f}  {'pass' if row.passed else 'FAIL'}")
     row = worst(rows)
     lines.append(f"twins: worst = {abs(row.difference):.4f} fF "
@@ -540,8 +857,8 @@ def report(rows, limit):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Compare the total capacitance of twin nets, wiring "
-                    "and transistor junctions together.")
+        description="Compare the total capacitance of twin nets, wiring, "
+                    "transistor junctions and MIM plates together.")
     parser.add_argument("netlist")
     parser.add_argument("--pairs",
                         help="comma-separated A:B pairs (default: every "
@@ -551,25 +868,34 @@ def main(argv=None):
     parser.add_argument("--models", default=default_models(),
                         help="folder of the kit's NAME__tt.pm3.spice model "
                              "files (default: $PDK_ROOT/$PDK/libs.ref/"
-                             "sky130_fd_pr/spice)")
+                             "sky130_fd_pr/spice), which also holds each "
+                             "MIM's NAME.model.spice")
+    parser.add_argument("--parameters", default=None,
+                        help="comma-separated kit files whose .param values "
+                             "the MIM models take (default: the tt files "
+                             "under $PDK_ROOT/$PDK/libs.tech/combined)")
     args = parser.parse_args(argv)
     if not args.limit_ff >= 0:
         parser.error("--limit-ff must be a number of fF, zero or more")
 
     try:
-        wiring, transistors, capacitors = scan(args.netlist)
+        wiring, transistors, mims, capacitors = scan(args.netlist)
         if capacitors == 0:
             raise NetlistError(f"{args.netlist}: no capacitor found")
-        junction = junctions(transistors, Models(args.models))
+        parameters = (args.parameters.split(",") if args.parameters
+                      else default_parameters())
+        models = Models(args.models, parameters)
+        junction = junctions(transistors, models)
+        plates = mim_totals(mims, models)
         if args.pairs:
             pairs = named_pairs(args.pairs)
         else:
-            pairs = default_pairs(merged_nets(wiring, junction))
+            pairs = default_pairs(merged_nets(wiring, junction, plates))
             if not pairs:
                 raise NetlistError(
                     f"{args.netlist}: no net ending in A has a twin "
                     "ending in B")
-        rows = compare(wiring, junction, pairs, args.limit_ff)
+        rows = compare(wiring, junction, plates, pairs, args.limit_ff)
     except NetlistError as error:
         print(f"twins: error: {error}", file=sys.stderr)
         return 2

@@ -17,6 +17,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "twins.py")
 CASES = os.path.join(ROOT, "tests", "cases", "twins")
 MODELS = os.path.join(CASES, "models")
+PARAMETERS = os.path.join(MODELS, "parameters_tt.spice")
 
 spec = importlib.util.spec_from_file_location("twins", SCRIPT)
 twins = importlib.util.module_from_spec(spec)
@@ -27,9 +28,11 @@ def case(name):
     return os.path.join(CASES, name)
 
 
-def run(*args, env=None, models=MODELS):
+def run(*args, env=None, models=MODELS, parameters=PARAMETERS):
     if models is not None and "--models" not in args:
         args += ("--models", models)
+    if parameters is not None and "--parameters" not in args:
+        args += ("--parameters", parameters)
     return subprocess.run([sys.executable, SCRIPT, *args],
                           capture_output=True, text=True, env=env)
 
@@ -78,11 +81,11 @@ class Values(unittest.TestCase):
         self.assertEqual(result.returncode, 0, result.stderr)
         rows = [line.split() for line in result.stdout.splitlines()[1:-1]]
         self.assertEqual([row[:2] for row in rows], [["DA", "DB"], ["GA", "GB"]])
-        self.assertEqual(rows[0][2:], ["103.7500", "0.8980", "104.6480",
-                                       "103.6000", "0.8980", "104.4980",
+        self.assertEqual(rows[0][2:], ["103.7500", "0.8980", "0.0000", "104.6480",
+                                       "103.6000", "0.8980", "0.0000", "104.4980",
                                        "+0.1500", "pass"])
-        self.assertEqual(rows[1][2:], ["101.5000", "0.0000", "101.5000",
-                                       "101.5000", "0.0000", "101.5000",
+        self.assertEqual(rows[1][2:], ["101.5000", "0.0000", "0.0000", "101.5000",
+                                       "101.5000", "0.0000", "0.0000", "101.5000",
                                        "+0.0000", "pass"])
         self.assertEqual(result.stdout.splitlines()[-1],
                          "twins: worst = 0.1500 fF (DA/DB)")
@@ -139,8 +142,111 @@ class Junctions(unittest.TestCase):
         result = run(case("junction.spice"), "--pairs", "DA:DB")
         self.assertEqual(result.returncode, 1, result.stderr)
         row = result.stdout.splitlines()[1].split()
-        self.assertEqual(row, ["DA", "DB", "1.0000", "2.0320", "3.0320",
-                               "0.0000", "9.8208", "9.8208", "-6.7888", "FAIL"])
+        self.assertEqual(row, ["DA", "DB", "1.0000", "2.0320", "0.0000", "3.0320",
+                               "0.0000", "9.8208", "0.0000", "9.8208",
+                               "-6.7888", "FAIL"])
+
+
+# --------------------------------------------------------------------
+# MIM capacitors
+# --------------------------------------------------------------------
+
+# mim_hand.spice worked by hand from the cut-down model, in fF with sizes
+# in um.  The kit's subcircuit gives
+#   C = camimc wc lc + cpmimc 2 (wc + lc),  wc = w + m3_dw + tol_m3
+# and parameters_tt.spice sets camimc = 2 fF/um2, cpmimc = 0.2 fF/um,
+# m3_dw = -0.1 um and tol_m3 = 0 (m4_dw = -0.05 um for the upper MIM).
+#
+#   X1  w = 10, l = 5
+#       wc = 9.9, lc = 4.9
+#       area       9.9 x 4.9             = 48.51 um2
+#       perimeter  2 x (9.9 + 4.9)       = 29.6 um
+#       C          2 x 48.51 + 0.2 x 29.6
+#                  = 97.02 + 5.92        = 102.94 fF on TA and on BA
+#
+# mim_stack.spice puts an upper MIM of the same size beside X1 on CA:
+#   wc = 9.95, lc = 4.95
+#   C = 2 x 49.2525 + 0.2 x 29.8 = 98.505 + 5.96 = 104.465 fF
+# so CA holds 102.94 + 104.465 = 207.405 fF, CB holds two lower units by
+# m = 2, 205.88 fF, and the dummy with both plates on VSS adds nothing.
+
+class Mims(unittest.TestCase):
+
+    def totals(self, name):
+        mims = twins.read_mims(case(name))
+        return twins.mim_totals(mims, twins.Models(MODELS, [PARAMETERS]))
+
+    def test_hand_unit(self):
+        totals = self.totals("mim_hand.spice")
+        self.assertEqual(set(totals), {"TA", "BA"})
+        for net in ("TA", "BA"):
+            with self.subTest(net=net):
+                self.assertLess(abs(totals[net] - 102.94) / 102.94, 1e-6)
+
+    def test_hand_report(self):
+        result = run(case("mim_hand.spice"), "--pairs", "TA:BA")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        row = result.stdout.splitlines()[1].split()
+        self.assertEqual(row, ["TA", "BA", "1.0000", "0.0000", "102.9400",
+                               "103.9400", "0.0000", "0.0000", "102.9400",
+                               "102.9400", "+1.0000", "pass"])
+
+    def test_stacked_pair(self):
+        expected = {"CA": 207.405, "CB": 205.88, "VSS": 413.285}
+        totals = self.totals("mim_stack.spice")
+        self.assertEqual(set(totals), set(expected))
+        for net, value in expected.items():
+            with self.subTest(net=net):
+                self.assertLess(abs(totals[net] - value) / value, 1e-6)
+
+        result = run(case("mim_stack.spice"))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        row = result.stdout.splitlines()[1].split()
+        self.assertEqual(row[:2], ["CA", "CB"])
+        self.assertEqual(row[4], "207.4050")
+        self.assertEqual(row[8], "205.8800")
+        self.assertEqual(row[10:], ["+1.5250", "pass"])
+
+    # equal wiring, MIMs apart by 2.001 or 1.999 fF
+    def mim_row(self, name, returncode):
+        result = run(case(name))
+        self.assertEqual(result.returncode, returncode, result.stderr)
+        row = result.stdout.splitlines()[1].split()
+        self.assertEqual(row[:2], ["NA", "NB"])
+        self.assertEqual(row[2], row[6])
+        self.assertEqual(row[3], row[7])
+        self.assertNotEqual(row[4], row[8])
+        return row[10:], result.stdout.splitlines()[-1]
+
+    def test_just_past_limit_fails(self):
+        for name, difference in (("mover_a.spice", "+2.0010"),
+                                 ("mover_b.spice", "-2.0010")):
+            with self.subTest(name=name):
+                row, last = self.mim_row(name, 1)
+                self.assertEqual(row, [difference, "FAIL"])
+                self.assertEqual(last, "twins: worst = 2.0010 fF (NA/NB)")
+
+    def test_just_inside_limit_passes(self):
+        for name, difference in (("munder_a.spice", "+1.9990"),
+                                 ("munder_b.spice", "-1.9990")):
+            with self.subTest(name=name):
+                row, last = self.mim_row(name, 0)
+                self.assertEqual(row, [difference, "pass"])
+                self.assertEqual(last, "twins: worst = 1.9990 fF (NA/NB)")
+
+    def test_expression(self):
+        values = {"w": 3.0, "wc": 2.0}
+        self.assertEqual(
+            twins.evaluate("'(w+0.5u*1e6)*wc**2 - sqrt(16)/-2'",
+                           values.__getitem__, "here"), 16.0)
+        self.assertEqual(
+            twins.evaluate("{w+MC*AGAUSS(0,1.0,1)}",
+                           {"w": 3.0, "mc": 1.0}.__getitem__, "here"), 3.0)
+        for text in ("w+", "w.real", "w if w else 1", "open(w)", "w^2",
+                     "w/0", "1e400"):
+            with self.subTest(text=text):
+                with self.assertRaises(twins.NetlistError):
+                    twins.evaluate(text, values.__getitem__, "here")
 
 
 # --------------------------------------------------------------------
@@ -181,9 +287,9 @@ class Limit(unittest.TestCase):
         self.assertEqual(result.returncode, returncode, result.stderr)
         row = result.stdout.splitlines()[1].split()
         self.assertEqual(row[:2], ["NA", "NB"])
-        self.assertEqual(row[2], row[5])
-        self.assertNotEqual(row[3], row[6])
-        return row[8:], result.stdout.splitlines()[-1]
+        self.assertEqual(row[2], row[6])
+        self.assertNotEqual(row[3], row[7])
+        return row[10:], result.stdout.splitlines()[-1]
 
     def test_junction_just_past_limit_fails(self):
         for name, difference in (("jover_a.spice", "+2.0010"),
@@ -281,6 +387,46 @@ class Errors(unittest.TestCase):
     def test_expression_parameter(self):
         self.refused([case("dev_expression.spice")],
                      "cjsws = {4.0e-11*lvt_cj_scale} is not a number")
+
+    def test_garbled_mim(self):
+        for name, message in [
+            ("mim_garbled.spice",
+             "mim_garbled.spice:3: MIM X1: w: value '10x' is not a number"),
+            ("mim_nol.spice", "mim_nol.spice:3: MIM X1 has no l"),
+            ("mim_terminals.spice",
+             "mim_terminals.spice:3: MIM X1 needs two terminals, got 1"),
+            ("mim_zero.spice", "mim_zero.spice:3: MIM X1: w must be above 0"),
+            ("mim_parameter.spice",
+             "mim_parameter.spice:3: MIM X1: sky130_fd_pr__cap_mim_m3_1 "
+             "takes no parameter q"),
+        ]:
+            with self.subTest(name=name):
+                self.refused([case(name)], message)
+
+    def test_unknown_mim(self):
+        self.refused([case("mim_unknown.spice")],
+                     "device X1 has the unknown model nokit_cap_mim_m3_1, "
+                     "which is neither a transistor nor a MIM capacitor")
+
+    def test_missing_mim_coefficients(self):
+        self.refused([case("mim_hand.spice"), "--parameters",
+                      os.path.join(MODELS, "parameters_nocpmimc.spice")],
+                     "no kit parameter cpmimc in")
+        self.refused([case("mim_hand.spice"), "--parameters",
+                      os.path.join(MODELS, "parameters_expression.spice")],
+                     "kit parameter camimc = {2.0e-15*cap_scale} is not a number")
+        self.refused([case("mim_hand.spice"), "--parameters",
+                      case("absent.spice")],
+                     "no kit parameters: cannot read")
+        self.refused([case("mim_hand.spice"), "--models", case("absent")],
+                     "no model file for sky130_fd_pr__cap_mim_m3_1")
+
+    def test_no_parameter_files(self):
+        env = {key: value for key, value in os.environ.items()
+               if key not in ("PDK_ROOT", "PDK")}
+        result = run(case("mim_hand.spice"), env=env, parameters=None)
+        self.assertEqual(result.returncode, 2, result.stdout)
+        self.assertIn("no kit parameter files", result.stderr)
 
 
 # --------------------------------------------------------------------
@@ -462,6 +608,104 @@ class SimulatedJunction(unittest.TestCase):
             with self.subTest(label=label):
                 self.assertLess(abs(script - simulated) / simulated, agreement,
                                 f"{label}: script {script:.4f} fF, "
+                                f"ngspice {simulated:.4f} fF")
+
+
+# --------------------------------------------------------------------
+# MIM against ngspice
+# --------------------------------------------------------------------
+
+# One 13.53 um unit (mim_unit.spice) gets 1 V of AC at 1 MHz on its top
+# plate, and the imaginary current in its bottom plate over omega is its
+# capacitance.  It runs twice:
+#   - under the kit's ngspice files that hold this subcircuit
+#     (libs.tech/ngspice), the model that twins.py reads, so the two must
+#     agree to rounding.
+#   - under libs.tech/combined at tt, the library that sign-off simulates
+#     with, whose MIM is an area term on sizes widened by 0.15 um.  It
+#     gives some 0.2 % less than the area and perimeter model.
+NGSPICE_KIT = """\
+.param mc_mm_switch=0
+.param mc_pr_switch=0
+.include {kit}/r+c/res_typical__cap_typical.spice
+.include {kit}/r+c/res_typical__cap_typical__lin.spice
+.include {kit}/sky130_fd_pr__model__r+c.model.spice
+.include {kit}/capacitors/sky130_fd_pr__model__cap_mim.model.spice
+"""
+
+COMBINED_KIT = """\
+.lib {kit}/sky130.lib.spice tt
+"""
+
+MIM_DECK = """\
+* one MIM unit by AC simulation
+{library}.include {netlist}
+vtop  top  0  dc 0 ac 1
+vbot  bot  0  0
+xdut  top bot  mim_unit
+
+.control
+set num_threads=1
+ac lin 1 {frequency} {frequency}
+let cap_ff = 1e15 * abs(imag(i(vbot))) / (2 * pi * {frequency})
+print cap_ff
+.endc
+.end
+"""
+
+
+class SimulatedMim(unittest.TestCase):
+
+    FREQUENCY = 1e6
+    AGREEMENT = 0.01
+
+    def simulate(self, ngspice, library):
+        with tempfile.TemporaryDirectory() as work:
+            deck = os.path.join(work, "mim.cir")
+            with open(deck, "w") as handle:
+                handle.write(MIM_DECK.format(
+                    library=library, netlist=case("mim_unit.spice"),
+                    frequency=f"{self.FREQUENCY:g}"))
+            result = subprocess.run(
+                [ngspice, "-b", deck], cwd=work, capture_output=True,
+                text=True, env=dict(os.environ, OMP_NUM_THREADS="1"))
+        output = result.stdout + result.stderr
+        self.assertEqual(result.returncode, 0, output)
+        match = re.search(r"^cap_ff\s*=\s*(\S+)", output, re.MULTILINE)
+        self.assertIsNotNone(match, f"ngspice printed no cap_ff\n{output}")
+        value = float(match.group(1))
+        self.assertTrue(math.isfinite(value) and value > 0, output)
+        return value
+
+    def test_unit_matches_ngspice(self):
+        ngspice = shutil.which("ngspice")
+        if ngspice is None:
+            self.fail("ngspice is not on PATH, so the MIM cannot be simulated")
+        root = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                            os.environ.get("PDK", "sky130A"))
+        tech = os.path.join(root, "libs.tech")
+        folder = os.path.join(root, "libs.ref", "sky130_fd_pr", "spice")
+        parameters = [os.path.join(tech, "combined", *parts)
+                      for parts in twins.MIM_PARAMETERS]
+        for path in parameters + [os.path.join(tech, "combined",
+                                               "sky130.lib.spice")]:
+            self.assertTrue(os.path.isfile(path), f"no kit file {path}")
+
+        mims = twins.read_mims(case("mim_unit.spice"))
+        script = twins.mim_totals(mims, twins.Models(folder, parameters))
+        self.assertEqual(script["TOP"], script["BOT"])
+
+        for label, library in [
+            ("libs.tech/ngspice",
+             NGSPICE_KIT.format(kit=os.path.join(tech, "ngspice"))),
+            ("libs.tech/combined",
+             COMBINED_KIT.format(kit=os.path.join(tech, "combined"))),
+        ]:
+            with self.subTest(library=label):
+                simulated = self.simulate(ngspice, library)
+                self.assertLess(abs(script["TOP"] - simulated) / simulated,
+                                self.AGREEMENT,
+                                f"{label}: script {script['TOP']:.4f} fF, "
                                 f"ngspice {simulated:.4f} fF")
 
 

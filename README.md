@@ -16,7 +16,7 @@ The make targets are listed below.
 | `make yardstick` | draws the devices of every swept pair, quad and switch with the kit's own Magic generator, with and without its guard ring, and prints their areas beside each cell's area, bound and ratio, also written to build/kit/yardstick.txt |
 | `make tvc` | builds the cells and netlists the converter's schematic and benches into build/tvc, since the converter has no layout yet |
 | `make test` | the test command, which runs the unit tests, builds the cells and the converter's netlists, runs the library's ring, centroid and stress checks, runs `signoff run` on signoff/prims.toml, signoff/tvc.toml and signoff/cp.toml, and prints the open rows of signoff/pending |
-| `make twins` | extracts the converter's quad and prints the wiring and junction capacitance of each node against its twin |
+| `make twins` | extracts the converter's quad and capacitor array and prints the wiring, junction and MIM capacitance of each node against its twin |
 | `make thesis` | repeats the thesis's capacitor sweep on the schematic and redraws the plots under doc/img, outside CI (needs matplotlib) |
 | `python3 blocks/tvc/sizing/model.py` | the converter's sizing model, with the sizes as options |
 | `python3 blocks/tvc/sizing/study.py` | the sizing study, every candidate through `signoff sim` at every corner, outside CI |
