@@ -240,13 +240,19 @@ An ntap ring whose net has the same name as the body port of an enclosed
 cell in a separate well is refused, with a message that names both ports.
 Such a guard ring must be given another net name.
 
-Two weaknesses were found in rings outside the sweep and are not mended.
-A ptap ring around a small switch beside the quad bench, in either order,
-fails the KLayout rules nsdm.2 and psdm.2 next to the switch, because
-cells are placed by their diffusion spacing alone and the select layers
-that Magic adds leave slivers under 0.38 um. An ntap ring around an nfet
-cell and another cell whose body is the substrate fails lvs, because the
-two bodies get separate ports but are joined through the substrate.
+Neighbouring cells whose facing diffusions carry unlike select implants
+(nsdm against psdm) are placed 0.63 um apart, the implant width plus the
+0.125 um that Magic grows on each side, so that no sliver under 0.38 um
+forms between them; cells with like implants facing stay at the
+diffusion spacing, where Magic merges the implants. A ptap ring around a
+small switch beside the quad bench (ring_ptap_small_tall, swept) failed
+nsdm.2 and psdm.2 before this rule, and the rings with unlike
+neighbours grew by 0.3 to 3.1 %.
+
+One weakness was found in rings outside the sweep and is not mended. An
+ntap ring around an nfet cell and another cell whose body is the
+substrate fails lvs, because the two bodies get separate ports but are
+joined through the substrate.
 
 2.5 Caparr
 ~~~~~~~~~~

@@ -60,18 +60,19 @@ proc centra::ring_inputs {opts} {
 # --------------------------------------------------------------------
 
 # Classes of a Magic paint type that the ring's spacing rules name.
+# nimp and pimp are the diffusion under nsdm and psdm.
 proc centra::layer_classes {type} {
     ::switch -- $type {
-        nmos - nmoslvt         { return {diff ndiff poly} }
-        pmos - pmoslvt - pmoshvt { return {diff poly} }
-        ndiff                  { return {diff ndiff} }
-        ndiffc                 { return {diff ndiff li} }
-        pdiff                  { return {diff} }
-        pdiffc                 { return {diff li} }
-        psubdiff               { return {diff ptap} }
-        psubdiffcont           { return {diff ptap li} }
-        nsubdiff               { return {diff} }
-        nsubdiffcont           { return {diff li} }
+        nmos - nmoslvt         { return {diff ndiff poly nimp} }
+        pmos - pmoslvt - pmoshvt { return {diff poly pimp} }
+        ndiff                  { return {diff ndiff nimp} }
+        ndiffc                 { return {diff ndiff li nimp} }
+        pdiff                  { return {diff pimp} }
+        pdiffc                 { return {diff li pimp} }
+        psubdiff               { return {diff ptap pimp} }
+        psubdiffcont           { return {diff ptap li pimp} }
+        nsubdiff               { return {diff nimp} }
+        nsubdiffcont           { return {diff li nimp} }
         poly                   { return {poly} }
         polycont               { return {poly li} }
         locali                 { return {li} }
@@ -86,15 +87,22 @@ proc centra::layer_classes {type} {
         nwell                  { return {nwell} }
     }
     # Other diffusion types are kept as diffusion, so that they are never
-    # placed closer than diff/tap spacing.
+    # placed closer than diff/tap spacing.  One whose implant can't be told
+    # counts as both, so that it keeps clear of either.
     if {[regexp {ndiff|nmos|nfet} $type]} {
-        return {diff ndiff}
+        return {diff ndiff nimp}
     }
     if {[regexp {psub} $type]} {
-        return {diff ptap}
+        return {diff ptap pimp}
+    }
+    if {[regexp {nsub} $type]} {
+        return {diff nimp}
+    }
+    if {[regexp {pdiff|pmos|pfet} $type]} {
+        return {diff pimp}
     }
     if {[regexp {diff|mos|fet|sub} $type]} {
-        return {diff}
+        return {diff nimp pimp}
     }
     return {}
 }
@@ -531,8 +539,20 @@ proc centra::class_spacing {a b filled} {
             if {$filled} { return {} }
             return [centra::r nwell.2a]
         }
+        nimp,pimp   { return [centra::implant_spacing] }
     }
     return {}
+}
+
+# Diffusion of one implant type keeps this far from the other type's in
+# the next cell, so that the nsdm and psdm that Magic grows around them
+# stand a whole implant width apart.  Closer, Magic bridges each implant
+# to its own kind across the gap and cuts the bridge back where the other
+# kind lies, which leaves nsdm.2 and psdm.2 slivers where the cells'
+# heights differ.  Like implants at diff/tap spacing are bridged into one.
+proc centra::implant_spacing {} {
+    set width [expr {max([centra::r nsdm.1], [centra::r psdm.1])}]
+    return [expr {$width + 2 * [centra::r psd.5a]}]
 }
 
 # Children left to right, each clear of all before it, centred on y = 0.

@@ -6,7 +6,8 @@
 # Constraints between options, each refused by the primitive itself:
 #   pair    -pattern AABB needs -nf a multiple of 4
 #   switch  -dummies 1 needs -w of at least 0.84 and a multiple of 0.02
-#   quad    -nf from 4, so that the cross routes clear the crossing
+#   quad    -nf and -nf2 from 4, so that each island holds two fingers and
+#           an inner column for its gate contact
 #   ring    -around names cells built earlier in this list
 #   caparr  -stack 1 needs -dev cap_mim_m3_1; the -groups counts add up
 #           to -units and must be placeable about a common centroid
@@ -70,6 +71,7 @@ namespace eval centra {
         ring   xg                             {-around {xp xq} -type ptap}
         ring   xg_reverse                     {-around {xq xp} -type ptap}
         ring   ring_ptap_three                {-around {pairn_w5_l1_nf8_aabb_d0 quadn_w5_l1_1_nf4_4_x1 switchn_w6p4_l1_t0_d1} -type ptap -net VSS}
+        ring   ring_ptap_small_tall           {-around {switchn_w0p42_l0p15_t0_d0 quad_bench} -type ptap -net VSS}
         caparr xc                             {-dev cap_mim_m3_1 -units 8 -pattern centroid}
         caparr caparr_tvc                     {-dev cap_mim_m3_1 -units 16 -unit_w 13.53 -unit_l 13.53 -groups {C1A 4 C2A 4 C1B 4 C2B 4} -pattern centroid -stack 0 -dummies strip}
         caparr caparr2_u16_w2_l2_row_s0_units  {-dev cap_mim_m3_2 -units 16 -unit_w 2  -unit_l 2  -pattern row      -stack 0 -dummies units}

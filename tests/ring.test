@@ -282,6 +282,46 @@ test place-wide "cells with wide metal sit m1.3ab apart, in either order" -body 
     list [placed_gap {plate strip}] [placed_gap {strip plate}] [placed_gap {strip strip}] [placed_gap {plate plate}]
 } -result {280 280 140 280}
 
+# --- Placement by implant ------------------------------------------------
+# Magic grows nsdm and psdm 0.125 past every diffusion and tap, so cells
+# at diff/tap spacing (0.27) leave their implants 0.02 apart.  The same
+# implant merges across the gap.  Diffusion of one implant keeps 0.38 +
+# 2 x 0.125 = 0.63 from the other's in the next cell.  diffbox is 1 x 2
+# um of ndiff and pbox the same of pdiff.  shorttap is 1 um wide, ndiff
+# over a ptap, and talltap 2 um wide and 8 um tall, a ptap strip between
+# two ndiff boxes, as the sweep's small switch beside its quad.
+test place-implant-classes "diffusion is classed by the implant Magic grows around it" -body {
+    lmap type {ndiffc pdiffc psubdiffcont nsubdiffcont nmos pmoshvt mvnsubdiff mvpdiff mvpsubdiff nokit_diff} {
+        lsearch -all -inline -regexp [centra::layer_classes $type] {imp$}
+    }
+} -result {nimp pimp pimp nimp nimp pimp nimp pimp pimp {nimp pimp}}
+
+test place-implant-spacing "nimp and pimp keep 630 apart, either way round, and each kind keeps none from itself" -body {
+    lmap {a b} {nimp pimp  pimp nimp  nimp nimp  pimp pimp} {
+        centra::class_spacing $a $b 0
+    }
+} -result {630 630 {} {}}
+
+test place-implant "cells sit 0.27 apart on one implant and 0.63 apart on two, in either order" -body {
+    list [placed_gap {diffbox diffbox}] [placed_gap {pbox pbox}] \
+         [placed_gap {diffbox pbox}] [placed_gap {pbox diffbox}] \
+         [placed_gap {shorttap talltap}] [placed_gap {talltap shorttap}]
+} -result {270 270 630 630 630 630}
+
+# Tap inner edges 0.27 clear of the diffusion, tap 0.17 wide: 0.27 + 1 +
+# 0.63 + 2 + 0.27 + 0.34 = 4.51 across, 8 + 0.54 + 0.34 = 8.88 high.
+proc ring_span {cells} {
+    with_cases {
+        set opts [centra::ring_check r [centra::options ring [list -around $cells] $centra::ring_spec]]
+        lassign [centra::ring_shapes $opts [centra::ring_children $opts]] x1 y1 x2 y2
+    }
+    list [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+}
+
+test place-implant-ring "the ring around a short and a tall cell has one size in either order" -body {
+    list [ring_span {shorttap talltap}] [ring_span {talltap shorttap}]
+} -result {{4510 8880} {4510 8880}}
+
 proc strap_gap {cell} {
     with_cases {
         set opts [centra::ring_check r [centra::options ring [list -around $cell] $centra::ring_spec]]
@@ -430,6 +470,41 @@ test join-orders "the example ring has one size in either order" -body {
 test join-bars-cut "the pair's 16 um body rail is joined by a bar of huge_met" -body {
     lsearch -all -inline -index 0 -integer [dict get $ring_metal xg] [centra::r huge_met]
 } -match glob -result {?*}
+
+# The sweep's small switch and bench quad, the case that gave nsdm.2 and
+# psdm.2 slivers between them, leave 0.38 between unlike implants.
+proc implant_gap {children} {
+    set grow [centra::r psd.5a]
+    set least {}
+    foreach first [lrange $children 0 end-1] second [lrange $children 1 end] {
+        foreach {a b} {nimp pimp pimp nimp} {
+            if {![dict exists $first extents $a] || ![dict exists $second extents $b]} continue
+            set left  [lindex [centra::moved [dict get $first extents $a] [dict get $first offset]] 2]
+            set right [lindex [centra::moved [dict get $second extents $b] [dict get $second offset]] 0]
+            set gap [expr {$right - $left - 2 * $grow}]
+            set least [expr {$least eq "" ? $gap : min($least, $gap)}]
+        }
+    }
+    return $least
+}
+
+test place-implant-sweep "the small switch and the bench quad keep their implants 0.38 apart, in either order" -setup {
+    set saved_outdir $centra::outdir
+    set centra::outdir $drawn
+} -body {
+    set cells {switchn_w0p42_l0p15_t0_d0 quad_bench}
+    with_writer {
+        foreach {primitive name options} $centra::sweep {
+            if {$name in $cells} { centra::$primitive $name {*}$options }
+        }
+    }
+    lmap order [list $cells [lreverse $cells]] {
+        set opts [centra::ring_check r [centra::options ring [list -around $order] $centra::ring_spec]]
+        implant_gap [centra::ring_children $opts]
+    }
+} -cleanup {
+    set centra::outdir $saved_outdir
+} -result {380 380}
 
 removeDirectory rings
 
