@@ -331,15 +331,20 @@ def default_models():
     return os.path.join(root, pdk, "libs.ref", "sky130_fd_pr", "spice")
 
 
-def read_model_file(folder, device):
-    """The binned model cards of one kit transistor, in file order."""
-    path = os.path.join(folder, f"{device}__{CORNER}.pm3.spice")
+def kit_lines(path, device):
+    """Lines of one kit model file."""
     try:
         with open(path) as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except OSError as error:
         raise NetlistError(
             f"no model file for {device}: cannot read {path}: {error.strerror}")
+
+
+def read_model_file(folder, device):
+    """The binned model cards of one kit transistor, in file order."""
+    path = os.path.join(folder, f"{device}__{CORNER}.pm3.spice")
+    lines = kit_lines(path, device)
 
     inside = False
     card = None
@@ -650,12 +655,7 @@ class KitParameters:
 def read_mim_model(folder, device):
     """Parameters and capacitor value of one kit MIM subcircuit."""
     path = os.path.join(folder, f"{device}.model.spice")
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise NetlistError(
-            f"no model file for {device}: cannot read {path}: {error.strerror}")
+    lines = kit_lines(path, device)
 
     inside = False
     ports = None
