@@ -429,7 +429,8 @@ and no contacts, channels or spines. The bound of one case of each
 primitive is worked by hand in tests/bound.test, tests/quad.test,
 tests/switch.test, tests/ring.test and tests/caparr.test.
 
-The table gives each swept cell, from ``make cells`` at commit 342c706.
+The table gives each swept cell, from ``make cells`` in the CI run at
+commit 0be4299.
 
 .. list-table::
    :header-rows: 1
@@ -522,8 +523,8 @@ The table gives each swept cell, from ``make cells`` at commit 342c706.
      - 1.17
    * - quad_tvc
      - quad
-     - 426.802
-     - 363.000
+     - 423.720
+     - 360.405
      - 1.18
    * - quadn_w0p42_l0p15_0p15_nf4_4_x0
      - quad
@@ -617,7 +618,7 @@ The table gives each swept cell, from ``make cells`` at commit 342c706.
      - 1.09
    * - ring_ptap_pair2
      - ring
-     - 163.857
+     - 164.294
      - 152.897
      - 1.07
    * - ring_ptap_switch
@@ -647,19 +648,69 @@ The table gives each swept cell, from ``make cells`` at commit 342c706.
      - 1.17
    * - xg
      - ring
-     - 580.602
+     - 590.163
      - 461.439
-     - 1.26
+     - 1.28
    * - xg_reverse
      - ring
-     - 580.602
+     - 590.163
      - 461.439
-     - 1.26
+     - 1.28
    * - ring_ptap_three
      - ring
-     - 963.597
+     - 982.720
      - 569.921
-     - 1.69
+     - 1.72
+   * - ring_ptap_small_tall
+     - ring
+     - 313.674
+     - 270.556
+     - 1.16
+   * - xc
+     - caparr
+     - 1403.888
+     - 1152.704
+     - 1.22
+   * - caparr_tvc
+     - caparr
+     - 4541.743
+     - 3672.360
+     - 1.24
+   * - caparr2_u16_w2_l2_row_s0_units
+     - caparr
+     - 1601.774
+     - 271.590
+     - 5.90
+   * - caparr1_u8_w12_l12_cc_s1_units
+     - caparr
+     - 4755.936
+     - 4200.730
+     - 1.13
+   * - caparr1_u16_w2_l12_cc_s1_none
+     - caparr
+     - 1066.581
+     - 489.014
+     - 2.18
+   * - caparr1_u8_w2_l2_row_s1_strip
+     - caparr
+     - 335.040
+     - 189.530
+     - 1.77
+   * - caparr2_u8_w12_l12_row_s0_none
+     - caparr
+     - 2041.857
+     - 1254.525
+     - 1.63
+   * - caparr2_u16_w12_l12_cc_s0_strip
+     - caparr
+     - 5514.278
+     - 2968.070
+     - 1.86
+   * - caparr1_u8_w12_l2_cc_s0_none
+     - caparr
+     - 426.240
+     - 232.925
+     - 1.83
 
 At 0.42 um width the metal2 tracks, the gate straps and the taps set the
 height of pairs and quads, and the bound counts none of them. Wide
@@ -1053,14 +1104,17 @@ Magic writes, and the extent of the shape list gives 121.110 um2
 4 Sign-off
 ----------
 
-The sweep list signoff/sweep.tcl names 44 cells and covers every legal
-pair of option values of pair, quad and switch, both ring types around
-nfet, pfet and mixed cells, the library's example ring as typed (xg
-around xp and xq), its reverse, and a ring around three cells of unequal
-height, which tests/sweep.test checks. The
-run ``signoff run signoff/prims.toml`` in CI at commit dfd3682 passed drc
-(the KLayout deck and Magic's full rules), lvs and pex on all 44 cells,
-and the planted faults poly_spacing and no_quad_ring were both caught.
+The sweep list signoff/sweep.tcl names 54 cells and covers every legal
+pair of option values of pair, quad, switch and caparr, both ring types
+around nfet, pfet and mixed cells, the library's example ring as typed
+(xg around xp and xq), its reverse, a ring around three cells of unequal
+height, a ring around a small cell beside a tall one, the library's
+example array xc as typed and the converter's caparr_tvc, which
+tests/sweep.test checks. The run ``signoff run signoff/prims.toml`` in CI
+at commit 0be4299 passed drc (the KLayout deck and Magic's full rules),
+lvs and pex on all 54 cells, met every row of the specification and
+caught the planted faults poly_spacing and no_quad_ring, and ended
+SIGNOFF PASS.
 ``make sweep`` built the full cross product at commit 342c706: 192
 pairs (ABBA at every swept ``-nf``), 128 quads, 40 switches and 2 rings,
 362 cells, and all 362 passed drc, lvs and pex. The worst ratio of area
@@ -1377,9 +1431,10 @@ amount.
      - -0.31
      - 0.0
 
-In CI at commit dfd3682 every one of the 26 swept pairs and quads passed
+In CI at commit 0be4299 every one of the 26 swept pairs and quads passed
 the centroid check at 0 nm (ABAB and AABB at their expected offsets) and
-the stress check at 0.0 uV, and all 12 ring cells passed the ring check. The
+the stress check at 0.0 uV, every group of the 9 swept arrays passed the
+centroid check, and all 13 ring cells passed the ring check. The
 planted fault no_quad_ring removes the tap of every ring and is caught by
 the ring check, which reports that the ringed quad has no ptap paint of
 its own.
