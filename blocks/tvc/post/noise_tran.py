@@ -346,13 +346,18 @@ def voltage(table, node, time):
     return interpolate(table["time"], table[f"v({node})"], time)
 
 
-def read_admittance(path, count, size):
+def read_printed(path):
+    """Values of the 'name = value' lines that ngspice printed to a file."""
     try:
         with open(path) as handle:
             lines = [line for line in handle if "=" in line]
     except OSError as error:
         raise common.PostError(f"cannot read {path}: {error}")
-    values = [common.parse_number(line.split("=", 1)[1].strip(), path) for line in lines]
+    return [common.parse_number(line.split("=", 1)[1].strip(), path) for line in lines]
+
+
+def read_admittance(path, count, size):
+    values = read_printed(path)
     if len(values) != count * size * size * 2:
         raise common.PostError(f"{path} holds {len(values)} values, where {count} instants of "
                                f"{size} nodes give {count * size * size * 2}")
@@ -378,12 +383,7 @@ def series_deck(title, header, entries, supply):
 
 def series_resistance(path, entries):
     """Source plus drain resistance, 1/G - 1/gds, of each transistor."""
-    try:
-        with open(path) as handle:
-            lines = [line for line in handle if "=" in line]
-    except OSError as error:
-        raise common.PostError(f"cannot read {path}: {error}")
-    values = [common.parse_number(line.split("=", 1)[1].strip(), path) for line in lines]
+    values = read_printed(path)
     count = len(entries)
     if len(values) != 2 * count:
         raise common.PostError(f"{path} holds {len(values)} values, where {count} transistors give "
