@@ -19,10 +19,14 @@ CONFIGS = signoff/prims.toml signoff/tvc.toml signoff/cp.toml
 cells:
 	$(MAGIC) scripts/cells.tcl
 
-# The converter's layout does not exist yet, so its main job netlists
-# the schematic and builds the primitives it will be assembled from.
-tvc: cells build/tvc/tvc.spice $(TVC_BENCHES)
-	@echo "tvc: schematic and benches netlisted into build/tvc; the layout is not built yet, the swept cells are in build/cells"
+# The converter: its layout, assembled from primitives that the script
+# builds beside it in build/tvc/layout, with build/tvc/tvc.gds, and its
+# schematic's subcircuit and benches netlisted into build/tvc.
+tvc: layout build/tvc/tvc.spice $(TVC_BENCHES)
+
+.PHONY: layout
+layout:
+	$(MAGIC) blocks/tvc/layout.tcl
 
 # xschem can exit 1 without a netlist where HOME has no .xschem folder.
 # The subcircuit line is checked, so that a missing netlist or a changed
@@ -72,11 +76,14 @@ yardstick:
 	$(MAGIC) scripts/kit.tcl
 
 # Total extracted capacitance of each node of the converter's quad and
-# capacitor array against its twin
-twins:
+# capacitor array against its twin, and of the whole converter, whose RC
+# extraction names a net's pieces NET__*
+twins: cells tvc
 	signoff extract signoff/prims.toml quad_tvc caparr_tvc
 	python3 scripts/twins.py build/extracted/quad_tvc.spice
 	python3 scripts/twins.py --pairs C1A:C1B,C2A:C2B build/extracted/caparr_tvc.spice
+	signoff extract signoff/tvc.toml tvc
+	python3 scripts/twins.py --pieces --pairs VC1A:VC1B,NA:NB,VC2A:VC2B build/extracted/tvc.spice
 
 # The thesis's C1 = C2 sweep from full transfer runs at tt, and its plots
 # under doc/img, with the fft bench for comparison. THESIS_FLAGS passes
@@ -86,14 +93,15 @@ thesis: build/tvc/tvc.spice $(TVC_BENCHES)
 	python3 blocks/tvc/sizing/plots.py
 
 # --- Tests and sign-off ---------------------------------------------
-test: unit cells checks signoff pending
+test: unit cells tvc checks twins signoff pending
 
 unit:
 	tclsh tests/all.tcl
 	python3 tests/run_python.py
 
-# The ring and centroid checks read build/cells as it stands, so that a
-# fault planted in a built cell is not rebuilt away.
+# The ring, centroid and stress checks read build/cells and the
+# converter's cells in build/tvc/layout as they stand, so that a fault
+# planted in a built cell is not rebuilt away.
 .PHONY: checks
 checks:
 	$(MAGIC) scripts/checks.tcl

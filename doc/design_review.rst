@@ -59,8 +59,12 @@ adds it.
        MP1 from schematic and layout (sections 3.3, 3.6 and 5.3).
      - tests/post_test.py, whose cases include a flat transfer (gain printed,
        INL finite and failing) and a node that never settles (the window's
-       end printed). The short_vc2 and open_precharge faults are not yet
-       built; added with step 8.
+       end printed). The open_precharge fault, caught by the cycle row
+       (38.375 ns, the window's end, at every corner). The short_vc2 fault
+       is not caught by the gain row: signoff will not extract a layout
+       whose ports are shorted, so the row gets no figure; lvs catches the
+       same patch (fault short_vc2_lvs), and the gain fault stands in
+       signoff/pending with its reason (converter datasheet, section 9.7).
    * - R3
      - At 16 x 5 um / 0.15 um, sigma Vt is 1.50 mV per device (length factor
        1.42 included) and the cutoff multiplies a gate shift by about
@@ -152,11 +156,11 @@ adds it.
      - The patch edits the quad's drawing and the schematic in the copy so
        that M2 alone is 4 x 0.42 um, which gives 0.175 mV/ps at tt, 2.3 times
        under the limit (section 5.3).
-     - The narrow_m2 fault. Not yet built; added with step 8, when the
-       converter exists. The quad draws each device as two islands from one
-       -w, with the lower pair's own length and finger count (-l2, -nf2), so
-       the patch will edit the islands of the lower device of half A in
-       lib/quad.tcl.
+     - The narrow_m2 fault: its patch draws each of M2's two islands in
+       lib/quad.tcl with half the fingers on 0.42 um of diffusion and
+       writes M2 so in the quad's netlist and the schematic (4 x 0.42 um,
+       1 um long at the chosen sizes). The gain row catches it on the
+       extracted converter (converter datasheet, section 9.7).
    * - R8
      - A cp.toml that includes a missing cp.limits.toml stops with SIGNOFF
        ERROR, and one without the include fails the lock check.
@@ -287,9 +291,11 @@ adds it.
        confirmed on the extracted caparr and converter, and the redraw keeps
        quad_offset met.
      - quad_offset on the redrawn quad (primitives datasheet, section 4),
-       and the throttle study, settled before C (C stays at 1.5 pF). C is
-       confirmed on the extracted caparr and converter with steps 7 and
-       8.
+       and the throttle study, settled before C (C stays at 1.5 pF).
+       C = 1.5 pF is confirmed on the extracted caparr (caparr_ratio,
+       primitives datasheet) and on the extracted converter, where every
+       binding row is met at every corner (converter datasheet, section
+       9.5).
    * - R17
      - At ss, -40 C and 1.62 V the short transfer form gives 1.23 % INL and
        the full form 1.33 %; sat_mv of the short form is the largest output

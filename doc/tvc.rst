@@ -41,7 +41,8 @@ The devices are listed below.
      - nfet_01v8, 8 fingers of 5 um, 1 um
    * - C1A, C2A, C1B, C2B
      - charge storage, bottom plate on VSS
-     - cap_mim_m3_1, three units of 15.66 x 15.66 um each (1.5 pF)
+     - cap_mim_m3_1, four units of 13.53 x 13.53 um each (1.5 pF; three
+       units of 15.66 um until the capacitor array was drawn)
    * - MP1, MP2
      - precharge of C1 to VDD, gate RSTB, with a half-width dummy on the
        capacitor side gated by RST
@@ -54,10 +55,11 @@ The devices are listed below.
      - reset driver, RST to RSTB
      - pfet_01v8 5 um and nfet_01v8 2.5 um, 0.15 um
 
-M1 to M4 are to be drawn by the quad primitive (``-nf 32 -nf2 8 -l 0.15
--l2 1``), swept and signed off in the primitive library as quad_tvc.
-The schematic is blocks/tvc/tvc.sch, drawn in xschem with the kit's
-device symbols and netlisted by ``make tvc``.
+M1 to M4 are drawn by the quad primitive (``-nf 32 -nf2 8 -l 0.15
+-l2 1``), swept and signed off in the primitive library as quad_tvc, and
+the capacitors by the caparr primitive as caparr_tvc. The schematic is
+blocks/tvc/tvc.sch, drawn in xschem with the kit's device symbols and
+netlisted by ``make tvc``, which also assembles the layout (section 9).
 
 2 Ports
 -------
@@ -1115,9 +1117,10 @@ at one corner.
      - 1
    * - noise_tran
      - rc_vn_uv, rc_ktc_uv, rc_lin_uv, rc_variance_ratio, rc_agrees,
-       rc_samples, vn_tran_uv, vn_lin_uv, vn_lin_reset_uv, vn_hand_uv,
-       ktc_uv, slope_n, variance_ratio, runs (lin_agrees in the full form)
-     - 400 calibration runs, 8 conversions with noise (section 7.3)
+       rc_samples, vn_tran_uv, runs; in the full form also vn_lin_uv,
+       vn_lin_reset_uv, vn_hand_uv, ktc_uv, slope_n, variance_ratio and
+       lin_agrees
+     - 400 calibration runs, 2 conversions with noise (section 7.3)
      - 410
 
 A run of ``signoff run signoff/tvc.toml`` on the schematic therefore
@@ -1399,9 +1402,16 @@ conversion, may be faster. They carry M1's share of the output, which is small (
 below). The drawing starts the conversion 2 ns later than the other
 benches, so that the reset switches hold C1 and C2 for more than five
 time constants and their kT/C is at equilibrium when RST falls, as in a
-20 ns cycle. Run k has seed k. The short form runs 8 conversions and the
-full form (``--at full=1``) 400, and vn_tran_uv is the standard
-deviation of VC2A - VC2B at the sample.
+20 ns cycle. Run k has seed k. The short form runs 2 conversions (8
+until the converter's layout, whose extracted netlist takes about
+4 minutes a conversion) and the full form (``--at full=1``) 400, and
+vn_tran_uv is the standard deviation of VC2A - VC2B at the sample. The
+short form leaves out the linearised equation and the hand estimate,
+which need the admittance at every state node: the extracted netlist,
+its nets in pieces, has some 300 of them, and the admittance deck would
+hold some 15 million lines. The full form solves them on at most 64
+state nodes, so it is run on the schematic (``signoff sim ...
+--schematic``).
 
 **Calibration.** The same construction is run first on noise_rc.sch, a
 20 um / 0.15 um nfet_01v8 with its gate at VDD charging 1 pF from 0 to
@@ -1631,10 +1641,11 @@ the same command): 309.25 uV over 400 runs against 289.65 uV from the
 linearised equation (variance ratio 1.140, within 20 %), 199.65 uV of it
 injected before PHI1, the hand estimate 105.05 uV (n = 1.332) and kT/C
 52.43 uV. The fft bench's noise source vn is set to that figure,
-309.25 uV. A run of the short form adds 408 transients to each corner
-(400 for the calibration and 8 conversions), two noiseless transients,
-one gate sweep and about 90 frozen-bias points of seven AC runs each. It
-took about 50 s a corner on one thread.
+309.25 uV. On the schematic a run of the short form added 408
+transients to each corner (400 for the calibration and 8 conversions),
+two noiseless transients, one gate sweep and about 90 frozen-bias points
+of seven AC runs each, and took about 50 s a corner on one thread; on
+the extracted layout see section 9.
 
 8 Capacitor sweep against the thesis
 ------------------------------------

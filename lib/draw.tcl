@@ -45,12 +45,23 @@ proc centra::rect {layer x1 y1 x2 y2} {
 
 proc centra::port {net layer x1 y1 x2 y2} {
     variable labels
-    lappend labels [list $net $layer $x1 $y1 $x2 $y2]
+    lappend labels [list $net $layer $x1 $y1 $x2 $y2 port]
 }
 
-proc centra::use {cell instance x y} {
+# A label that names a net inside the cell without making it a port.
+proc centra::name {net layer x1 y1 x2 y2} {
+    variable labels
+    lappend labels [list $net $layer $x1 $y1 $x2 $y2 plain]
+}
+
+# A subcell's origin goes to x y, after one of Magic's orientations
+# (0 90 180 270 v 90v 180v 270h).
+proc centra::use {cell instance x y {orient 0}} {
     variable uses
-    lappend uses [list $cell $instance $x $y]
+    if {$orient ni {0 90 180 270 v 90v 180v 270h}} {
+        error "centra: $instance has no orientation named $orient"
+    }
+    lappend uses [list $cell $instance $x $y $orient]
 }
 
 # --------------------------------------------------------------------
@@ -336,9 +347,9 @@ proc centra::emit {name} {
     magic::drc off
 
     foreach use $uses {
-        lassign $use cell instance x y
+        lassign $use cell instance x y orient
         magic::box values [centra::um $x] [centra::um $y] [centra::um $x] [centra::um $y]
-        magic::getcell $cell child 0 0
+        magic::getcell $cell $orient child 0 0
         magic::identify $instance
     }
 
@@ -358,10 +369,12 @@ proc centra::emit {name} {
 
     set index 0
     foreach label $labels {
-        lassign $label net layer x1 y1 x2 y2
+        lassign $label net layer x1 y1 x2 y2 kind
         magic::box values [centra::um $x1] [centra::um $y1] [centra::um $x2] [centra::um $y2]
         magic::label $net c $layer
-        magic::port make [incr index]
+        if {$kind eq "port"} {
+            magic::port make [incr index]
+        }
     }
 
     magic::select top cell

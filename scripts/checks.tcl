@@ -3,7 +3,11 @@
 # Ring, centroid and stress checks on the swept cells
 # ====================================================================
 
-# Run in Magic from the project's root, after scripts/cells.tcl:
+# The converter's own primitives, as blocks/tvc/layout.tcl built them
+# into build/tvc/layout, are checked after the swept cells.
+#
+# Run in Magic from the project's root, after scripts/cells.tcl and
+# blocks/tvc/layout.tcl:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc scripts/checks.tcl
 
 source [file join [pwd] centra.tcl]
@@ -12,8 +16,14 @@ set list    [expr {[info exists ::env(SWEEP)] ? $::env(SWEEP) : "signoff/sweep.t
 set cells   [expr {[info exists ::env(CELLS)] ? $::env(CELLS) : "build/cells"}]
 set scratch [expr {[info exists ::env(CHECKS)] ? $::env(CHECKS) : "build/checks"}]
 
+set converter [expr {[info exists ::env(TVC_CELLS)] ? $::env(TVC_CELLS) : "build/tvc/layout"}]
+
 if {[catch {source $list} message]} {
     puts stderr "checks: can't read the sweep list $list: $message"
+    exit 1
+}
+if {[catch {source [file join [pwd] blocks tvc cells.tcl]} message]} {
+    puts stderr "checks: can't read the converter's cell list: $message"
     exit 1
 }
 
@@ -58,25 +68,37 @@ proc check_extracted {cells scratch name plan {stress 1}} {
 # swept cell, and for the converter's quad the threshold worth 1 ps of
 # converter offset at its least gain on the schematic (1 ps x 0.861 mV/ps
 # at ss_hot over a cutoff gain of 2.3).
-set stress_limits {quad_tvc 374}
+set stress_limits {quad_tvc 374 tvc_quad 374}
+
+# Each entry: folder, primitive, name, options.  The converter's quad,
+# tvc_quad, is drawn as quad_tvc and takes its limit.
+set entries {}
+foreach {primitive name options} $centra::sweep {
+    lappend entries [list $cells $primitive $name $options]
+}
+foreach {primitive name options} $tvc::primitives {
+    if {$primitive ni {quad ring caparr}} continue
+    lappend entries [list $converter $primitive $name $options]
+}
 
 # --- Checks ----------------------------------------------------------
 # Magic prints while it loads and extracts, so the table comes after.
 set passed 0
 set failed 0
 set rows {}
-foreach {primitive name options} $centra::sweep {
+foreach entry $entries {
+    lassign $entry folder primitive name options
     set code [catch {
         if {$primitive eq "ring"} {
             set opts [centra::options ring $options $centra::ring_spec]
             set type [dict get $opts -type]
             set check "ring $type"
-            set result [centra::check_ring [file join $cells $name.mag] $type]
+            set result [centra::check_ring [file join $folder $name.mag] $type]
         } else {
             set check centroid
             set plan [centra::check_centroid_plan $primitive $options]
             set stress [expr {$primitive ne "caparr"}]
-            set result [expr {$plan eq "" ? "" : [check_extracted $cells $scratch $name $plan $stress]}]
+            set result [expr {$plan eq "" ? "" : [check_extracted $folder $scratch $name $plan $stress]}]
         }
     } message]
     if {$code} {

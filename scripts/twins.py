@@ -150,9 +150,18 @@ def strip_comment(line):
     return line.strip()
 
 
-def scan(path):
+def stem(name):
+    """The net that a piece of an RC extraction belongs to: signoff names
+    a net's other pieces NET__*, so NET__label6xt14 is a piece of NET."""
+    head, mark, _ = name.partition("__")
+    if mark and not head:
+        raise NetlistError(f"net '{name}' has no name before its '__'")
+    return head if mark else name
+
+
+def scan(path, pieces=False):
     """Wiring totals in fF by net, the transistors, the MIMs and the
-    capacitor count."""
+    capacitor count.  With pieces, every NET__* is counted as NET."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -167,6 +176,8 @@ def scan(path):
     capacitors = 0
 
     def net(name):
+        if pieces:
+            name = stem(name)
         key = name.upper()
         if key not in names:
             names[key] = name
@@ -192,6 +203,11 @@ def scan(path):
         # devices
         if head[0] in "xm":
             device = read_device(f"{path}:{number}", line)
+            if pieces and isinstance(device, Mim):
+                device = device._replace(top=stem(device.top), bottom=stem(device.bottom))
+            elif pieces:
+                device = device._replace(drain=stem(device.drain), source=stem(device.source),
+                                         body=stem(device.body))
             (mims if isinstance(device, Mim) else transistors).append(device)
             continue
 
@@ -874,12 +890,14 @@ def main(argv=None):
                         help="comma-separated kit files whose .param values "
                              "the MIM models take (default: the tt files "
                              "under $PDK_ROOT/$PDK/libs.tech/combined)")
+    parser.add_argument("--pieces", action="store_true",
+                        help="count the pieces NET__* of an RC extraction as NET")
     args = parser.parse_args(argv)
     if not args.limit_ff >= 0:
         parser.error("--limit-ff must be a number of fF, zero or more")
 
     try:
-        wiring, transistors, mims, capacitors = scan(args.netlist)
+        wiring, transistors, mims, capacitors = scan(args.netlist, args.pieces)
         if capacitors == 0:
             raise NetlistError(f"{args.netlist}: no capacitor found")
         parameters = (args.parameters.split(",") if args.parameters

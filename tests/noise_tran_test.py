@@ -239,6 +239,19 @@ class Statistics(unittest.TestCase):
 
 class Command(unittest.TestCase):
 
+    # The linearised equation runs for the calibration and the full form,
+    # up to LINEAR_NODES_MOST state nodes and not one more.
+    def test_linear_size(self):
+        most = noise_tran.LINEAR_NODES_MOST
+        self.assertTrue(noise_tran.solves_linear("rc", False, 3))
+        self.assertTrue(noise_tran.solves_linear("converter", True, most))
+        self.assertFalse(noise_tran.solves_linear("converter", False, 300))
+        for kind, full in (("converter", True), ("rc", False)):
+            with self.subTest(kind=kind):
+                with self.assertRaises(common.PostError) as raised:
+                    noise_tran.solves_linear(kind, full, most + 1)
+                self.assertIn(f"has {most + 1}", str(raised.exception))
+
     def test_outside_signoff(self):
         environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
         for arguments in [[], ["converter"]]:

@@ -201,7 +201,8 @@ class ChosenGain(Gain):
         self.assertEqual(float(options["--nf"]), float(listed["M1"]["mult"]))
         self.assertEqual(float(options["--nf2"]), float(listed["M2"]["mult"]))
         self.assertEqual(float(options["--l2"]), float(listed["M2"]["l"]))
-        self.assertEqual(float(options["--c"].rstrip("p")), 0.5 * float(listed["C1A"]["mult"]))
+        # each unit of 13.53 um holds 0.375 pF at tt (caparr_tvc)
+        self.assertEqual(float(options["--c"].rstrip("p")), 0.375 * float(listed["C1A"]["mult"]))
 
 
 # --------------------------------------------------------------------

@@ -250,6 +250,44 @@ class Mims(unittest.TestCase):
 
 
 # --------------------------------------------------------------------
+# Pieces of an RC extraction
+# --------------------------------------------------------------------
+
+class Pieces(unittest.TestCase):
+
+    # Hand sum in pieces.spice: 3 + 4 + 1.5 + 2 = 10.5 fF on each twin,
+    # and the same drain junction.
+    def test_pieces_summed_by_hand(self):
+        result = run(case("pieces.spice"), "--pieces", "--pairs", "VC1A:VC1B")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        row = result.stdout.splitlines()[1].split()
+        self.assertEqual(row[:3], ["VC1A", "VC1B", "10.5000"])
+        self.assertEqual(row[6], "10.5000")
+        self.assertEqual(row[3], row[7])
+        self.assertEqual(row[10:], ["+0.0000", "pass"])
+
+    # Without the option VC1A is its first piece alone: 3 fF to VSS and
+    # 0.7 fF to another piece, and no drain, against VC1B's 10.5 fF and
+    # its drain junction (2.032 fF).
+    def test_pieces_need_the_option(self):
+        result = run(case("pieces.spice"), "--pairs", "VC1A:VC1B")
+        self.assertEqual(result.returncode, 1, result.stderr)
+        row = result.stdout.splitlines()[1].split()
+        self.assertEqual(row[2], "3.7000")
+        self.assertEqual(row[10:], ["-8.8320", "FAIL"])
+
+    def test_nameless_piece_fails(self):
+        result = run(case("pieces_garbled.spice"), "--pieces", "--pairs", "VC1A:VC1B")
+        self.assertEqual(result.returncode, 2)
+        self.assertIn("no name before its '__'", result.stderr)
+
+    def test_stem(self):
+        self.assertEqual(twins.stem("vc1a__label6xt14"), "vc1a")
+        self.assertEqual(twins.stem("VC2A"), "VC2A")
+        self.assertEqual(twins.stem("a_1383_n500#"), "a_1383_n500#")
+
+
+# --------------------------------------------------------------------
 # Limit and worst pair
 # --------------------------------------------------------------------
 

@@ -148,33 +148,33 @@ format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@mult m=@
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -500 0 0 {name=C1A
 model=cap_mim_m3_1
-W=15.66
-L=15.66
-MF=3
+W=13.53
+L=13.53
+MF=4
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@MF m=@MF"
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} -240 -160 0 0 {name=C2A
 model=cap_mim_m3_1
-W=15.66
-L=15.66
-MF=3
+W=13.53
+L=13.53
+MF=4
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@MF m=@MF"
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -500 0 1 {name=C1B
 model=cap_mim_m3_1
-W=15.66
-L=15.66
-MF=3
+W=13.53
+L=13.53
+MF=4
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@MF m=@MF"
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -160 0 1 {name=C2B
 model=cap_mim_m3_1
-W=15.66
-L=15.66
-MF=3
+W=13.53
+L=13.53
+MF=4
 spiceprefix=X
 format="@spiceprefix@name @pinlist sky130_fd_pr__@model w=@W l=@L mult=@MF m=@MF"
 }

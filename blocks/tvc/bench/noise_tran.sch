@@ -33,7 +33,7 @@ C {devices/code_shown.sym} -440 -880 0 0 {name=HEADER only_toplevel=true place=h
 * Held-output noise from transient-noise runs
 * ====================================================================
 
-* The short form runs 8 conversions and the full form 400, each with
+* The short form runs 2 conversions and the full form 400, each with
 * its own trrandom seed.
 .param full=0
 .param step=5p
@@ -80,7 +80,7 @@ set wr_vecnames
 if full > 0
   let runs = 400
 else
-  let runs = 8
+  let runs = 2
 end
 let seeds  = vector(runs)
 let held   = vector(runs)

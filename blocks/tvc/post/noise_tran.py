@@ -22,7 +22,7 @@ ZERO_CELSIUS = 273.15
 DECKS = {"rc":        "build/tvc/bench/noise_rc.spice",
          "converter": "build/tvc/bench/noise_tran.spice"}
 TABLES = {"rc": "noise_rc.dat", "converter": "noise_tran.dat"}
-RUNS = {"rc": (1600, 1600), "converter": (8, 400)}
+RUNS = {"rc": (1600, 1600), "converter": (2, 400)}
 TAPS = {"rc": 4, "converter": 1}
 
 # trrandom grid against the stimulus corners, as a share of the step
@@ -37,6 +37,9 @@ ADMITTANCE_HZ = 1e6
 
 RC_AGREEMENT = 0.10
 LINEAR_AGREEMENT = 0.20
+
+# The schematic's converter has 8 state nodes; the extracted one some 300.
+LINEAR_NODES_MOST = 64
 
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
              "set ngbehavior=hsa"]
@@ -491,6 +494,18 @@ def environment():
     return found
 
 
+def solves_linear(kind, full, count):
+    """Whether a run solves the linearised noise equation: the calibration
+    always, the converter in its full form, and never over more state
+    nodes than LINEAR_NODES_MOST."""
+    wanted = kind == "rc" or full
+    if wanted and count > LINEAR_NODES_MOST:
+        raise common.PostError(f"the linearised noise equation takes at most {LINEAR_NODES_MOST} state "
+                               f"nodes and this netlist has {count}; run the full form on the "
+                               "schematic (signoff sim ... --schematic)")
+    return wanted
+
+
 def run(kind, settings):
     """Figures of one deck, worked in its own folder under the run's."""
     folder = os.path.join(settings["SIGNOFF_DIR"], kind)
@@ -556,34 +571,40 @@ def run(kind, settings):
             handle.write(" ".join([f"{time:.12e}"] + [f"{amplitudes[entry['name']][index]:.9e}"
                                                       for entry in entries]) + "\n")
 
-    # admittance along the noiseless run
-    points = admittance_points(table, states, sample)
-    stripped = [line for line in circuit if not re.match(r"^\s*v", line, re.IGNORECASE)]
-    held_sources = [f"{name} {positive} {negative} dc 0" for name, positive, negative in sources(circuit)]
-    admittance = os.path.join(folder, "admittance.txt")
-    if os.path.exists(admittance):
-        os.remove(admittance)
-    simulate(folder, "admittance", assemble(title, header, netlist, stripped + held_sources,
-                                            forcing_cards(states),
-                                            admittance_control(table, states, sources(circuit), points)))
-    values = read_admittance(admittance, len(points), len(states))
-    size = len(states)
-    omega = 2 * math.pi * ADMITTANCE_HZ
-    with open(os.path.join(folder, "admittance.dat"), "w") as handle:
-        handle.write("time row column conductance capacitance\n")
-        for instant, time in enumerate(points):
-            for column in range(size):
-                for row in range(size):
-                    base = ((instant * size + column) * size + row) * 2
-                    handle.write(f"{time:.12e} {row} {column} {values[base]:.10e} "
-                                 f"{values[base + 1] / omega:.10e}\n")
-    with open(os.path.join(folder, "linear.json"), "w") as handle:
-        json.dump({"nodes": states, "output": output, "sample": sample, "noise_step": step,
-                   "sources_until": sources_until,
-                   "devices": [{"name": entry["name"], "d": entry["d"], "s": entry["s"]}
-                               for entry in entries]}, handle, indent=1)
-    model = linear.read_model(folder)
-    lin_variance = linear.output_variance(model, sample)
+    # The linearised noise equation, from the admittance along the
+    # noiseless run, for the calibration and for the converter's full
+    # form.  It takes one ac analysis for each state node at each point,
+    # so the short form of the converter, which signoff runs on the
+    # extracted netlist with its nets in pieces, leaves it out.
+    linear_form = solves_linear(kind, full, len(states))
+    if linear_form:
+        points = admittance_points(table, states, sample)
+        stripped = [line for line in circuit if not re.match(r"^\s*v", line, re.IGNORECASE)]
+        held_sources = [f"{name} {positive} {negative} dc 0" for name, positive, negative in sources(circuit)]
+        admittance = os.path.join(folder, "admittance.txt")
+        if os.path.exists(admittance):
+            os.remove(admittance)
+        simulate(folder, "admittance", assemble(title, header, netlist, stripped + held_sources,
+                                                forcing_cards(states),
+                                                admittance_control(table, states, sources(circuit), points)))
+        values = read_admittance(admittance, len(points), len(states))
+        size = len(states)
+        omega = 2 * math.pi * ADMITTANCE_HZ
+        with open(os.path.join(folder, "admittance.dat"), "w") as handle:
+            handle.write("time row column conductance capacitance\n")
+            for instant, time in enumerate(points):
+                for column in range(size):
+                    for row in range(size):
+                        base = ((instant * size + column) * size + row) * 2
+                        handle.write(f"{time:.12e} {row} {column} {values[base]:.10e} "
+                                     f"{values[base + 1] / omega:.10e}\n")
+        with open(os.path.join(folder, "linear.json"), "w") as handle:
+            json.dump({"nodes": states, "output": output, "sample": sample, "noise_step": step,
+                       "sources_until": sources_until,
+                       "devices": [{"name": entry["name"], "d": entry["d"], "s": entry["s"]}
+                                   for entry in entries]}, handle, indent=1)
+        model = linear.read_model(folder)
+        lin_variance = linear.output_variance(model, sample)
 
     # noisy runs
     data = os.path.join(folder, TABLES[kind])
@@ -594,6 +615,8 @@ def run(kind, settings):
     expected = RUNS[kind][1 if full else 0]
     column = "vdiff" if kind == "converter" else "vtop"
     variance = spread(held_values(data, column, expected), TAPS[kind])
+    if not linear_form:
+        return [("vn_tran_uv", math.sqrt(variance) * 1e6), ("runs", float(expected))]
     last = model["capacitance"][-1]
 
     if kind == "rc":
@@ -624,13 +647,10 @@ def run(kind, settings):
     ktc, hand = hand_variance(kelvin, c1a, c2a, c1b, c2b, slope)
     early = linear.output_variance(model, sample, sources_until)
     ratio = variance / lin_variance
-    result = [("vn_tran_uv", math.sqrt(variance) * 1e6), ("vn_lin_uv", math.sqrt(lin_variance) * 1e6),
-              ("vn_lin_reset_uv", math.sqrt(max(early, 0.0)) * 1e6), ("vn_hand_uv", math.sqrt(hand) * 1e6),
-              ("ktc_uv", math.sqrt(ktc) * 1e6), ("slope_n", slope), ("variance_ratio", ratio),
-              ("runs", float(expected))]
-    if full:
-        result.append(("lin_agrees", agrees(ratio, LINEAR_AGREEMENT)))
-    return result
+    return [("vn_tran_uv", math.sqrt(variance) * 1e6), ("vn_lin_uv", math.sqrt(lin_variance) * 1e6),
+            ("vn_lin_reset_uv", math.sqrt(max(early, 0.0)) * 1e6), ("vn_hand_uv", math.sqrt(hand) * 1e6),
+            ("ktc_uv", math.sqrt(ktc) * 1e6), ("slope_n", slope), ("variance_ratio", ratio),
+            ("runs", float(expected)), ("lin_agrees", agrees(ratio, LINEAR_AGREEMENT))]
 
 
 def main():

@@ -2,7 +2,7 @@
 
 Centra is a Magic Tcl library of matched layout primitives for SKY130 and the analog blocks built from them. Each primitive call draws one cell at the least area that the kit's rules allow and writes its layout (NAME.mag) and a subcircuit with the same ports (NAME.spice). The first block is the time-amplifier-based time-to-voltage converter (TVC) of *A Study of Time Amplifiers and Time-to-Voltage Converters for Data Conversion Applications* (section 4.3), and the second is the charge pump of a PLL. The design and its order of work are given in *Centra architecture*.
 
-The pair, quad, switch, ring and caparr primitives are drawn. The converter has its schematic, sizing model and benches, and is sized on the schematic, but has no layout yet. The mirror primitive and the charge pump are not built yet.
+The pair, quad, switch, ring and caparr primitives are drawn. The converter has its schematic, sizing model and benches, and its layout, assembled from the primitives by blocks/tvc/layout.tcl, is signed off on its extracted netlist (the rows still open are in signoff/pending). The mirror primitive and the charge pump are not built yet.
 
 ## 1 Set-up and use
 
@@ -14,9 +14,10 @@ The make targets are listed below.
 |---|---|
 | `make cells` | builds every entry of the sweep list into build/cells and prints area, lower bound and their ratio, which is the main job for now |
 | `make yardstick` | draws the devices of every swept pair, quad and switch with the kit's own Magic generator, with and without its guard ring, and prints their areas beside each cell's area, bound and ratio, also written to build/kit/yardstick.txt |
-| `make tvc` | builds the cells and netlists the converter's schematic and benches into build/tvc, since the converter has no layout yet |
-| `make test` | the test command, which runs the unit tests, builds the cells and the converter's netlists, runs the library's ring, centroid and stress checks, runs `signoff run` on signoff/prims.toml, signoff/tvc.toml and signoff/cp.toml, and prints the open rows of signoff/pending |
-| `make twins` | extracts the converter's quad and capacitor array and prints the wiring, junction and MIM capacitance of each node against its twin |
+| `make tvc` | builds the converter's layout from the primitives into build/tvc/layout (tvc.mag and the cells it places), writes build/tvc/tvc.gds, and netlists the converter's schematic (its subcircuit, build/tvc/tvc.spice) and benches into build/tvc |
+| `make test` | the test command, which runs the unit tests, builds the cells, the converter's layout and its netlists, runs the library's ring, centroid and stress checks on the swept cells and the converter's quad, ring and array, compares the twin nodes of the converter's quad, array and whole layout (`make twins`), runs `signoff run` on signoff/prims.toml, signoff/tvc.toml and signoff/cp.toml, and prints the open rows of signoff/pending |
+| `make twins` | extracts the converter's quad and capacitor array and the whole converter, and prints the wiring, junction and MIM capacitance of each node against its twin |
+| `$PYTHON_EXE blocks/tvc/plot_layout.py` | draws build/tvc/tvc.gds into doc/img/tvc_layout.png with the kit's layer colours, outside CI (needs the klayout module) |
 | `make thesis` | repeats the thesis's capacitor sweep on the schematic and redraws the plots under doc/img, outside CI (needs matplotlib) |
 | `python3 blocks/tvc/sizing/model.py` | the converter's sizing model, with the sizes as options |
 | `python3 blocks/tvc/sizing/study.py` | the sizing study, every candidate through `signoff sim` at every corner, outside CI |
