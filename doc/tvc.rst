@@ -906,7 +906,8 @@ study's.
      - 4 um, 2 um
      - 5 um, 2.5 um
 
-C stays provisional until the extracted caparr and converter confirm it.
+C was provisional until the extracted caparr and converter confirmed it
+(section 9.5: every binding row is met after extraction at 1.5 pF).
 The table states each row's margin on the schematic, from ``signoff run
 signoff/tvc.toml`` at commit 762acfe, against the specification and the
 plan's budgets.
@@ -1366,12 +1367,12 @@ and source differ. It then places across each of them, drain to source,
 a trrandom sequence of unit variance and 5 ps period times an envelope
 sqrt(S / 10 ps), with the one-sided density
 
-    S = 2 q |I| + 4 kT gds'
+    S = 2 q \|I\| + 4 kT gds'
 
 This is the shot noise of the forward and reverse currents,
 2 q (I_F + I_R), exact in weak inversion. It falls to the thermal noise
 4 kT gds of a closed switch at zero drain voltage, which gives the reset
-switches their kT/C, and to 2 q |I| in saturation. gds' is gds seen
+switches their kT/C, and to 2 q \|I\| in saturation. gds' is gds seen
 through the device's own source and drain resistance, which an op and AC
 run of each transistor alone yields. Without it a 20 um switch gave 15 %
 too much variance. In strong inversion and saturation the form overstates
@@ -2176,3 +2177,439 @@ At the stretch input (-10 dB) every design of the sweep stays between
 design reaches 26.2 dB at tt by halving the gain with the throttles,
 which the capacitance of the thesis's sweep could not do, and still
 misses the 30 dB stretch row at its cold corners (section 4.6).
+
+
+9 Layout
+--------
+
+9.1 Floorplan
+~~~~~~~~~~~~~
+
+blocks/tvc/layout.tcl assembles the converter from centra primitives
+only, listed with their options in blocks/tvc/cells.tcl: the quad
+(tvc_quad, drawn as the swept quad_tvc), its ptap ring (tvc_ring), the
+capacitor array (tvc_caparr, drawn as the swept caparr_tvc), the
+precharge switch with its dummy (tvc_mp, pfet 16 um), the discharge
+switch with its dummy (tvc_mn, nfet 5 um) and the two devices of the
+reset driver (tvc_rp and tvc_rn). ``make tvc`` builds them into
+build/tvc/layout, places and wires them there as tvc.mag, and writes
+build/tvc/tvc.gds; neither is committed.
+
+The axis of symmetry is y = 0, with half A below it. Coordinates are
+those of the built layout, in um.
+
+::
+
+     y
+    +34.9 +----+----+------+-------------------+----+--------------------------+
+          | V  | V  |      |  MP2  MN2         |    |                          |
+          | D  | S  |      |  (mirror images)  |    |   capacitor array        |
+          | D  | S  | RST  |                   | a  |   4 x 4 units, quarter   |
+    +8.6  |    |    | RSTB +-------------------+ b  |   turns: C1B and C2B     |
+          | t  | t  |      |  quad in its      |    |   tracks above the axis  |
+      0 --| r  | r  | RP RN|  ptap ring, M2/M4 | -- | -- axis of symmetry ---- |
+          | u  | u  |      |  side facing the  |    |                          |
+    -8.6  | n  | n  |      |  array            |    |   C1A and C2A tracks     |
+          | k  | k  |      +-------------------+    |   below the axis         |
+          |    |    |      |  MP1  MN1         |    |                          |
+    -34.9 +----+----+------+-------------------+----+--------------------------+
+          0.5  2.5  5.3    12.3  (ring 17.5 to 43.9)  45.1 46.1  47.9           112.9  x
+
+- The capacitor array lies at the right. Its four spines run up its left
+  edge, and each channel between its unit rows holds one track of every
+  group. The array's quarter-turn placement puts C1A's track of the
+  lower channel and C1B's of the upper channel at mirror places about
+  the axis (17.61 um below and above it), and C2A's and C2B's likewise
+  (16.89 um), so the converter connects each held node to the track on
+  its own half's side.
+- The quad's ring is turned by 270 degrees, so that the quad's own
+  mirror axis lies on y = 0 with half A below; the lower rows (M2 and
+  M4) face the array. Each held node leaves the quad from the end of
+  its metal3 vertical through a via3 and a metal4 line to the right:
+  VC1A and VC1B at 0.315 um from the axis to column b (46.1 um), VC2A
+  and VC2B at 1.84 um to column a (45.1 um). There each turns in metal4
+  to its half's side and lands through a via3 on its track, which runs
+  in metal3 from the switch's drain stripe into the array. The
+  cross-coupled routes themselves are the quad's own (``-cross 1``):
+  they cross once at its centre with equal lengths.
+- MP1 and MN1 stand left of the ring below the axis, MP2 and MN2 above
+  it as their mirror images (Magic orientation v). Each switch's drain
+  stripe takes a via stack onto its track; its source stripe is joined
+  to its body rail in metal1 round the cell's left side, and a metal2
+  line takes it to its supply trunk. Its gate pads go down (up in half
+  B) in metal2 to the RST and RSTB lines of its half, in metal3.
+- The reset driver stands on the axis between the two halves' switches.
+  RST and RSTB run in metal4 from 22.5 and 23.3 um below the axis to as
+  far above it, to both halves' lines. RSTB leaves the driver on the
+  axis, so its two branches are equal; RST joins the driver's gates
+  3.9 um below the axis, so half A's branch of it is 7.8 um shorter.
+- PHI1 leaves the quad's GA track at its half-A end and runs down to the
+  bottom edge in metal2; PHI2 leaves GB at its half-B end and runs up.
+- The VDD and VSS trunks run up the left edge in metal3. The ring's
+  tap bar joins VSS at 5 um below and above the axis, and the array's
+  bottom-plate sheet at 30 um below and above it.
+- Ports: VDD and VSS on their trunks (metal3), PHI1 and PHI2 at the
+  ends of their metal2 lines, RST on its metal4 line, VC2A and VC2B on
+  their metal4 columns. VC1A and VC1B (metal4) and NA and NB (metal3,
+  over the quad's verticals) carry plain labels, so that benches can
+  probe them under a layout fault.
+
+The layout below was drawn from build/tvc/tvc.gds by
+``$PYTHON_EXE blocks/tvc/plot_layout.py``, which writes
+doc/img/tvc_layout.png with the kit's KLayout colours.
+
+.. image:: img/tvc_layout.png
+   :width: 100%
+
+9.2 Sign-off of the layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/tvc.toml`` at RUN_COMMIT (the run that gives every
+figure of this section unless another is named) found the layout clean
+in the kit's KLayout deck and in Magic's full rules, matched it to the
+schematic (18 devices and 7 ports, device sizes within 1 %, no cell
+left as a black box: Magic extracts the layout flattened), and
+extracted it with wire resistance (``parasitics = "rc"``): 680 fF and
+5,762 resistors of wiring, 4,619 of the resistors on VSS. Every bench
+then ran on that netlist at the seven corners, and the offset with 30
+mismatch samples at tt.
+
+The schematic's capacitors were redrawn to the array's units for the
+match: four units of 13.53 um each (1.500 pF at tt) in place of three of
+15.66 um (1.507 pF). The schematic's figures below come from
+``signoff sim signoff/tvc.toml BENCH --schematic --corner CORNER`` on
+that schematic, at RUN_COMMIT.
+
+9.3 Area
+~~~~~~~~
+
+tvc.area_um2 is 7,848.2 um2 (112.4 x 69.8 um, the bounding box that
+signoff measures), against the binding 10,000 um2 and the stretch
+5,000 um2. The capacitor array takes 65.0 x 69.8 um (4,541.7 um2), and
+the column left of it 47.4 um of the width: the supply trunks and the
+reset driver (12 um), the switches (4 um), the quad in its ring (26.3 x
+17.1 um) and the held-node verticals with their clearances (4 um).
+
+The stretch row is missed by 57 %. The array alone is 91 % of it, and
+above the plan's budget of 3,750 um2 at 1.5 pF (primitives datasheet).
+The stacked array (cap_mim_m3_2 over cap_mim_m3_1, 3,106.2 um2 for the
+same capacitance in the primitives datasheet) and devices under the
+array, which the plan allows, are the two ways left; neither is drawn
+here, and the row stays in signoff/pending with this figure.
+
+9.4 Twin nodes and stress
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make twins`` extracts the converter (``signoff extract``, the netlist
+that the benches simulate) and adds, for each node, the wiring
+capacitance of all its pieces, the junction capacitance of the
+transistors on it (AD/AS and PD/PS with the kit's tt models) and its MIM
+capacitance. Each node's twin is the mirror node of the other half.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 14 14 14 16
+
+   * - node
+     - wiring (fF)
+     - junction (fF)
+     - MIM (fF)
+     - total (fF)
+     - twin's total (fF)
+     - difference (fF)
+   * - VC1A
+     - 199.833
+     - 95.983
+     - 1,500.135
+     - 1,795.951
+     - 1,795.962 (VC1B)
+     - -0.011
+   * - NA
+     - 58.290
+     - 85.571
+     - 0
+     - 143.861
+     - 143.865 (NB)
+     - -0.004
+   * - VC2A
+     - 154.493
+     - 37.056
+     - 1,500.135
+     - 1,691.685
+     - 1,691.702 (VC2B)
+     - -0.017
+
+Every difference is under 0.02 fF, against the plan's 2 fF (1 ps of
+offset is 2.7 fF on a C1 node). The wiring of VC1A is 200 fF, 13 % of
+its capacitor: about 115 fF of it lies in the array (28.7 fF of each of
+its four units' wiring, primitives datasheet), the rest in the quad and
+the converter's routes.
+
+The library's stress check on the converter's own quad (tvc_quad, in
+``make checks``) gives M1 against M3 and M2 against M4 as +0.0 uV of
+equivalent threshold difference each, against quad_tvc's limit of
+374 uV; its centroid check gives 0.0 nm for both pairs.
+
+9.5 Rows before and after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each cell gives the schematic's figure, then the extracted layout's,
+from the two runs named in section 9.2 (short forms of the benches).
+The offset is without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 13 13 13 13 13 13
+
+   * - corner
+     - gain (mV/ps)
+     - INL (%)
+     - offset (ps)
+     - cycle (ns)
+     - supply (uA)
+     - SNDR, stretch (dB)
+   * - tt
+     - 1.164 / 0.970
+     - 0.422 / 0.329
+     - 8.5e-11 / 0.192
+     - 8.62 / 10.74
+     - 130.5 / 151.8
+     - 26.21 / 28.48
+   * - tt_cold
+     - 1.344 / 1.106
+     - 0.429 / 0.351
+     - -1.2e-10 / 0.210
+     - 8.46 / 10.23
+     - 126.2 / 146.9
+     - 24.99 / 27.27
+   * - tt_hot
+     - 0.965 / 0.814
+     - 0.370 / 0.285
+     - -1.1e-09 / 0.169
+     - 8.84 / 11.42
+     - 136.0 / 158.2
+     - 27.89 / 30.12
+   * - ss_cold
+     - 1.214 / 0.986
+     - 0.528 / 0.383
+     - 1.6e-10 / 0.246
+     - 9.02 / 10.92
+     - 134.2 / 154.8
+     - 25.13 / 27.68
+   * - ss_hot
+     - 0.861 / 0.723
+     - 0.332 / 0.213
+     - 1.3e-10 / 0.205
+     - 9.40 / 12.16
+     - 144.4 / 166.6
+     - 28.99 / 31.52
+   * - ff_cold
+     - 1.464 / 1.225
+     - 0.277 / 0.283
+     - 2.0e-10 / 0.178
+     - 7.99 / 9.67
+     - 118.5 / 139.2
+     - 24.93 / 27.03
+   * - ff_hot
+     - 1.052 / 0.894
+     - 0.387 / 0.333
+     - -2.7e-09 / 0.137
+     - 8.79 / 11.26
+     - 128.2 / 150.2
+     - 27.14 / 29.04
+
+Over 30 mismatch samples at tt the offset runs from -6.22 to +5.53 ps
+(mean -0.35 ps, sigma 1.96 ps) after extraction, and from -4.60 to
++4.72 ps (sigma 1.55 ps) on the schematic, against +-10 ps. The sigma
+grows as the gain falls (1.55 x 1.164 / 0.970 = 1.86 ps), and the
+6.22 ps stays inside the plan's 8 ps budget.
+
+The worst corner of each binding row, schematic against extracted
+layout:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 26 28
+
+   * - row (limit)
+     - schematic
+     - extracted layout
+     - margin after extraction
+   * - gain (at least 0.4 mV/ps)
+     - 0.861 at ss_hot
+     - 0.723 at ss_hot
+     - 1.81 times; 10 % under the plan's 0.8 budget
+   * - INL (at most 2 %)
+     - 0.528 at ss_cold
+     - 0.383 at ss_cold
+     - 5.2 times
+   * - offset (within +-10 ps)
+     - 2.7e-09 at ff_hot
+     - 0.246 at ss_cold
+     - 41 times
+   * - offset_3sigma (within +-10 ps)
+     - -4.60 to +4.72
+     - -6.22 to +5.53
+     - 1.61 times
+   * - cycle (at most 20 ns)
+     - 9.41 at ss_hot
+     - 12.16 at ss_hot
+     - 1.64 times
+   * - supply (at most 1,000 uA)
+     - 144.4 at ss_hot
+     - 166.6 at ss_hot
+     - 6.0 times
+   * - area (at most 10,000 um2)
+     - (no layout)
+     - 7,848.2
+     - 1.27 times
+
+What extraction changes, and why:
+
+- The gain falls by 16 to 18 % at every corner. Extracted with
+  capacitance only (``parasitics = "c"``, a trial run at tt and ss_hot,
+  not committed), it falls by 9 %: 1.063 mV/ps at tt and 0.779 at
+  ss_hot. The capacitance added to each C1 node (200 fF of wiring and
+  96 fF of junction, which the schematic's transistors, written without
+  AD and AS, lack) and the wire resistance take about half each.
+- The INL falls with the gain at all but ff_cold, and the stretch SNDR
+  rises by 1.9 to 2.6 dB, to 30.12 and 31.52 dB at tt_hot and ss_hot,
+  where the stretch row is met; it stays missed at five corners, worst
+  27.03 dB at ff_cold.
+- A systematic offset of 0.14 to 0.25 ps appears. The twin nodes agree
+  within 0.02 fF (section 9.4), worth under 0.01 ps, so it is not their
+  capacitance. What the halves do not share is that PHI1 and PHI2 leave
+  the quad at its two ends on tracks 0.42 um apart, and that half A's
+  branch of RST is 7.8 um shorter than half B's (section 9.1); which of
+  these sets the offset was not traced.
+- The cycle grows by 1.7 to 2.8 ns and the supply current by 15 to 17 %,
+  both with the added capacitance. The reset now takes 4.0 to 6.5 ns,
+  over the plan's 5 ns budget at tt, tt_hot, ss_cold, ss_hot and ff_hot;
+  the row keeps a 1.64 times margin. The discharge of C2 settles last
+  (13.78 ns into the window at ss_hot, against 13.02 ns for C1).
+
+9.6 Noise
+~~~~~~~~~
+
+noise_tran runs on the extracted netlist too. Its calibration, which
+does not use the converter, gives the noise_calibration row: NOISECAL.
+The converter's short form now runs 2 conversions with noise, and each
+takes about 4 minutes on the extracted netlist (``signoff sim
+signoff/tvc.toml noise_tran --corner tt``: 10.4 minutes for the whole
+bench at tt, 63.64 uV over the 2 runs, which shows that the bench runs
+and is no statistic). The 400-run full form and its linearised
+equation were not run on the extracted netlist: the linearised equation
+takes at most 64 state nodes (section 7.3). The held-output noise of
+the datasheet stays the schematic's 309.25 uV at tt, and the fft bench
+keeps that source. The noise bench (.noise) is not run by signoff,
+since no row reads it.
+
+9.7 Planted faults
+~~~~~~~~~~~~~~~~~~
+
+Each fault is a patch under tests/faults/ whose first lines say that it
+is a deliberate test bug. signoff applies it to a copy of the project,
+runs ``make tvc`` there and runs the row that the fault names on the
+copy's extracted layout, at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 38 18 28
+
+   * - fault
+     - change
+     - row
+     - result in RUN_NAME
+   * - narrow_m2
+     - M2 alone drawn as 4 fingers of 0.42 um (1 um long): lib/quad.tcl
+       draws each of M2's islands with half its fingers on 0.42 um of
+       diffusion, and the quad's netlist and the schematic follow
+     - gain
+     - caught: 0.046 to 0.100 mV/ps at the seven corners, worst at
+       ss_hot (limit 0.4)
+   * - half_c2b
+     - C2B of two units in the schematic; in the layout the array leaves
+       out the vias that join two of C2B's four units to its track, so
+       they float
+     - offset_3sigma
+     - caught: mean - 3 sigma -228.09 ps, mean + 3 sigma -218.78 ps
+       (limit +-10)
+   * - short_vc2
+     - a metal3 bridge with a via3 at each end joins VC2A's and VC2B's
+       verticals
+     - gain
+     - not caught: signoff refuses to extract the copy ("the ports VC2A
+       and VC2B are shorted"), so the gain row has no figure, and a run
+       without a figure is no catch; the row stays in signoff/pending
+       with a reason that starts 'tool:'
+   * - short_vc2_lvs
+     - the same patch
+     - lvs
+     - caught in the clean-clone run of section 9.8
+   * - open_precharge
+     - MP1 and its dummy MP1D removed from the schematic, and the switch
+       cell left unplaced in the layout with its wiring open
+     - cycle
+     - caught: 38.375 ns at every corner, the 40 ns window's end less
+       PHI1's start (limit 20)
+
+Two of the layout faults leave the layout unmatched to the schematic:
+half_c2b leaves two capacitors with their top plates floating, and
+short_vc2 joins two ports. signoff extracts half_c2b's copy all the
+same, and does not extract short_vc2's. narrow_m2 changes the layout
+and the schematic alike, and they match; its layout breaks the metal1
+enclosure of mcon (m1.4, m1.5) where the patch's narrow diffusion leaves
+the contacts as drawn, which no row of the fault reads.
+
+9.8 CI time
+~~~~~~~~~~~
+
+The clean-clone run of commit RUN_COMMIT (``.ci/run`` with an empty HOME
+and the shared lock copied beside the clone, eight cores) took CI_WALL
+in all, of which ``signoff run signoff/tvc.toml`` took TVC_WALL
+(spec SPEC_WALL, faults FAULT_WALL).
+
+Counts of ngspice decks in signoff/tvc.toml, each of one thread, on the
+extracted converter:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - bench
+     - decks
+     - conversions each
+   * - transfer
+     - 7
+     - 21 (10 ps steps over +-100 ps), about 4.8 min a deck at tt
+   * - offset
+     - 37 (7 corners and 30 samples at tt)
+     - 3, about 40 s a deck
+   * - cycle
+     - 7
+     - 1 with its reset in a 40 ns window, about 2 min
+   * - supply
+     - 7
+     - 3 (one warm-up), about 3 min
+   * - fft
+     - 7
+     - 16 back-to-back at 50 MS/s, 14 to 21 min
+   * - noise_tran
+     - 7 commands
+     - 2 with noise, one noiseless, and 400 calibration transients
+       that do not use the converter; 10.4 min at tt
+   * - faults
+     - narrow_m2 7, half_c2b 30, open_precharge 7, short_vc2 none,
+       short_vc2_lvs none
+     - as the bench of the row each fault names
+
+That comes to 419 conversions on the extracted netlist in the benches
+and 244 under the faults, against the plan's budget of about 1,000 in
+about 120 processes and 30 CPU-minutes, with 0.7 s a conversion. The
+count is inside that budget; the time is not. A conversion takes about
+14 s on the extracted netlist, whose wire resistance is extracted in
+5,762 resistors, 4,619 of them on VSS, the net of the quad's body
+taps, its ring and the array's bottom-plate sheet, against about 1.3 s on a netlist
+extracted with capacitance only (``parasitics = "c"``, a trial at tt).
+The 60-minute budget of the plan is missed, and it stands in
+signoff/pending with these figures.

@@ -88,13 +88,38 @@ class Choice(unittest.TestCase):
         self.assertEqual(study.sizes(thesis.CHOSEN), throttle.CANDIDATES[throttle.CHOICE])
         self.assertEqual(study.sizes(thesis.PREVIOUS), throttle.PREVIOUS)
 
+    # The study draws C from 0.5 pF units of 15.66 um; the schematic, and
+    # so the case, from the capacitor array's 0.375 pF units of 13.53 um.
+    # The transistors must be the same, and each capacitor the same
+    # within 1 %, from the kit's tt density of cap_mim_m3_1 (1.9926 fF/um2
+    # and 0.18966 fF/um of edge, the primitives datasheet's unit by hand).
     def test_chosen_netlist_is_the_model_case(self):
         with open(os.path.join(ROOT, "tests", "cases", "throttle", "tvc.spice")) as handle:
             made = study.netlist(handle.read(), throttle.CANDIDATES[throttle.CHOICE])
         with open(os.path.join(ROOT, "tests", "cases", "sizing", "chosen.spice")) as handle:
             case = handle.read()
-        devices = lambda text: sorted(line for line in text.splitlines() if line.startswith("X"))
-        self.assertEqual(devices(made), devices(case))
+
+        def devices(text, capacitors):
+            return sorted(line for line in text.splitlines()
+                          if line.startswith("X") and ("cap_mim" in line) == capacitors)
+
+        def farads(text):
+            found = {}
+            for line in devices(text, True):
+                words = line.split()
+                sizes = dict(word.split("=") for word in words if "=" in word)
+                w, l, m = float(sizes["w"]), float(sizes["l"]), int(sizes["m"])
+                found[words[0]] = m * (1.9926 * w * l + 0.18966 * 2 * (w + l))
+            return found
+
+        self.assertEqual(devices(made, False), devices(case, False))
+        made_c, case_c = farads(made), farads(case)
+        self.assertEqual(set(made_c), {"XC1A", "XC2A", "XC1B", "XC2B"})
+        self.assertEqual(set(made_c), set(case_c))
+        for name in made_c:
+            with self.subTest(capacitor=name):
+                self.assertAlmostEqual(made_c[name] / case_c[name], 1.0, delta=0.01)
+                self.assertAlmostEqual(case_c[name], 1500.0, delta=15.0)
 
 
 # --------------------------------------------------------------------

@@ -128,3 +128,24 @@ test tvc-plain-label "a plain label is kept apart from the ports" -setup fresh -
     centra::name VC1A metal4 20 0 30 10
     set centra::labels
 } -result {{VC2A metal4 0 0 10 10 port} {VC1A metal4 20 0 30 10 plain}}
+
+# --- Switch ties and pads ----------------------------------------------------------
+test tvc-own "a port's box in the cell's own coordinates, a missing one refused" -setup fresh -body {
+    fake_cell c {} {{A metal1 10 115 240 15885 port}} {0 0 1000 16000}
+    list [tvc::own c A] [refused {tvc::own c VDD}]
+} -result {{10 115 240 15885} {tvc: c has no port VDD}}
+
+# The stripe A (10..240, from y 115) and the rail VDD (85..1095 at
+# -835..-605), joined round the left side, in a cell mirrored about y = 0.
+test tvc-tie "the A stripe joined to the body rail, mirrored with its cell" -setup fresh -body {
+    fake_cell c {} {{A metal1 10 115 240 15885 port} {VDD metal1 85 -835 1095 -605 port}} {0 -900 1100 16000}
+    tvc::place c i v 0 0
+    tvc::tie i VDD
+    set centra::shapes
+} -result {{metal1 -450 -415 -200 835} {metal1 -450 605 135 835} {metal1 -450 -415 60 -115}}
+
+test tvc-pad "a via1 on a gate pad, on the grid, with the pad's centre" -setup fresh -body {
+    fake_cell c {} {{G metal1 120 -435 485 -205 port}} {0 -900 1100 16000}
+    tvc::place c i 0 1000 2000
+    list [tvc::pad i G] $centra::shapes
+} -result {{1300 1680} {{metal1 1140 1550 1460 1810} {via1 1170 1550 1430 1810} {metal2 1140 1520 1460 1840}}}

@@ -56,7 +56,11 @@ proc tvc::assemble {} {
     set rst_x   9800
     set rstb_x  10800
     set mp_x    12500
-    set mn_x    [expr {$mp_x + 1360 + 1000}]
+    set apart   1000
+    set margin  1500
+    lassign [dict get [tvc::shapes tvc_mp] extent] - - mp_right
+    lassign [dict get [tvc::shapes tvc_mn] extent] - - mn_right
+    set mn_x    [expr {$mp_x + $mp_right + $apart}]
 
     # Depths below the axis of half A (half B mirrors them)
     set sw_depth   20500
@@ -65,17 +69,14 @@ proc tvc::assemble {} {
     set rst_depth  22500
     set rstb_depth 23300
     set ring_tap   5000
+    set plate_tap  30000
 
     # The ring turned by 270 degrees, its quad's mirror axis on y = 0.
-    set ring [tvc::shapes tvc_ring]
-    lassign [dict get $ring extent] rx1 ry1 rx2 ry2
-    set da {}
-    foreach label [dict get $ring labels] {
-        dict set own [lindex $label 0] [lrange $label 2 5]
-    }
-    set axis_x [tvc::mid [expr {([lindex [dict get $own DA] 0] + [lindex [dict get $own DA] 2]) / 2}] \
-                         [expr {([lindex [dict get $own DB] 0] + [lindex [dict get $own DB] 2]) / 2}]]
-    set ring_x [expr {$mn_x + 1180 + 1500 + $ry2}]
+    lassign [dict get [tvc::shapes tvc_ring] extent] rx1 ry1 rx2 ry2
+    lassign [tvc::centre [tvc::own tvc_ring DA]] da_x
+    lassign [tvc::centre [tvc::own tvc_ring DB]] db_x
+    set axis_x [tvc::mid $da_x $db_x]
+    set ring_x [expr {$mn_x + $mn_right + $margin + $ry2}]
     tvc::place tvc_ring ring 270 $ring_x [expr {-$axis_x}]
     lassign [tvc::extent ring] gx1 gy1 gx2 gy2
 
@@ -86,13 +87,15 @@ proc tvc::assemble {} {
     # The array, its mirror axis on y = 0
     set arr [tvc::shapes tvc_caparr]
     lassign [dict get $arr extent] cx1 cy1 cx2 cy2
-    set cap_x [expr {$b + 250 + 1500 - $cx1}]
+    set cap_x [expr {$b + 250 + $margin - $cx1}]
     tvc::place tvc_caparr array 0 $cap_x [expr {-[tvc::mid $cy1 $cy2]}]
     lassign [tvc::extent array] ax1 bottom ax2 top
 
-    # Reset driver on the axis
-    tvc::place tvc_rp RP 0 $rp_x -2500
-    tvc::place tvc_rn RN 0 $rn_x -1250
+    # Reset driver on the axis, each device's stripes centred on it
+    foreach cell {tvc_rp tvc_rn} instance {RP RN} x [list $rp_x $rn_x] {
+        lassign [tvc::own $cell A] - y1 - y2
+        tvc::place $cell $instance 0 $x [expr {-[tvc::mid $y1 $y2]}]
+    }
 
     foreach half {A B} side {-1 1} mp {MP1 MP2} mn {MN1 MN2} {
         set orient [expr {$side < 0 ? "0" : "v"}]
@@ -159,7 +162,7 @@ proc tvc::assemble {} {
         tvc::via via2 $vss_x $y
 
         # The array's bottom plates to the VSS trunk
-        set y [expr {$side * 30000}]
+        set y [expr {$side * $plate_tap}]
         tvc::hwire metal3 $vss_x [expr {$ax1 + 1000}] $y 2000
     }
     tvc::vwire metal4 $rst_x  [expr {-$rst_depth}]  $rst_depth  500

@@ -201,18 +201,22 @@ proc tvc::track {instance group side axis} {
     return [list [lindex $best 1] [lindex $best 2] $sx1]
 }
 
+# The label box of a port in the cell's own coordinates.
+proc tvc::own {cell port} {
+    foreach label [dict get [tvc::shapes $cell] labels] {
+        if {[lindex $label 0] eq $port} {
+            return [lrange $label 2 5]
+        }
+    }
+    error "tvc: $cell has no port $port"
+}
+
 # Joins a switch's A stripe to its body rail in metal1 round the cell's
 # left side, where the gate pads leave no room between them.
 proc tvc::tie {instance body} {
-    lassign [lindex [tvc::label $instance A] 1] ax1 ay1 ax2 ay2
-    set use [dict get $tvc::placed $instance]
-    set cell [dict get $use cell]
-    foreach label [dict get [tvc::shapes $cell] labels] {
-        lassign $label name layer x1 y1 x2 y2
-        dict set own $name [list $x1 $y1 $x2 $y2]
-    }
-    lassign [dict get $own A] ax1 ay1 ax2 ay2
-    lassign [dict get $own $body] rx1 ry1 rx2 ry2
+    set cell [dict get $tvc::placed $instance cell]
+    lassign [tvc::own $cell A] ax1 ay1 ax2 ay2
+    lassign [tvc::own $cell $body] rx1 ry1 rx2 ry2
     foreach box [list \
         [list -450 $ry1 -200 [expr {$ay1 + 300}]] \
         [list -450 $ry1 [expr {$rx1 + 50}] $ry2] \
@@ -225,9 +229,7 @@ proc tvc::tie {instance body} {
 # and the pad's centre in the top cell.
 proc tvc::pad {instance port} {
     set cell [dict get $tvc::placed $instance cell]
-    foreach label [dict get [tvc::shapes $cell] labels] {
-        if {[lindex $label 0] eq $port} { lassign [lrange $label 2 5] x1 y1 x2 y2 }
-    }
+    lassign [tvc::own $cell $port] x1 y1 x2 y2
     set x [centra::down [expr {($x1 + $x2) / 2}]]
     set y [centra::down [expr {($y1 + $y2) / 2}]]
     centra::rect metal1 {*}[tvc::moved $instance [list [expr {$x - 160}] [expr {$y - 130}] [expr {$x + 160}] [expr {$y + 130}]]]
