@@ -2264,21 +2264,24 @@ doc/img/tvc_layout.png with the kit's KLayout colours.
 9.2 Sign-off of the layout
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/tvc.toml`` at RUN_COMMIT (the run that gives every
-figure of this section unless another is named) found the layout clean
+``signoff run signoff/tvc.toml`` in the clean-clone CI run of commit
+02d9d27 (the run that gives every figure of this section unless another
+is named) found the layout clean
 in the kit's KLayout deck and in Magic's full rules, matched it to the
 schematic (18 devices and 7 ports, device sizes within 1 %, no cell
 left as a black box: Magic extracts the layout flattened), and
 extracted it with wire resistance (``parasitics = "rc"``): 680 fF and
 5,762 resistors of wiring, 4,619 of the resistors on VSS. Every bench
 then ran on that netlist at the seven corners, and the offset with 30
-mismatch samples at tt.
+mismatch samples at tt. The run's verdict for the converter is SIGNOFF
+OPEN, not a sign-off: every binding row is met, and the short_vc2 fault
+stands in signoff/pending (section 9.7).
 
 The schematic's capacitors were redrawn to the array's units for the
 match: four units of 13.53 um each (1.500 pF at tt) in place of three of
 15.66 um (1.507 pF). The schematic's figures below come from
 ``signoff sim signoff/tvc.toml BENCH --schematic --corner CORNER`` on
-that schematic, at RUN_COMMIT.
+that schematic, the one of commit 02d9d27, run outside CI.
 
 9.3 Area
 ~~~~~~~~
@@ -2370,59 +2373,59 @@ The offset is without mismatch.
      - SNDR, stretch (dB)
    * - tt
      - 1.164 / 0.970
-     - 0.422 / 0.329
-     - 8.5e-11 / 0.192
+     - 0.422 / 0.330
+     - 8.5e-11 / 0.317
      - 8.62 / 10.74
      - 130.5 / 151.8
      - 26.21 / 28.48
    * - tt_cold
      - 1.344 / 1.106
-     - 0.429 / 0.351
-     - -1.2e-10 / 0.210
+     - 0.429 / 0.352
+     - -1.2e-10 / 0.338
      - 8.46 / 10.23
      - 126.2 / 146.9
      - 24.99 / 27.27
    * - tt_hot
      - 0.965 / 0.814
-     - 0.370 / 0.285
-     - -1.1e-09 / 0.169
+     - 0.370 / 0.286
+     - -1.1e-09 / 0.293
      - 8.84 / 11.42
      - 136.0 / 158.2
      - 27.89 / 30.12
    * - ss_cold
      - 1.214 / 0.986
-     - 0.528 / 0.383
-     - 1.6e-10 / 0.246
+     - 0.528 / 0.388
+     - 1.6e-10 / 0.371
      - 9.02 / 10.92
      - 134.2 / 154.8
-     - 25.13 / 27.68
+     - 25.13 / 27.67
    * - ss_hot
      - 0.861 / 0.723
-     - 0.332 / 0.213
-     - 1.3e-10 / 0.205
+     - 0.332 / 0.214
+     - 1.3e-10 / 0.330
      - 9.40 / 12.16
      - 144.4 / 166.6
      - 28.99 / 31.52
    * - ff_cold
      - 1.464 / 1.225
-     - 0.277 / 0.283
-     - 2.0e-10 / 0.178
+     - 0.277 / 0.286
+     - 2.0e-10 / 0.314
      - 7.99 / 9.67
      - 118.5 / 139.2
      - 24.93 / 27.03
    * - ff_hot
      - 1.052 / 0.894
-     - 0.387 / 0.333
-     - -2.7e-09 / 0.137
+     - 0.387 / 0.334
+     - -2.7e-09 / 0.264
      - 8.79 / 11.26
      - 128.2 / 150.2
      - 27.14 / 29.04
 
-Over 30 mismatch samples at tt the offset runs from -6.22 to +5.53 ps
-(mean -0.35 ps, sigma 1.96 ps) after extraction, and from -4.60 to
+Over 30 mismatch samples at tt the offset runs from -6.09 to +5.65 ps
+(mean -0.22 ps, sigma 1.96 ps) after extraction, and from -4.60 to
 +4.72 ps (sigma 1.55 ps) on the schematic, against +-10 ps. The sigma
-grows as the gain falls (1.55 x 1.164 / 0.970 = 1.86 ps), and the
-6.22 ps stays inside the plan's 8 ps budget.
+grows about as the gain falls (1.55 x 1.164 / 0.970 = 1.86 ps), and the
+6.09 ps stays inside the plan's 8 ps budget.
 
 The worst corner of each binding row, schematic against extracted
 layout:
@@ -2441,16 +2444,16 @@ layout:
      - 1.81 times; 10 % under the plan's 0.8 budget
    * - INL (at most 2 %)
      - 0.528 at ss_cold
-     - 0.383 at ss_cold
+     - 0.388 at ss_cold
      - 5.2 times
    * - offset (within +-10 ps)
      - 2.7e-09 at ff_hot
-     - 0.246 at ss_cold
-     - 41 times
+     - 0.371 at ss_cold
+     - 27 times
    * - offset_3sigma (within +-10 ps)
      - -4.60 to +4.72
-     - -6.22 to +5.53
-     - 1.61 times
+     - -6.09 to +5.65
+     - 1.64 times
    * - cycle (at most 20 ns)
      - 9.41 at ss_hot
      - 12.16 at ss_hot
@@ -2476,7 +2479,10 @@ What extraction changes, and why:
   rises by 1.9 to 2.6 dB, to 30.12 and 31.52 dB at tt_hot and ss_hot,
   where the stretch row is met; it stays missed at five corners, worst
   27.03 dB at ff_cold.
-- A systematic offset of 0.14 to 0.25 ps appears. The twin nodes agree
+- A systematic offset of 0.26 to 0.37 ps appears (0.14 to 0.25 ps in a
+  run before the converter's cells were renamed, the drawing unchanged,
+  so about 0.1 ps of it moves between extractions of one drawing). The
+  twin nodes agree
   within 0.02 fF (section 9.4), worth under 0.01 ps, so it is not their
   capacitance. What the halves do not share is that PHI1 and PHI2 leave
   the quad at its two ends on tracks 0.42 um apart, and that half A's
@@ -2492,12 +2498,14 @@ What extraction changes, and why:
 ~~~~~~~~~
 
 noise_tran runs on the extracted netlist too. Its calibration, which
-does not use the converter, gives the noise_calibration row: NOISECAL.
+does not use the converter, gives the noise_calibration row: met at
+every corner, 0.996 (ff_cold) to 1.027 (tt_hot) times kT/C in variance.
 The converter's short form now runs 2 conversions with noise, and each
 takes about 4 minutes on the extracted netlist (``signoff sim
-signoff/tvc.toml noise_tran --corner tt``: 10.4 minutes for the whole
-bench at tt, 63.64 uV over the 2 runs, which shows that the bench runs
-and is no statistic). The 400-run full form and its linearised
+signoff/tvc.toml noise_tran --corner tt``, outside CI: 10.4 minutes for
+the whole bench at tt). Its vn_tran_uv, 5.9 to 107.5 uV over the seven
+corners from 2 runs each, shows that the bench runs and is no
+statistic. The 400-run full form and its linearised
 equation were not run on the extracted netlist: the linearised equation
 takes at most 64 state nodes (section 7.3). The held-output noise of
 the datasheet stays the schematic's 309.25 uV at tt, and the fft bench
@@ -2519,7 +2527,7 @@ copy's extracted layout, at every corner.
    * - fault
      - change
      - row
-     - result in RUN_NAME
+     - result in the clean-clone run of 02d9d27
    * - narrow_m2
      - M2 alone drawn as 4 fingers of 0.42 um (1 um long): lib/quad.tcl
        draws each of M2's islands with half its fingers on 0.42 um of
@@ -2545,7 +2553,7 @@ copy's extracted layout, at every corner.
    * - short_vc2_lvs
      - the same patch
      - lvs
-     - caught in the clean-clone run of section 9.8
+     - caught: lvs reports "the ports VC2A and VC2B are shorted"
    * - open_precharge
      - MP1 and its dummy MP1D removed from the schematic, and the switch
        cell left unplaced in the layout with its wiring open
@@ -2564,40 +2572,43 @@ the contacts as drawn, which no row of the fault reads.
 9.8 CI time
 ~~~~~~~~~~~
 
-The clean-clone run of commit RUN_COMMIT (``.ci/run`` with an empty HOME
-and the shared lock copied beside the clone, eight cores) took CI_WALL
-in all, of which ``signoff run signoff/tvc.toml`` took TVC_WALL
-(spec SPEC_WALL, faults FAULT_WALL).
+The clean-clone run of commit 02d9d27 (``.ci/run`` with an empty HOME
+and the shared lock copied beside the clone, on eight cores) took 86
+minutes in all (make test 5,161 s), of which ``signoff run
+signoff/tvc.toml`` took about 79 minutes: spec 2,329 s and faults
+2,361 s, one after the other. The rest (unit tests, cells, the
+converter's layout, the checks, the twin nodes, prims and cp) took about
+7 minutes.
 
 Counts of ngspice decks in signoff/tvc.toml, each of one thread, on the
-extracted converter:
+extracted converter, with the times of single decks in that run:
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 18 64
+   :widths: 18 22 60
 
    * - bench
      - decks
-     - conversions each
+     - conversions each, time of one deck
    * - transfer
      - 7
-     - 21 (10 ps steps over +-100 ps), about 4.8 min a deck at tt
+     - 21 (10 ps steps over +-100 ps), 311 to 389 s
    * - offset
      - 37 (7 corners and 30 samples at tt)
-     - 3, about 40 s a deck
+     - 3, 43 to 56 s
    * - cycle
      - 7
-     - 1 with its reset in a 40 ns window, about 2 min
+     - 1 with its reset in a 40 ns window, 110 to 119 s
    * - supply
      - 7
-     - 3 (one warm-up), about 3 min
+     - 3 (one warm-up), 164 to 185 s
    * - fft
      - 7
-     - 16 back-to-back at 50 MS/s, 14 to 21 min
+     - 16 back-to-back at 50 MS/s, 860 to 947 s
    * - noise_tran
      - 7 commands
-     - 2 with noise, one noiseless, and 400 calibration transients
-       that do not use the converter; 10.4 min at tt
+     - 2 with noise and one noiseless, with 400 calibration transients
+       that do not use the converter, 624 to 657 s a command
    * - faults
      - narrow_m2 7, half_c2b 30, open_precharge 7, short_vc2 none,
        short_vc2_lvs none
@@ -2607,9 +2618,10 @@ That comes to 419 conversions on the extracted netlist in the benches
 and 244 under the faults, against the plan's budget of about 1,000 in
 about 120 processes and 30 CPU-minutes, with 0.7 s a conversion. The
 count is inside that budget; the time is not. A conversion takes about
-14 s on the extracted netlist, whose wire resistance is extracted in
+15 s on the extracted netlist, whose wire resistance is extracted in
 5,762 resistors, 4,619 of them on VSS, the net of the quad's body
-taps, its ring and the array's bottom-plate sheet, against about 1.3 s on a netlist
-extracted with capacitance only (``parasitics = "c"``, a trial at tt).
-The 60-minute budget of the plan is missed, and it stands in
-signoff/pending with these figures.
+taps, its ring and the array's bottom-plate sheet (an extraction of the
+ring with its quad alone holds 3,450 of them), against about 1.3 s on a
+netlist extracted with capacitance only (``parasitics = "c"``, a trial
+at tt). The plan's 60-minute budget is missed by the 86 minutes, and
+the miss stands in signoff/pending.

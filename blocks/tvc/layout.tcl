@@ -216,7 +216,6 @@ proc tvc::assemble {} {
         centra::rect metal3 [expr {$nx - 500}] $ny1 [expr {$nx + 500}] $ny2
         centra::name N$half metal3 [expr {$nx - 500}] $ny1 [expr {$nx + 500}] $ny2
     }
-    return [list $a $b]
 }
 
 # --------------------------------------------------------------------
@@ -228,7 +227,7 @@ proc tvc::assemble {} {
 if {[catch {
     file delete -force $centra::outdir
     tvc::cells
-    set columns [tvc::assemble]
+    tvc::assemble
     centra::emit tvc
     magic::load tvc
     magic::gds write [file normalize [file join $tvc::out tvc.gds]]

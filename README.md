@@ -2,7 +2,7 @@
 
 Centra is a Magic Tcl library of matched layout primitives for SKY130 and the analog blocks built from them. Each primitive call draws one cell at the least area that the kit's rules allow and writes its layout (NAME.mag) and a subcircuit with the same ports (NAME.spice). The first block is the time-amplifier-based time-to-voltage converter (TVC) of *A Study of Time Amplifiers and Time-to-Voltage Converters for Data Conversion Applications* (section 4.3), and the second is the charge pump of a PLL. The design and its order of work are given in *Centra architecture*.
 
-The pair, quad, switch, ring and caparr primitives are drawn. The converter has its schematic, sizing model and benches, and its layout, assembled from the primitives by blocks/tvc/layout.tcl, is signed off on its extracted netlist (the rows still open are in signoff/pending). The mirror primitive and the charge pump are not built yet.
+The pair, quad, switch, ring and caparr primitives are drawn. The converter has its schematic, sizing model and benches, and its layout, assembled from the primitives by blocks/tvc/layout.tcl, runs through signoff on its extracted netlist. Every binding row of the converter is met there; its verdict is SIGNOFF OPEN, not a sign-off, while the short_vc2 fault stands in signoff/pending, because the sign-off command does not extract a layout whose ports are shorted. The mirror primitive and the charge pump are not built yet.
 
 ## 1 Set-up and use
 
