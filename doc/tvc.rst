@@ -2540,7 +2540,7 @@ copy's extracted layout, at every corner.
        out the vias that join two of C2B's four units to its track, so
        they float
      - offset_3sigma
-     - caught: mean - 3 sigma -228.09 ps, mean + 3 sigma -218.78 ps
+     - caught: mean - 3 sigma -228.08 ps, mean + 3 sigma -218.81 ps
        (limit +-10)
    * - short_vc2
      - a metal3 bridge with a via3 at each end joins VC2A's and VC2B's
